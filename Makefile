@@ -1,0 +1,72 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+
+KIT := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+STDCELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+CELLS := kb_banks kb_bootsw kb_boost kb_opamp kb_comp kb_ladder kb_phases kb_dacdrv
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/kombank.toml
+CORNER ?= tt
+
+.PHONY: all build netlist rtl sequencer sequencer-bench stage test signoff block clean
+
+# STAGE AT ONE CORNER
+all: stage
+
+stage: build
+	signoff sim $(CONFIG) stage --corner $(CORNER)
+
+build: netlist rtl sequencer
+
+# SCHEMATICS
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sch xschem/*.sym)
+	@mkdir -p build/xschem build/xschem_home/.xschem
+	cd xschem && HOME=$(CURDIR)/build/xschem_home xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o $(CURDIR)/build/xschem $*.sch
+	@test -s $@ || { echo "no netlist for $*"; exit 1; }
+	@! grep -q '^\*\*\.subckt' $@ || { echo "$@ is not a subcircuit"; exit 1; }
+
+# SEQUENCER
+rtl: build/rtl/kb_wakeup.vvp
+
+build/rtl/kb_wakeup.vvp: rtl/kb_wakeup.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+sequencer: build/seq/kb_wakeup_syn.spice
+
+build/seq/kb_wakeup_syn.v: rtl/kb_wakeup.sv tools/synth_wakeup.tcl
+	@mkdir -p build/seq
+	STDCELL_LIB=$(STDCELL_LIB) TMPDIR=/tmp yosys -q -l build/seq/synth.log -c tools/synth_wakeup.tcl
+
+build/seq/kb_wakeup_syn.spice: build/seq/kb_wakeup_syn.v tools/vlog2spice.py
+	$(PYTHON) tools/vlog2spice.py $< $(STDCELL_SPICE) $@
+
+sequencer-bench: rtl/kb_wakeup.sv bench/kb_wakeup_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/kb_wakeup_tb.vvp rtl/kb_wakeup.sv bench/kb_wakeup_tb.sv
+	vvp -N build/rtl/kb_wakeup_tb.vvp | tee build/rtl/kb_wakeup_tb.log | grep -E '^(FAIL|checks|failures)'
+	@grep -q '^failures = ' build/rtl/kb_wakeup_tb.log
+
+# TESTS AND SIGN-OFF
+test: build
+	$(PYTHON) -m pytest -q
+	signoff run $(CONFIG); status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+signoff: build
+	signoff run $(CONFIG)
+
+# ONE BLOCK DECK AT ONE CORNER
+block:
+	$(PYTHON) tools/runblock.py $(DECK) --corner $(CORNER) $(foreach n,$(NETS),--include build/xschem/$(n).spice)
+
+clean:
+	rm -rf build

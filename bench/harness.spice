@@ -1,0 +1,48 @@
+* SUPPLIES
+Vvdd vdd 0 {vdd}
+Vvddd vddd 0 {vddd}
+
+* REFERENCES
+Vrefp vrefp_s 0 0.85
+Vrefn vrefn_s 0 0.35
+Vrlp vrlp_s 0 0.85
+Vrln vrln_s 0 0.35
+Vcm vcm_s 0 0.6
+Vcmi vcmi_s 0 0.675
+Rrefp vrefp_s vrefp 10
+Rrefn vrefn_s vrefn 10
+Rrlp vrlp_s vrlp 10
+Rrln vrln_s vrln 10
+Rcm vcm_s vcm 10
+Rcmi vcmi_s vcmi 10
+
+* BIAS
+* PTAT current into IBIAS from a source that runs out of compliance at 1 V.
+Bibias 0 ibias_s I = {20u/300.15}*(temper+273.15)*max(0, tanh((1.0 - v(ibias_s))/0.05))
+Vibias ibias_s ibias 0
+
+* CLOCK
+Vclk clk_s 0 pulse(0 {vddd} 0 100p 100p 24.9n 50n)
+Rclk clk_s clk 50
+
+* LINE
+Rinp vinp_s vinp 50
+Rinn vinn_s vinn 50
+
+* NEXT STAGE
+* 1 pF behind a boosted switch that closes while PHA is high, plus 0.1 pF of comparators. The far
+* plates float while PHA is low, so each residue meets the charge of the one before.
+Vvnext vnext 0 {vdd}
+Xnextboost clk_s vnext pha 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ gnext nc1 nc2 nc3 nc4 nc5 nc6 nc7 nc8 nc9 nc10 nc11 nc12 nc13 nc14 nc15 nc16 nc17 nc18 nc19 nc20
++ nc21 nc22 nc23 nc24 nc25 nc26 nc27 vbnext vnext 0 kb_boost
+XMnextp voutp gnext nextp 0 sg13_lv_nmos w=10u l=0.13u ng=2
+XMnextn voutn gnext nextn 0 sg13_lv_nmos w=10u l=0.13u ng=2
+XCnextp nextp vcm_s cap_cmim w=25.8u l=25.8u
+XCnextn nextn vcm_s cap_cmim w=25.8u l=25.8u
+XCcompp voutp 0 cap_cmim w=8.2u l=8.2u
+XCcompn voutn 0 cap_cmim w=8.2u l=8.2u
+
+* STAGE
+Xdut vinp vinn voutp voutn vrefp vrefn vrlp vrln vcm vcmi ibias clk en ready d0 d1 d2 d3 d4 d5 bank pha
++ vdd vddd 0 kombank

@@ -1,0 +1,256 @@
+kb_opamp loop gain in hold and amplify
+* Xh holds (feedback factor near 1/2, extra path on), Xa amplifies (near 1/4,
+* whole tail in path X). Both loops are broken at the op-amp outputs with
+* Middlebrook's voltage and current injections. The common-mode loop is broken
+* across the op-amp's own gate resistor RG: a current copied from a replica
+* rppd stands for a 1 V series source, so no node inside the cell is cut.
+
+.param vcmi=0.68 vbst={vdd+0.5}
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* HOLD INSTANCE
+Xh hsxp hsxn hsyp hsyn hvoutp hvoutn hvcm hvcmi hibias htx hty hext hpd hpark hcm1 hcm2 vdd 0 kb_opamp
+Vhcm hvcm_s 0 0.6
+Rhcm hvcm_s hvcm 10
+Vhcmi hvcmi_s 0 {vcmi}
+Rhcmi hvcmi_s hvcmi 10
+Bhib 0 hibias I = 20u/300.15*(temper+273.15)*max(0, tanh((1.0-v(hibias))/0.05))
+Vhtx htx 0 {vddd}
+Vhty hty 0 0
+Vhext hext 0 {vddd}
+Vhpd hpd 0 0
+Vhpark hpark 0 0
+Vhcm1 hcm1 0 {vbst}
+Vhcm2 hcm2 0 0
+
+* hold loop break
+Vbhp hvoutp hnp dc 0 ac 0
+Vbhn hvoutn hnn dc 0 ac 0 180
+Iihp 0 hvoutp dc 0 ac 0
+Iihn 0 hvoutn dc 0 ac 0 180
+
+* hold network, p side: CF on the output, CS on VCM, rppd for 40 ohm array paths
+XCHF1P hsxp hcfp cap_cmim w=50e-6 l=50e-6 m=1
+XCHF2P hsxp hcfp cap_cmim w=50e-6 l=50e-6 m=1
+XCHF3P hsxp hcfp cap_cmim w=50e-6 l=50e-6 m=1
+XCHF4P hsxp hcfp cap_cmim w=50e-6 l=50e-6 m=1
+XRHFP hcfp hnp 0 rppd w=10e-6 l=1.27e-6 m=1 b=0
+XCHS1P hsxp hcsp cap_cmim w=50e-6 l=50e-6 m=1
+XCHS2P hsxp hcsp cap_cmim w=50e-6 l=50e-6 m=1
+XCHS3P hsxp hcsp cap_cmim w=50e-6 l=50e-6 m=1
+XCHS4P hsxp hcsp cap_cmim w=50e-6 l=50e-6 m=1
+XRHSP hcsp hvcm 0 rppd w=10e-6 l=1.27e-6 m=1 b=0
+Chwsp hsxp 0 0.1p
+Chwop hnp 0 0.2p
+Lhsp hsxp hvcmi 1e9
+
+* hold network, n side
+XCHF1N hsxn hcfn cap_cmim w=50e-6 l=50e-6 m=1
+XCHF2N hsxn hcfn cap_cmim w=50e-6 l=50e-6 m=1
+XCHF3N hsxn hcfn cap_cmim w=50e-6 l=50e-6 m=1
+XCHF4N hsxn hcfn cap_cmim w=50e-6 l=50e-6 m=1
+XRHFN hcfn hnn 0 rppd w=10e-6 l=1.27e-6 m=1 b=0
+XCHS1N hsxn hcsn cap_cmim w=50e-6 l=50e-6 m=1
+XCHS2N hsxn hcsn cap_cmim w=50e-6 l=50e-6 m=1
+XCHS3N hsxn hcsn cap_cmim w=50e-6 l=50e-6 m=1
+XCHS4N hsxn hcsn cap_cmim w=50e-6 l=50e-6 m=1
+XRHSN hcsn hvcm 0 rppd w=10e-6 l=1.27e-6 m=1 b=0
+Chwsn hsxn 0 0.1p
+Chwon hnn 0 0.2p
+Lhsn hsxn hvcmi 1e9
+
+* next stage and comparators on the hold output
+XMHNP hnp hvbst hnsp 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
+XCHNP hnsp 0 cap_cmim w=25.82e-6 l=25.82e-6 m=1
+Chcp hnp 0 0.1p
+XMHNN hnn hvbst hnsn 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
+XCHNN hnsn 0 cap_cmim w=25.82e-6 l=25.82e-6 m=1
+Chcn hnn 0 0.1p
+Vhbst hvbst 0 {vbst}
+
+* bank Y samples: its summing nodes sit at VCMI through the reset switch
+XRHYP hsyp hvcmi 0 rppd w=1e-6 l=0.7e-6 m=1 b=0
+XCHYP hsyp hvcm cap_cmim w=141e-6 l=141e-6 m=1
+XRHYN hsyn hvcmi 0 rppd w=1e-6 l=0.7e-6 m=1 b=0
+XCHYN hsyn hvcm cap_cmim w=141e-6 l=141e-6 m=1
+
+* AMPLIFY INSTANCE
+Xa asxp asxn asyp asyn avoutp avoutn avcm avcmi aibias atx aty aext apd apark acm1 acm2 vdd 0 kb_opamp
+Vacm avcm_s 0 0.6
+Racm avcm_s avcm 10
+Vacmi avcmi_s 0 {vcmi}
+Racmi avcmi_s avcmi 10
+Baib 0 aibias I = 20u/300.15*(temper+273.15)*max(0, tanh((1.0-v(aibias))/0.05))
+Vatx atx 0 {vddd}
+Vaty aty 0 0
+Vaext aext 0 0
+Vapd apd 0 0
+Vapark apark 0 0
+Vacm1 acm1 0 0
+Vacm2 acm2 0 {vbst}
+
+* amplify loop break
+Vbap avoutp anp dc 0 ac 0
+Vban avoutn ann dc 0 ac 0 180
+Iiap 0 avoutp dc 0 ac 0
+Iian 0 avoutn dc 0 ac 0 180
+
+* amplify network, p side: CF1 in feedback, CF2 to CF4 on DAC switches, CS floating
+XCAF1P asxp acf1p cap_cmim w=50e-6 l=50e-6 m=1
+XRAF1P acf1p anp 0 rppd w=10e-6 l=1.27e-6 m=1 b=0
+XCAF2P asxp acf2p cap_cmim w=50e-6 l=50e-6 m=1
+XRAF2P acf2p avcm 0 rppd w=2e-6 l=0.885e-6 m=1 b=0
+XCAF3P asxp acf3p cap_cmim w=50e-6 l=50e-6 m=1
+XRAF3P acf3p avcm 0 rppd w=2e-6 l=0.885e-6 m=1 b=0
+XCAF4P asxp acf4p cap_cmim w=50e-6 l=50e-6 m=1
+XRAF4P acf4p avcm 0 rppd w=2e-6 l=0.885e-6 m=1 b=0
+XCAS1P asxp acsp cap_cmim w=50e-6 l=50e-6 m=1
+XCAS2P asxp acsp cap_cmim w=50e-6 l=50e-6 m=1
+XCAS3P asxp acsp cap_cmim w=50e-6 l=50e-6 m=1
+XCAS4P asxp acsp cap_cmim w=50e-6 l=50e-6 m=1
+* floating CS bottom plates: plate and open-switch junctions, wire load estimate
+Cabsp acsp 0 0.5p
+Rabsp acsp avcm 1e12
+Cawsp asxp 0 0.1p
+Cawop anp 0 0.2p
+Lasp asxp avcmi 1e9
+
+* amplify network, n side
+XCAF1N asxn acf1n cap_cmim w=50e-6 l=50e-6 m=1
+XRAF1N acf1n ann 0 rppd w=10e-6 l=1.27e-6 m=1 b=0
+XCAF2N asxn acf2n cap_cmim w=50e-6 l=50e-6 m=1
+XRAF2N acf2n avcm 0 rppd w=2e-6 l=0.885e-6 m=1 b=0
+XCAF3N asxn acf3n cap_cmim w=50e-6 l=50e-6 m=1
+XRAF3N acf3n avcm 0 rppd w=2e-6 l=0.885e-6 m=1 b=0
+XCAF4N asxn acf4n cap_cmim w=50e-6 l=50e-6 m=1
+XRAF4N acf4n avcm 0 rppd w=2e-6 l=0.885e-6 m=1 b=0
+XCAS1N asxn acsn cap_cmim w=50e-6 l=50e-6 m=1
+XCAS2N asxn acsn cap_cmim w=50e-6 l=50e-6 m=1
+XCAS3N asxn acsn cap_cmim w=50e-6 l=50e-6 m=1
+XCAS4N asxn acsn cap_cmim w=50e-6 l=50e-6 m=1
+Cabsn acsn 0 0.5p
+Rabsn acsn avcm 1e12
+Cawsn asxn 0 0.1p
+Cawon ann 0 0.2p
+Lasn asxn avcmi 1e9
+
+* next stage and comparators on the amplify output
+XMANP anp avbst ansp 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
+XCANP ansp 0 cap_cmim w=25.82e-6 l=25.82e-6 m=1
+Cacp anp 0 0.1p
+XMANN ann avbst ansn 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
+XCANN ansn 0 cap_cmim w=25.82e-6 l=25.82e-6 m=1
+Cacn ann 0 0.1p
+Vabst avbst 0 {vbst}
+
+XRAYP asyp avcmi 0 rppd w=1e-6 l=0.7e-6 m=1 b=0
+XCAYP asyp avcm cap_cmim w=141e-6 l=141e-6 m=1
+XRAYN asyn avcmi 0 rppd w=1e-6 l=0.7e-6 m=1 b=0
+XCAYN asyn avcm cap_cmim w=141e-6 l=141e-6 m=1
+
+* COMMON-MODE OPERATING POINT
+* The flying capacitors leave cmsense without a DC path. At DC the inductor
+* ties it to the level that the switched-capacitor loop settles to
+* (output common mode minus VCM plus vnom); above a few Hz it is open.
+Lhsrv xh.cmsense hsrv 1e9
+Bhsrv hsrv 0 V = (v(hvoutp)+v(hvoutn))/2 - v(hvcm) + v(xh.vnom)
+Lasrv xa.cmsense asrv 1e9
+Basrv asrv 0 V = (v(avoutp)+v(avoutn))/2 - v(avcm) + v(xa.vnom)
+
+* COMMON-MODE LOOP BREAK
+* replica of RG: its current is e/R for e = 1 V
+Vrep rep_a 0 dc 0.45 ac 0
+XRREP rep_a rep_b 0 rppd w=1e-6 l=7.5e-6 m=1 b=0
+Vrepm rep_b 0 dc 0.45
+Fhcm xh.cmsense xh.cmctl Vrepm 1
+Facm xa.cmsense xa.cmctl Vrepm 1
+Ihcm 0 xh.cmsense dc 0 ac 0
+Iacm 0 xa.cmsense dc 0 ac 0
+
+.control
+set num_threads=1
+save all
+
+* differential, voltage injection
+alter @vbhp[acmag] = 1
+alter @vbhn[acmag] = 1
+alter @vbap[acmag] = 1
+alter @vban[acmag] = 1
+ac dec 20 1 10g
+alter @vbhp[acmag] = 0
+alter @vbhn[acmag] = 0
+alter @vbap[acmag] = 0
+alter @vban[acmag] = 0
+
+* differential, current injection
+alter @iihp[acmag] = 1
+alter @iihn[acmag] = 1
+alter @iiap[acmag] = 1
+alter @iian[acmag] = 1
+ac dec 20 1 10g
+alter @iihp[acmag] = 0
+alter @iihn[acmag] = 0
+alter @iiap[acmag] = 0
+alter @iian[acmag] = 0
+
+* common mode, voltage injection across RG
+alter @vrep[acmag] = 1
+ac dec 20 1 10g
+alter @vrep[acmag] = 0
+
+* common mode, current injection at cmsense
+alter @ihcm[acmag] = 1
+alter @iacm[acmag] = 1
+ac dec 20 1 10g
+
+* LOOP GAINS
+let tvh = -ac1.v(hvoutp)/ac1.v(hnp)
+let tih = (1 - ac2.i(vbhp))/ac2.i(vbhp)
+let th = (tvh*tih - 1)/(tvh + tih + 2)
+let tva = -ac1.v(avoutp)/ac1.v(anp)
+let tia = (1 - ac2.i(vbap))/ac2.i(vbap)
+let ta = (tva*tia - 1)/(tva + tia + 2)
+let grep = ac3.i(vrepm)
+let tvch = -ac3.v(xh.cmsense)/(ac3.v(xh.cmsense) + 1)
+let ixch = grep*(v(xh.cmsense) - v(xh.cmctl))
+let tich = (1 - ixch)/ixch
+let tch = (tvch*tich - 1)/(tvch + tich + 2)
+let tvca = -ac3.v(xa.cmsense)/(ac3.v(xa.cmsense) + 1)
+let ixca = grep*(v(xa.cmsense) - v(xa.cmctl))
+let tica = (1 - ixca)/ixca
+let tca = (tvca*tica - 1)/(tvca + tica + 2)
+
+let th_db = db(th)
+let ta_db = db(ta)
+let tch_db = db(tch)
+let tca_db = db(tca)
+let th_ph = 180 + cph(th)*180/pi
+let ta_ph = 180 + cph(ta)*180/pi
+let tch_ph = 180 + cph(tch)*180/pi
+let tca_ph = 180 + cph(tca)*180/pi
+let adm = -(ac1.v(avoutp) - ac1.v(avoutn))/(ac1.v(asxp) - ac1.v(asxn))
+let adm_db = db(adm)
+
+meas ac ugf_h when th_db=0 fall=1
+meas ac ugf_a when ta_db=0 fall=1
+meas ac ugf_ch when tch_db=0 fall=1
+meas ac ugf_ca when tca_db=0 fall=1
+meas ac pm_h find th_ph at=ugf_h
+meas ac pm_a find ta_ph at=ugf_a
+meas ac pm_ch find tch_ph at=ugf_ch
+meas ac pm_ca find tca_ph at=ugf_ca
+meas ac a0 find adm_db at=1
+
+let pm_cm = min(pm_ch, pm_ca)
+let ugf_hold = ugf_h/1e6
+let ugf_amp = ugf_a/1e6
+echo "pm_hold_deg = $&pm_h"
+echo "pm_amplify_deg = $&pm_a"
+echo "pm_cm_deg = $&pm_cm"
+echo "a0_db = $&a0"
+echo "ugf_hold_mhz = $&ugf_hold"
+echo "ugf_amp_mhz = $&ugf_amp"
+.endc
+.end

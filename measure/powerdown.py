@@ -1,0 +1,41 @@
+import sys
+
+import numpy as np
+
+from .wave import MeasureError, average_current, column, crossings, load, run_folder
+
+PINS = ("vdd", "vddd", "ibias", "vrefp", "vrefn", "vrlp", "vrln", "vcm", "vcmi")
+SETTLE = 0.5e-6   # s after EN falls before the window opens
+WINDOW = 0.2e-6   # s, shortest window accepted
+
+
+def measure(data):
+    time = column(data, "time")
+    enable = column(data, "en")
+    falls = crossings(time, enable, 0.5 * (enable.max() + enable.min()), rising=False)
+    if len(falls) != 1:
+        raise MeasureError(f"EN falls {len(falls)} times, once expected")
+    start, stop = falls[0] + SETTLE, time[-1]
+    if stop - start < WINDOW:
+        raise MeasureError("the run ends too soon after power-down")
+    # magnitudes, so that a pin sourcing current cannot hide one sinking it
+    currents = {pin: abs(average_current(time, column(data, f"q_{pin}"), start, stop)) for pin in PINS}
+    figures = {"idd_ua": 1e6 * sum(currents.values())}
+    figures.update({f"i_{pin}_ua": 1e6 * value for pin, value in currents.items()})
+    return figures
+
+
+def main(argv):
+    folder = run_folder(argv)
+    figures = measure(load(folder / "powerdown.txt"))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except MeasureError as error:
+        print(f"power-down measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)

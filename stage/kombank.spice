@@ -1,0 +1,162 @@
+.subckt kombank VINP VINN VOUTP VOUTN VREFP VREFN VRLP VRLN VCM VCMI IBIAS CLK EN READY
++ D0 D1 D2 D3 D4 D5 BANK PHA VDD VDDD VSS
+
+* INPUT BUFFERS
+Xclkbuf clki CLK VDDD VSS sg13g2_buf_4
+Xenbuf eni EN VDDD VSS sg13g2_buf_1
+
+* WAKE-UP SEQUENCER
+* kb_wakeup is either the co-simulated RTL or its synthesized netlist, chosen by the bench.
+Xseq clki eni run_raw ready_raw VDDD VSS kb_wakeup
+Xrunbuf run run_raw VDDD VSS sg13g2_buf_2
+Xrdybuf ready ready_raw VDDD VSS sg13g2_buf_2
+Xpdinv pd run VDDD VSS sg13g2_inv_2
+Xparkinv park ready VDDD VSS sg13g2_inv_2
+
+* PHASES
+Xphases clki run ready bank rstx rsty smpx smpy hldx hldy prcx prcy ampx ampy tx ty ext lat cm1 cm2 ckp
++ VDDD VSS kb_phases
+
+* SUB-ADC
+Xladder VRLP VRLN pd t3 t5 t7 t9 t11 t13 VDD VSS kb_ladder
+Xcomp1 VOUTP VOUTN t3 t13 lat pd op1 on1 q1 VDD VSS kb_comp
+Xcomp2 VOUTP VOUTN t5 t11 lat pd op2 on2 q2 VDD VSS kb_comp
+Xcomp3 VOUTP VOUTN t7 t9 lat pd op3 on3 q3 VDD VSS kb_comp
+Xcomp4 VOUTP VOUTN t9 t7 lat pd op4 on4 q4 VDD VSS kb_comp
+Xcomp5 VOUTP VOUTN t11 t5 lat pd op5 on5 q5 VDD VSS kb_comp
+Xcomp6 VOUTP VOUTN t13 t3 lat pd op6 on6 q6 VDD VSS kb_comp
+
+* DAC DECODE
+Xdacdrv op1 op2 op3 op4 op5 op6 on1 on2 on3 on4 on5 on6
++ ampx ampy smpx smpy dpx1 dpx2 dpx3 dnx1 dnx2 dnx3 dzx1 dzx2 dzx3
++ dpy1 dpy2 dpy3 dny1 dny2 dny3 dzy1 dzy2 dzy3 pha VDDD VSS kb_dacdrv
+
+* GATE BOOSTER
+Xboost ckp run rstx hldx prcx smpx dpx1 dpx2 dpx3 dnx1 dnx2 dnx3 dzx1 dzx2 dzx3
++ rsty hldy prcy smpy dpy1 dpy2 dpy3 dny1 dny2 dny3 dzy1 dzy2 dzy3 cm1 cm2
++ rstx_b hldx_b prcx_b smpx_b dpx1_b dpx2_b dpx3_b dnx1_b dnx2_b dnx3_b dzx1_b dzx2_b dzx3_b
++ rsty_b hldy_b prcy_b smpy_b dpy1_b dpy2_b dpy3_b dny1_b dny2_b dny3_b dzy1_b dzy2_b dzy3_b cm1_b cm2_b vbst VDD VSS kb_boost
+
+* INPUT SWITCHES
+Xbootxp VINP bcsxp smpx VDD VSS kb_bootsw
+Xbootxn VINN bcsxn smpx VDD VSS kb_bootsw
+Xbootyp VINP bcsyp smpy VDD VSS kb_bootsw
+Xbootyn VINN bcsyn smpy VDD VSS kb_bootsw
+
+* BANKS
+Xbanks bcsxp bcsxn bcsyp bcsyn sxp sxn syp syn VOUTP VOUTN VREFP VREFN VCM VCMI
++ rstx_b hldx_b prcx_b smpx_b dpx1_b dpx2_b dpx3_b dnx1_b dnx2_b dnx3_b dzx1_b dzx2_b dzx3_b
++ rsty_b hldy_b prcy_b smpy_b dpy1_b dpy2_b dpy3_b dny1_b dny2_b dny3_b dzy1_b dzy2_b dzy3_b VSS kb_banks
+
+* OP-AMP
+Xopamp sxp sxn syp syn VOUTP VOUTN VCM VCMI IBIAS tx ty ext pd park cm1_b cm2_b VDD VSS kb_opamp
+
+* OUTPUT BUFFERS
+Xdbuf0 D0 q1 VDDD VSS sg13g2_buf_2
+Xdbuf1 D1 q2 VDDD VSS sg13g2_buf_2
+Xdbuf2 D2 q3 VDDD VSS sg13g2_buf_2
+Xdbuf3 D3 q4 VDDD VSS sg13g2_buf_2
+Xdbuf4 D4 q5 VDDD VSS sg13g2_buf_2
+Xdbuf5 D5 q6 VDDD VSS sg13g2_buf_2
+Xbankbuf BANK bank VDDD VSS sg13g2_buf_2
+Xphabuf PHA pha VDDD VSS sg13g2_buf_4
+Xreadybuf READY ready VDDD VSS sg13g2_buf_2
+
+* WIRE LOADS BETWEEN BLOCKS
+* Estimates until the stage is drawn.
+Cw_sxp sxp VSS 30f
+Cw_sxn sxn VSS 30f
+Cw_syp syp VSS 30f
+Cw_syn syn VSS 30f
+Cw_outp VOUTP VSS 100f
+Cw_outn VOUTN VSS 100f
+Cw_bcsxp bcsxp VSS 30f
+Cw_bcsxn bcsxn VSS 30f
+Cw_bcsyp bcsyp VSS 30f
+Cw_bcsyn bcsyn VSS 30f
+Cw_rstx_b rstx_b VSS 20f
+Cw_hldx_b hldx_b VSS 20f
+Cw_prcx_b prcx_b VSS 20f
+Cw_smpx_b smpx_b VSS 20f
+Cw_dpx1_b dpx1_b VSS 20f
+Cw_dpx2_b dpx2_b VSS 20f
+Cw_dpx3_b dpx3_b VSS 20f
+Cw_dnx1_b dnx1_b VSS 20f
+Cw_dnx2_b dnx2_b VSS 20f
+Cw_dnx3_b dnx3_b VSS 20f
+Cw_dzx1_b dzx1_b VSS 20f
+Cw_dzx2_b dzx2_b VSS 20f
+Cw_dzx3_b dzx3_b VSS 20f
+Cw_rsty_b rsty_b VSS 20f
+Cw_hldy_b hldy_b VSS 20f
+Cw_prcy_b prcy_b VSS 20f
+Cw_smpy_b smpy_b VSS 20f
+Cw_dpy1_b dpy1_b VSS 20f
+Cw_dpy2_b dpy2_b VSS 20f
+Cw_dpy3_b dpy3_b VSS 20f
+Cw_dny1_b dny1_b VSS 20f
+Cw_dny2_b dny2_b VSS 20f
+Cw_dny3_b dny3_b VSS 20f
+Cw_dzy1_b dzy1_b VSS 20f
+Cw_dzy2_b dzy2_b VSS 20f
+Cw_dzy3_b dzy3_b VSS 20f
+Cw_cm1_b cm1_b VSS 20f
+Cw_cm2_b cm2_b VSS 20f
+Cw_rstx rstx VSS 10f
+Cw_rsty rsty VSS 10f
+Cw_smpx smpx VSS 10f
+Cw_smpy smpy VSS 10f
+Cw_hldx hldx VSS 10f
+Cw_hldy hldy VSS 10f
+Cw_prcx prcx VSS 10f
+Cw_prcy prcy VSS 10f
+Cw_ampx ampx VSS 10f
+Cw_ampy ampy VSS 10f
+Cw_tx tx VSS 10f
+Cw_ty ty VSS 10f
+Cw_ext ext VSS 10f
+Cw_lat lat VSS 10f
+Cw_cm1 cm1 VSS 10f
+Cw_cm2 cm2 VSS 10f
+Cw_ckp ckp VSS 10f
+Cw_pd pd VSS 10f
+Cw_park park VSS 10f
+Cw_run run VSS 10f
+Cw_ready ready VSS 10f
+Cw_op1 op1 VSS 5f
+Cw_on1 on1 VSS 5f
+Cw_op2 op2 VSS 5f
+Cw_on2 on2 VSS 5f
+Cw_op3 op3 VSS 5f
+Cw_on3 on3 VSS 5f
+Cw_op4 op4 VSS 5f
+Cw_on4 on4 VSS 5f
+Cw_op5 op5 VSS 5f
+Cw_on5 on5 VSS 5f
+Cw_op6 op6 VSS 5f
+Cw_on6 on6 VSS 5f
+Cw_dpx1 dpx1 VSS 5f
+Cw_dpx2 dpx2 VSS 5f
+Cw_dpx3 dpx3 VSS 5f
+Cw_dnx1 dnx1 VSS 5f
+Cw_dnx2 dnx2 VSS 5f
+Cw_dnx3 dnx3 VSS 5f
+Cw_dzx1 dzx1 VSS 5f
+Cw_dzx2 dzx2 VSS 5f
+Cw_dzx3 dzx3 VSS 5f
+Cw_dpy1 dpy1 VSS 5f
+Cw_dpy2 dpy2 VSS 5f
+Cw_dpy3 dpy3 VSS 5f
+Cw_dny1 dny1 VSS 5f
+Cw_dny2 dny2 VSS 5f
+Cw_dny3 dny3 VSS 5f
+Cw_dzy1 dzy1 VSS 5f
+Cw_dzy2 dzy2 VSS 5f
+Cw_dzy3 dzy3 VSS 5f
+Cw_t3 t3 VSS 10f
+Cw_t5 t5 VSS 10f
+Cw_t7 t7 VSS 10f
+Cw_t9 t9 VSS 10f
+Cw_t11 t11 VSS 10f
+Cw_t13 t13 VSS 10f
+.ends kombank
