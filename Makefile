@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kombank.toml
 CORNER ?= tt
 
-.PHONY: all build netlist rtl sequencer sequencer-bench stage test signoff block clean
+.PHONY: all build netlist rtl sequencer sequencer-bench stage test signoff block blocks clean
 
 # STAGE AT ONE CORNER
 all: stage
@@ -70,3 +70,7 @@ block:
 
 clean:
 	rm -rf build
+
+# BLOCK DECKS AT THEIR CORNERS, RECORDED IN runs/blocks.txt
+blocks: netlist sequencer
+	$(PYTHON) tools/record_blocks.py --run

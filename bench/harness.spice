@@ -8,7 +8,7 @@ Vrefn vrefn_s 0 0.35
 Vrlp vrlp_s 0 0.85
 Vrln vrln_s 0 0.35
 Vcm vcm_s 0 0.6
-Vcmi vcmi_s 0 0.675
+Vcmi vcmi_s 0 0.6
 Rrefp vrefp_s vrefp 10
 Rrefn vrefn_s vrefn 10
 Rrlp vrlp_s vrlp 10
@@ -32,10 +32,10 @@ Rinn vinn_s vinn 50
 * NEXT STAGE
 * 1 pF behind a boosted switch that closes while PHA is high, plus 0.1 pF of comparators. The far
 * plates float while PHA is low, so each residue meets the charge of the one before.
+* The next stage's own booster is a supply here, driving one channel of the stage's boost driver.
 Vvnext vnext 0 {vdd}
-Xnextboost clk_s vnext pha 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ gnext nc1 nc2 nc3 nc4 nc5 nc6 nc7 nc8 nc9 nc10 nc11 nc12 nc13 nc14 nc15 nc16 nc17 nc18 nc19 nc20
-+ nc21 nc22 nc23 nc24 nc25 nc26 nc27 vbnext vnext 0 kb_boost
+Vvbnext vbnext 0 {vdd+0.5}
+Xnextdrv pha gnext vbnext vnext 0 kb_boost_drv wpo=3u wno=2u
 XMnextp voutp gnext nextp 0 sg13_lv_nmos w=10u l=0.13u ng=2
 XMnextn voutn gnext nextn 0 sg13_lv_nmos w=10u l=0.13u ng=2
 XCnextp nextp vcm_s cap_cmim w=25.8u l=25.8u

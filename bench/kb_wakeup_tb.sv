@@ -3,7 +3,6 @@
 
 module kb_wakeup_tb;
 
-  localparam int SETTLE = 12;
   localparam real PERIOD = 50.0;
 
   logic clk = 1'b0;
@@ -12,7 +11,7 @@ module kb_wakeup_tb;
   int failures = 0;
   int checks = 0;
 
-  kb_wakeup #(.SETTLE(SETTLE)) dut (.clk(clk), .en(en), .run(run), .ready(ready));
+  kb_wakeup dut (.clk(clk), .en(en), .run(run), .ready(ready));
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -49,13 +48,13 @@ module kb_wakeup_tb;
     @(posedge clk); #1 expect_state(1'b0, 1'b0, "one edge after EN");
     @(posedge clk); #1 expect_state(1'b1, 1'b0, "two edges after EN");
     cycles = 0;
-    while (!ready && cycles < 3 * SETTLE) begin
+    while (!ready && cycles < 3 * dut.SETTLE) begin
       @(posedge clk); #1 cycles++;
     end
     checks++;
-    if (cycles != SETTLE) begin
+    if (cycles != dut.SETTLE) begin
       failures++;
-      $display("FAIL READY after %0d cycles of RUN, expected %0d", cycles, SETTLE);
+      $display("FAIL READY after %0d cycles of RUN, expected %0d", cycles, dut.SETTLE);
     end
     repeat (5) @(posedge clk);
     #1 expect_state(1'b1, 1'b1, "held awake");

@@ -1,11 +1,7 @@
 kb_opamp loop gain in hold and amplify
-* Xh holds (feedback factor near 1/2, extra path on), Xa amplifies (near 1/4,
-* whole tail in path X). Both loops are broken at the op-amp outputs with
-* Middlebrook's voltage and current injections. The common-mode loop is broken
-* across the op-amp's own gate resistor RG: a current copied from a replica
-* rppd stands for a 1 V series source, so no node inside the cell is cut.
 
-.param vcmi=0.68 vbst={vdd+0.5}
+* VCMI is 0.60 V because at 0.65 V the input pair drops below 0.12 V of Vds at ss_hot.
+.param vcmi=0.60 vbst={vdd+0.5}
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -25,7 +21,7 @@ Vhpark hpark 0 0
 Vhcm1 hcm1 0 {vbst}
 Vhcm2 hcm2 0 0
 
-* hold loop break
+* hold loop break, Middlebrook voltage and current injection
 Vbhp hvoutp hnp dc 0 ac 0
 Vbhn hvoutn hnn dc 0 ac 0 180
 Iihp 0 hvoutp dc 0 ac 0
@@ -42,9 +38,10 @@ XCHS2P hsxp hcsp cap_cmim w=50e-6 l=50e-6 m=1
 XCHS3P hsxp hcsp cap_cmim w=50e-6 l=50e-6 m=1
 XCHS4P hsxp hcsp cap_cmim w=50e-6 l=50e-6 m=1
 XRHSP hcsp hvcm 0 rppd w=10e-6 l=1.27e-6 m=1 b=0
+* wire load estimates
 Chwsp hsxp 0 0.1p
 Chwop hnp 0 0.2p
-Lhsp hsxp hvcmi 1e9
+Lhsp hsxp hdcp 1e9
 
 * hold network, n side
 XCHF1N hsxn hcfn cap_cmim w=50e-6 l=50e-6 m=1
@@ -57,9 +54,10 @@ XCHS2N hsxn hcsn cap_cmim w=50e-6 l=50e-6 m=1
 XCHS3N hsxn hcsn cap_cmim w=50e-6 l=50e-6 m=1
 XCHS4N hsxn hcsn cap_cmim w=50e-6 l=50e-6 m=1
 XRHSN hcsn hvcm 0 rppd w=10e-6 l=1.27e-6 m=1 b=0
+* wire load estimates
 Chwsn hsxn 0 0.1p
 Chwon hnn 0 0.2p
-Lhsn hsxn hvcmi 1e9
+Lhsn hsxn hdcn 1e9
 
 * next stage and comparators on the hold output
 XMHNP hnp hvbst hnsp 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
@@ -111,11 +109,13 @@ XCAS2P asxp acsp cap_cmim w=50e-6 l=50e-6 m=1
 XCAS3P asxp acsp cap_cmim w=50e-6 l=50e-6 m=1
 XCAS4P asxp acsp cap_cmim w=50e-6 l=50e-6 m=1
 * floating CS bottom plates: plate and open-switch junctions, wire load estimate
+* (the 1 Tohm only gives the plates a DC path)
 Cabsp acsp 0 0.5p
 Rabsp acsp avcm 1e12
+* wire load estimates
 Cawsp asxp 0 0.1p
 Cawop anp 0 0.2p
-Lasp asxp avcmi 1e9
+Lasp asxp adcp 1e9
 
 * amplify network, n side
 XCAF1N asxn acf1n cap_cmim w=50e-6 l=50e-6 m=1
@@ -132,9 +132,10 @@ XCAS3N asxn acsn cap_cmim w=50e-6 l=50e-6 m=1
 XCAS4N asxn acsn cap_cmim w=50e-6 l=50e-6 m=1
 Cabsn acsn 0 0.5p
 Rabsn acsn avcm 1e12
+* wire load estimates
 Cawsn asxn 0 0.1p
 Cawon ann 0 0.2p
-Lasn asxn avcmi 1e9
+Lasn asxn adcn 1e9
 
 * next stage and comparators on the amplify output
 XMANP anp avbst ansp 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
@@ -150,6 +151,15 @@ XCAYP asyp avcm cap_cmim w=141e-6 l=141e-6 m=1
 XRAYN asyn avcmi 0 rppd w=1e-6 l=0.7e-6 m=1 b=0
 XCAYN asyn avcm cap_cmim w=141e-6 l=141e-6 m=1
 
+* DIFFERENTIAL OPERATING POINT
+* The summing nodes float between capacitors. At DC the inductors feed them
+* from VCMI with half of the output difference, as the charge on CF would,
+* so that the operating point is closed-loop and not a balance of mismatch.
+Bhdcp hdcp 0 V = v(hvcmi) + 0.25*(v(hvoutp) - v(hvoutn))
+Bhdcn hdcn 0 V = v(hvcmi) - 0.25*(v(hvoutp) - v(hvoutn))
+Badcp adcp 0 V = v(avcmi) + 0.25*(v(avoutp) - v(avoutn))
+Badcn adcn 0 V = v(avcmi) - 0.25*(v(avoutp) - v(avoutn))
+
 * COMMON-MODE OPERATING POINT
 * The flying capacitors leave cmsense without a DC path. At DC the inductor
 * ties it to the level that the switched-capacitor loop settles to
@@ -160,7 +170,10 @@ Lasrv xa.cmsense asrv 1e9
 Basrv asrv 0 V = (v(avoutp)+v(avoutn))/2 - v(avcm) + v(xa.vnom)
 
 * COMMON-MODE LOOP BREAK
-* replica of RG: its current is e/R for e = 1 V
+* The CM loop closes inside the cell, so it is broken across the gate
+* resistor RG. The current of a replica rppd driven by 1 V is copied across
+* RG, which equals a 1 V source in series with it. Its AC current also gives
+* the conductance for the current-injection run.
 Vrep rep_a 0 dc 0.45 ac 0
 XRREP rep_a rep_b 0 rppd w=1e-6 l=7.5e-6 m=1 b=0
 Vrepm rep_b 0 dc 0.45
@@ -168,6 +181,9 @@ Fhcm xh.cmsense xh.cmctl Vrepm 1
 Facm xa.cmsense xa.cmctl Vrepm 1
 Ihcm 0 xh.cmsense dc 0 ac 0
 Iacm 0 xa.cmsense dc 0 ac 0
+
+.nodeset v(hvoutp)=0.6 v(hvoutn)=0.6 v(avoutp)=0.6 v(avoutn)=0.6
+.nodeset v(hsxp)={vcmi} v(hsxn)={vcmi} v(asxp)={vcmi} v(asxn)={vcmi}
 
 .control
 set num_threads=1
@@ -226,28 +242,51 @@ let th_db = db(th)
 let ta_db = db(ta)
 let tch_db = db(tch)
 let tca_db = db(tca)
-let th_ph = 180 + cph(th)*180/pi
-let ta_ph = 180 + cph(ta)*180/pi
-let tch_ph = 180 + cph(tch)*180/pi
-let tca_ph = 180 + cph(tca)*180/pi
+* phase margin from the principal phase, so that a lag past 180 degrees reads negative
+let th_ph = 180 + ph(th)*180/pi
+let ta_ph = 180 + ph(ta)*180/pi
+let tch_ph = 180 + ph(tch)*180/pi
+let tca_ph = 180 + ph(tca)*180/pi
 let adm = -(ac1.v(avoutp) - ac1.v(avoutn))/(ac1.v(asxp) - ac1.v(asxn))
 let adm_db = db(adm)
 
-meas ac ugf_h when th_db=0 fall=1
-meas ac ugf_a when ta_db=0 fall=1
-meas ac ugf_ch when tch_db=0 fall=1
-meas ac ugf_ca when tca_db=0 fall=1
-meas ac pm_h find th_ph at=ugf_h
-meas ac pm_a find ta_ph at=ugf_a
-meas ac pm_ch find tch_ph at=ugf_ch
-meas ac pm_ca find tca_ph at=ugf_ca
-meas ac a0 find adm_db at=1
-
-let pm_cm = min(pm_ch, pm_ca)
-let ugf_hold = ugf_h/1e6
-let ugf_amp = ugf_a/1e6
-echo "pm_hold_deg = $&pm_h"
-echo "pm_amplify_deg = $&pm_a"
+* first 0 dB crossing above 10 kHz, interpolated on a log frequency scale
+let freq = real(frequency)
+let npts = length(freq)
+foreach name th ta tch tca
+  let gdb = {$name}_db
+  let gph = {$name}_ph
+  let k = 0
+  let found = 0
+  while k < npts - 1
+    if found = 0
+      if freq[k] ge 1e4
+        if gdb[k] ge 0
+          if gdb[k+1] lt 0
+            let t = gdb[k]/(gdb[k] - gdb[k+1])
+            let lf = log10(freq[k]) + t*(log10(freq[k+1]) - log10(freq[k]))
+            let u = 10^lf
+            let p = gph[k] + t*(gph[k+1] - gph[k])
+            let found = 1
+          end
+        end
+      end
+    end
+    let k = k + 1
+  end
+  if found = 0
+    let u = 0
+    let p = -999
+  end
+  let ugf_{$name} = u
+  let pm_{$name} = p - 360*(p gt 180)
+end
+let pm_cm = min(pm_tch, pm_tca)
+let ugf_hold = ugf_th/1e6
+let ugf_amp = ugf_ta/1e6
+let a0 = adm_db[0]
+echo "pm_hold_deg = $&pm_th"
+echo "pm_amplify_deg = $&pm_ta"
 echo "pm_cm_deg = $&pm_cm"
 echo "a0_db = $&a0"
 echo "ugf_hold_mhz = $&ugf_hold"

@@ -3,7 +3,6 @@ kombank bank matching: two levels for each bank inside code 0, after wake-up
 .include stage/kb_wakeup_cosim.spice
 .model kb_wakeup_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kb_wakeup.vvp"] delay=10p
 
-.param tstop=1400n
 
 .include bench/harness.spice
 
@@ -15,11 +14,12 @@ Ven en 0 pwl(0 0 10n 0 10.1n {vddd})
 Vinp vinp_s 0 pwl(0 0.615 2n 0.615 2.5n 0.585 102n 0.585 102.5n 0.615 202n 0.615) r=2n
 Vinn vinn_s 0 pwl(0 0.585 2n 0.585 2.5n 0.615 102n 0.615 102.5n 0.585 202n 0.585) r=2n
 
-.option method=gear reltol=1e-4
+.option method=gear xtrtol=7
+.tran 0.1n 1000n
 .control
 set num_threads=1
 save v(clk_s) v(en) v(pha) v(bank) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(voutp) v(voutn) v(vinp_s) v(vinn_s)
-tran 0.1n {tstop}
+run
 let clk = v(clk_s)
 let en = v(en)
 let pha = v(pha)

@@ -2,8 +2,7 @@ kombank power-down current: awake, then EN low with the clock running
 .include stage/kombank.spice
 .include build/seq/kb_wakeup_syn.spice
 
-.param toff=1000n
-.param tstop=1800n
+.param toff=700n
 
 .include bench/harness.spice
 
@@ -13,11 +12,12 @@ Ven en 0 pwl(0 0 10n 0 10.1n {vddd} {toff} {vddd} {toff+100p} 0)
 Vinp vinp_s 0 0.7
 Vinn vinn_s 0 0.5
 
-.option method=gear reltol=1e-4
+.option method=gear xtrtol=7
+.tran 0.1n 1400n
 .control
 set num_threads=1
 save v(en) i(vvdd) i(vvddd) i(vrefp) i(vrefn) i(vrlp) i(vrln) i(vcm) i(vcmi) i(vibias)
-tran 0.1n {tstop}
+run
 let en = v(en)
 let q_vdd = integ(-i(vvdd))
 let q_vddd = integ(-i(vvddd))

@@ -4,7 +4,6 @@ kombank stage: wake-up from power-down, then 32 levels that cover every code
 .model kb_wakeup_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kb_wakeup.vvp"] delay=10p
 
 .param ten=100n
-.param tstop=3700n
 
 .include bench/harness.spice
 
@@ -85,16 +84,17 @@ Vinn vinn_s 0 pwl(
 + 1600n 0.79355) r=0
 
 * START IN POWER-DOWN
-* Outputs preset to a rail, as after a long power-down with leakage.
-.ic v(voutp)=0 v(voutn)=0
+* Outputs and the CMFB sense node preset to a rail, as after a long power-down with leakage.
+.ic v(voutp)=0 v(voutn)=0 v(xdut.xopamp.cmsense)=0
 
-.option method=gear reltol=1e-4
+.option method=gear xtrtol=7
+.tran 0.1n 3700n
 .control
 set num_threads=1
 save v(clk_s) v(en) v(pha) v(bank) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(voutp) v(voutn) v(vinp_s) v(vinn_s)
 + v(vdd) v(vddd) v(vrefp) v(vrefn) v(vrlp) v(vrln) v(vcm) v(vcmi) v(ibias)
 + i(vvdd) i(vvddd) i(vrefp) i(vrefn) i(vrlp) i(vrln) i(vcm) i(vcmi) i(vibias)
-tran 0.1n {tstop}
+run
 let clk = v(clk_s)
 let en = v(en)
 let pha = v(pha)

@@ -23,19 +23,23 @@ At CLK rise the following happens in this order:
 #. ``smp`` of the sampling bank falls (input switch and CF to VCM open).
 #. ``prc`` of the bank that was amplifying falls (CF1 leaves the output),
    after the next stage's switch has opened.
-#. After the non-overlap gap, ``hld`` and ``prc`` of the new bank rise,
-   ``ext`` rises, and the tail moves: the new bank's ``t`` rises and the old
+#. After the non-overlap gap, ``hld``, ``hcs`` and ``prc`` of the new bank
+   rise, ``ext`` rises, and the tail moves: the new bank's ``t`` rises and the old
    one's falls about 0.5 ns later, so the tail source never opens.
 #. After the same gap, ``rst`` and ``smp`` of the bank that was amplifying
    rise, and it starts sampling.
 
-At CLK fall ``hld`` and ``ext`` fall (CS floats and CF2 to CF4 leave the
-output), ``lat`` and ``amp`` rise after the gap, the comparators decide, and
-the DAC drives follow their rails. PHA rises only once every comparator has
-decided and the code has passed the DAC decode.
+At CLK fall ``hcs`` falls first and CS floats. About 0.3 ns later ``hld``
+and ``ext`` fall and CF2 to CF4 leave the output. Because CS is already open
+when the output switches inject their channel charge, that charge no longer
+depends on the held value. ``lat`` and ``amp`` rise after the gap that
+follows ``hld``, the comparators decide, and the DAC drives follow their
+rails. PHA rises only once every comparator has decided and the code has
+passed the DAC decode.
 
 The non-overlap gap is at least 0.4 ns at ff_hot and must cover the path
-from ``smp`` through kb_dacdrv and kb_boost to the DAC switches.
+from ``smp`` through kb_dacdrv and kb_boost to the DAC switches. ``hcs``
+falls at least 0.2 ns before ``hld`` at ff_hot.
 
 Reset states
 ------------
@@ -46,8 +50,8 @@ State               Phases
 power-down (RUN=0)  ``rstx``, ``rsty`` high; every other phase low; the
                     divider and all latches reset
 reset (READY=0)     ``rstx``, ``rsty``, ``smpx``, ``smpy`` and ``ext``
-                    high; ``hld``, ``prc``, ``amp``, ``tx``, ``ty`` and
-                    ``lat`` low; ``cm1``, ``cm2`` and ``ckp`` running
+                    high; ``hld``, ``hcs``, ``prc``, ``amp``, ``tx``,
+                    ``ty`` and ``lat`` low; ``cm1``, ``cm2`` and ``ckp`` running
 run (READY=1)       as in Clocking
 ==================  ====================================================
 
@@ -67,8 +71,10 @@ rstx   out  summing-node reset of bank X (sample phase, opens first)
 rsty   out  same for bank Y
 smpx   out  input switch and CF to VCM of bank X (sample phase)
 smpy   out  same for bank Y
-hldx   out  hold of bank X: CS to VCM, CF2 to CF4 to the output
+hldx   out  hold of bank X: CF2 to CF4 to the output
 hldy   out  same for bank Y
+hcsx   out  hold of bank X: CS to VCM, opens before ``hldx``
+hcsy   out  same for bank Y
 prcx   out  CF1 of bank X on the output (hold and amplify)
 prcy   out  same for bank Y
 ampx   out  amplify window of bank X, to kb_dacdrv
@@ -167,19 +173,20 @@ kb_boost
 Charge pump for the boosted rail VBST and one level-shifting driver for
 each boosted phase. Each input ``NAME`` gives the output ``NAME_b``.
 
-==============  ===  ===================================================
-Port            Dir  Use
-==============  ===  ===================================================
-ckp             in   pump clock
-run             in   pump on; low lets VBST fall to VDD
-rstx .. dzy3    in   26 bank phases: rstx hldx prcx smpx dpx1 dpx2 dpx3
-                     dnx1 dnx2 dnx3 dzx1 dzx2 dzx3, then the same for y
-cm1, cm2        in   CMFB phases
-rstx_b .. cm2_b out  the 28 boosted phases in the same order
-vbst            out  boosted rail, for observation
-vdd             pwr
-vss             pwr
-==============  ===  ===================================================
+================  ===  =================================================
+Port              Dir  Use
+================  ===  =================================================
+ckp               in   pump clock
+run               in   pump on; low lets VBST fall to VDD
+rstx .. dzy3      in   26 bank phases: rstx hldx prcx smpx dpx1 dpx2 dpx3
+                       dnx1 dnx2 dnx3 dzx1 dzx2 dzx3, then the same for y
+cm1, cm2          in   CMFB phases
+hcsx, hcsy        in   CS hold phases
+rstx_b .. hcsy_b  out  the 30 boosted phases in the same order
+vbst              out  boosted rail, for observation
+vdd               pwr
+vss               pwr
+================  ===  =================================================
 
 kb_bootsw
 ---------
@@ -211,6 +218,7 @@ vrefp vrefn vcm vcmi       in   references
 rstx_b .. dzx3_b           in   13 boosted phases of bank X, in the
                                 kb_boost order
 rsty_b .. dzy3_b           in   the same for bank Y
+hcsx_b hcsy_b              in   CS to VCM of bank X and bank Y
 vss                        pwr  substrate
 =========================  ===  ========================================
 

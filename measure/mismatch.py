@@ -5,7 +5,7 @@ import numpy as np
 from . import conversion
 from .wave import MeasureError, load, run_folder
 
-USED = 8   # the last conversions: two levels, twice, in each bank
+USED = 4   # the last conversions: two levels in each bank
 
 
 def bank_line(conv, select):

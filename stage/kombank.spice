@@ -9,12 +9,12 @@ Xenbuf eni EN VDDD VSS sg13g2_buf_1
 * kb_wakeup is either the co-simulated RTL or its synthesized netlist, chosen by the bench.
 Xseq clki eni run_raw ready_raw VDDD VSS kb_wakeup
 Xrunbuf run run_raw VDDD VSS sg13g2_buf_2
-Xrdybuf ready ready_raw VDDD VSS sg13g2_buf_2
+Xrdybuf ready_core ready_raw VDDD VSS sg13g2_buf_2
 Xpdinv pd run VDDD VSS sg13g2_inv_2
-Xparkinv park ready VDDD VSS sg13g2_inv_2
+Xparkinv park ready_core VDDD VSS sg13g2_inv_2
 
 * PHASES
-Xphases clki run ready bank rstx rsty smpx smpy hldx hldy prcx prcy ampx ampy tx ty ext lat cm1 cm2 ckp
+Xphases clki run ready_core bank_core rstx rsty smpx smpy hldx hldy hcsx hcsy prcx prcy ampx ampy tx ty ext lat cm1 cm2 ckp
 + VDDD VSS kb_phases
 
 * SUB-ADC
@@ -29,13 +29,13 @@ Xcomp6 VOUTP VOUTN t13 t3 lat pd op6 on6 q6 VDD VSS kb_comp
 * DAC DECODE
 Xdacdrv op1 op2 op3 op4 op5 op6 on1 on2 on3 on4 on5 on6
 + ampx ampy smpx smpy dpx1 dpx2 dpx3 dnx1 dnx2 dnx3 dzx1 dzx2 dzx3
-+ dpy1 dpy2 dpy3 dny1 dny2 dny3 dzy1 dzy2 dzy3 pha VDDD VSS kb_dacdrv
++ dpy1 dpy2 dpy3 dny1 dny2 dny3 dzy1 dzy2 dzy3 pha_core VDDD VSS kb_dacdrv
 
 * GATE BOOSTER
 Xboost ckp run rstx hldx prcx smpx dpx1 dpx2 dpx3 dnx1 dnx2 dnx3 dzx1 dzx2 dzx3
-+ rsty hldy prcy smpy dpy1 dpy2 dpy3 dny1 dny2 dny3 dzy1 dzy2 dzy3 cm1 cm2
++ rsty hldy prcy smpy dpy1 dpy2 dpy3 dny1 dny2 dny3 dzy1 dzy2 dzy3 cm1 cm2 hcsx hcsy
 + rstx_b hldx_b prcx_b smpx_b dpx1_b dpx2_b dpx3_b dnx1_b dnx2_b dnx3_b dzx1_b dzx2_b dzx3_b
-+ rsty_b hldy_b prcy_b smpy_b dpy1_b dpy2_b dpy3_b dny1_b dny2_b dny3_b dzy1_b dzy2_b dzy3_b cm1_b cm2_b vbst VDD VSS kb_boost
++ rsty_b hldy_b prcy_b smpy_b dpy1_b dpy2_b dpy3_b dny1_b dny2_b dny3_b dzy1_b dzy2_b dzy3_b cm1_b cm2_b hcsx_b hcsy_b vbst VDD VSS kb_boost
 
 * INPUT SWITCHES
 Xbootxp VINP bcsxp smpx VDD VSS kb_bootsw
@@ -46,7 +46,7 @@ Xbootyn VINN bcsyn smpy VDD VSS kb_bootsw
 * BANKS
 Xbanks bcsxp bcsxn bcsyp bcsyn sxp sxn syp syn VOUTP VOUTN VREFP VREFN VCM VCMI
 + rstx_b hldx_b prcx_b smpx_b dpx1_b dpx2_b dpx3_b dnx1_b dnx2_b dnx3_b dzx1_b dzx2_b dzx3_b
-+ rsty_b hldy_b prcy_b smpy_b dpy1_b dpy2_b dpy3_b dny1_b dny2_b dny3_b dzy1_b dzy2_b dzy3_b VSS kb_banks
++ rsty_b hldy_b prcy_b smpy_b dpy1_b dpy2_b dpy3_b dny1_b dny2_b dny3_b dzy1_b dzy2_b dzy3_b hcsx_b hcsy_b VSS kb_banks
 
 * OP-AMP
 Xopamp sxp sxn syp syn VOUTP VOUTN VCM VCMI IBIAS tx ty ext pd park cm1_b cm2_b VDD VSS kb_opamp
@@ -58,9 +58,9 @@ Xdbuf2 D2 q3 VDDD VSS sg13g2_buf_2
 Xdbuf3 D3 q4 VDDD VSS sg13g2_buf_2
 Xdbuf4 D4 q5 VDDD VSS sg13g2_buf_2
 Xdbuf5 D5 q6 VDDD VSS sg13g2_buf_2
-Xbankbuf BANK bank VDDD VSS sg13g2_buf_2
-Xphabuf PHA pha VDDD VSS sg13g2_buf_4
-Xreadybuf READY ready VDDD VSS sg13g2_buf_2
+Xbankbuf BANK bank_core VDDD VSS sg13g2_buf_2
+Xphabuf PHA pha_core VDDD VSS sg13g2_buf_4
+Xreadybuf READY ready_core VDDD VSS sg13g2_buf_2
 
 * WIRE LOADS BETWEEN BLOCKS
 * Estimates until the stage is drawn.
@@ -102,12 +102,16 @@ Cw_dzy2_b dzy2_b VSS 20f
 Cw_dzy3_b dzy3_b VSS 20f
 Cw_cm1_b cm1_b VSS 20f
 Cw_cm2_b cm2_b VSS 20f
+Cw_hcsx_b hcsx_b VSS 20f
+Cw_hcsy_b hcsy_b VSS 20f
 Cw_rstx rstx VSS 10f
 Cw_rsty rsty VSS 10f
 Cw_smpx smpx VSS 10f
 Cw_smpy smpy VSS 10f
 Cw_hldx hldx VSS 10f
 Cw_hldy hldy VSS 10f
+Cw_hcsx hcsx VSS 10f
+Cw_hcsy hcsy VSS 10f
 Cw_prcx prcx VSS 10f
 Cw_prcy prcy VSS 10f
 Cw_ampx ampx VSS 10f
@@ -122,7 +126,7 @@ Cw_ckp ckp VSS 10f
 Cw_pd pd VSS 10f
 Cw_park park VSS 10f
 Cw_run run VSS 10f
-Cw_ready ready VSS 10f
+Cw_ready ready_core VSS 10f
 Cw_op1 op1 VSS 5f
 Cw_on1 on1 VSS 5f
 Cw_op2 op2 VSS 5f

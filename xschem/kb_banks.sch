@@ -44,14 +44,16 @@ C {ipin.sym} -600 1440 0 0 {name=p37 lab=dny3_b}
 C {ipin.sym} -600 1480 0 0 {name=p38 lab=dzy1_b}
 C {ipin.sym} -600 1520 0 0 {name=p39 lab=dzy2_b}
 C {ipin.sym} -600 1560 0 0 {name=p40 lab=dzy3_b}
-C {iopin.sym} -600 1600 0 0 {name=p41 lab=vss}
-T {The top plate (c0) faces the summing node because the MIM bottom plate lies nearer the substrate} -400 -200 0 0 0 0.4 0.4 {}
-T {and carries the larger parasitic. Every unit is its own instance so that it gets its own mismatch draw.} -400 -150 0 0 0 0.4 0.4 {}
-T {BANK X P SIDE} 0 -100 0 0 0 0.4 0.4 {}
+C {ipin.sym} -600 1600 0 0 {name=p41 lab=hcsx_b}
+C {ipin.sym} -600 1640 0 0 {name=p42 lab=hcsy_b}
+C {iopin.sym} -600 1680 0 0 {name=p43 lab=vss}
+T {The top plate (c0) faces the summing node because the MIM bottom plate lies nearer the substrate} -400 -200 0 0 0.4 0.4 {}
+T {and carries the larger parasitic. Every unit is its own instance so that it gets its own mismatch draw.} -400 -150 0 0 0.4 0.4 {}
+T {BANK X P SIDE} 0 -100 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CS1xp model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=sxp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=bcsxp}
-T {50u x 50u: 3.75 pF, sigma 0.02% per unit} 30 -45 0 0 0 0.2 0.2 {}
+T {50u x 50u: 3.75 pF, sigma 0.02% per unit} 30 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 250 0 0 0 {name=CF1xp model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 250 -30 0 0 {name=l3 lab=sxp}
 C {lab_pin.sym} 250 30 0 0 {name=l4 lab=f1xp}
@@ -78,49 +80,49 @@ C {lab_pin.sym} 520 -30 0 0 {name=l17 lab=sxp}
 C {lab_pin.sym} 480 0 0 0 {name=l18 lab=rstx_b}
 C {lab_pin.sym} 520 30 0 0 {name=l19 lab=vcmi}
 C {lab_pin.sym} 520 0 0 0 {name=l20 lab=vss}
-T {W 10u: 180 ohm at 0.7 V, ss_cold} 540 -45 0 0 0 0.2 0.2 {}
+T {W 10u: 170 ohm at 0.7 V, ss_cold} 540 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 150 0 0 {name=Mhcsxp l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 120 0 0 {name=l21 lab=bcsxp}
-C {lab_pin.sym} 480 150 0 0 {name=l22 lab=hldx_b}
+C {lab_pin.sym} 480 150 0 0 {name=l22 lab=hcsx_b}
 C {lab_pin.sym} 520 180 0 0 {name=l23 lab=vcm}
 C {lab_pin.sym} 520 150 0 0 {name=l24 lab=vss}
-T {W 40u: 30 ohm at VCM, ss_cold} 540 105 0 0 0 0.2 0.2 {}
+T {W 40u: 28 ohm at VCM, ss_cold} 540 105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=Msmpxp l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 270 0 0 {name=l25 lab=f1xp}
 C {lab_pin.sym} 480 300 0 0 {name=l26 lab=smpx_b}
 C {lab_pin.sym} 520 330 0 0 {name=l27 lab=vcm}
 C {lab_pin.sym} 520 300 0 0 {name=l28 lab=vss}
-T {W 10u: 120 ohm at VCM} 540 255 0 0 0 0.2 0.2 {}
+T {W 10u: 112 ohm at VCM} 540 255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 450 0 0 {name=Mprcxp l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 420 0 0 {name=l29 lab=f1xp}
 C {lab_pin.sym} 480 450 0 0 {name=l30 lab=prcx_b}
 C {lab_pin.sym} 520 480 0 0 {name=l31 lab=voutp}
 C {lab_pin.sym} 520 450 0 0 {name=l32 lab=vss}
-T {W 40u: 135 ohm at 0.85 V, ss_cold} 540 405 0 0 0 0.2 0.2 {}
+T {W 40u: 112 ohm at 0.85 V, ss_cold} 540 405 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=Mhcf2xp l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 570 0 0 {name=l33 lab=f2xp}
 C {lab_pin.sym} 480 600 0 0 {name=l34 lab=hldx_b}
 C {lab_pin.sym} 520 630 0 0 {name=l35 lab=voutp}
 C {lab_pin.sym} 520 600 0 0 {name=l36 lab=vss}
-T {W 40u: four in parallel 34 ohm at 0.85 V} 540 555 0 0 0 0.2 0.2 {}
+T {W 40u: four in parallel 28 ohm at 0.85 V} 540 555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 600 0 0 {name=Mdz2xp l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 570 0 0 {name=l37 lab=f2xp}
 C {lab_pin.sym} 730 600 0 0 {name=l38 lab=dzx1_b}
 C {lab_pin.sym} 770 630 0 0 {name=l39 lab=vcm}
 C {lab_pin.sym} 770 600 0 0 {name=l40 lab=vss}
-T {W 10u: 120 ohm at VCM} 790 555 0 0 0 0.2 0.2 {}
+T {W 10u: 112 ohm at VCM} 790 555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=Mdp2xp l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l41 lab=f2xp}
 C {lab_pin.sym} 980 600 0 0 {name=l42 lab=dpx1_b}
 C {lab_pin.sym} 1020 630 0 0 {name=l43 lab=vrefp}
 C {lab_pin.sym} 1020 600 0 0 {name=l44 lab=vss}
-T {W 40u: 135 ohm at VREFP} 1040 555 0 0 0 0.2 0.2 {}
+T {W 40u: 112 ohm at VREFP} 1040 555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 600 0 0 {name=Mdn2xp l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 570 0 0 {name=l45 lab=f2xp}
 C {lab_pin.sym} 1230 600 0 0 {name=l46 lab=dnx1_b}
 C {lab_pin.sym} 1270 630 0 0 {name=l47 lab=vrefn}
 C {lab_pin.sym} 1270 600 0 0 {name=l48 lab=vss}
-T {W 6u: 105 ohm at VREFN} 1290 555 0 0 0 0.2 0.2 {}
+T {W 6u: 107 ohm at VREFN} 1290 555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 750 0 0 {name=Mhcf3xp l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 720 0 0 {name=l49 lab=f3xp}
 C {lab_pin.sym} 480 750 0 0 {name=l50 lab=hldx_b}
@@ -164,15 +166,15 @@ C {lab_pin.sym} 1270 900 0 0 {name=l80 lab=vss}
 C {capa.sym} 500 1100 0 0 {name=Cwsxp m=1 value=50f}
 C {lab_pin.sym} 500 1070 0 0 {name=l81 lab=sxp}
 C {lab_pin.sym} 500 1130 0 0 {name=l82 lab=vss}
-T {wire load estimate, top plates and route to the pair} 530 1055 0 0 0 0.2 0.2 {}
+T {wire load estimate, top plates and route to the pair} 530 1055 0 0 0.2 0.2 {}
 C {capa.sym} 750 1100 0 0 {name=Cwbxp m=1 value=100f}
 C {lab_pin.sym} 750 1070 0 0 {name=l83 lab=bcsxp}
 C {lab_pin.sym} 750 1130 0 0 {name=l84 lab=vss}
-T {wire load estimate, four bottom plates to substrate and route} 780 1055 0 0 0 0.2 0.2 {}
+T {wire load estimate, four bottom plates to substrate and route} 780 1055 0 0 0.2 0.2 {}
 C {capa.sym} 500 1300 0 0 {name=Cwf1xp m=1 value=30f}
 C {lab_pin.sym} 500 1270 0 0 {name=l85 lab=f1xp}
 C {lab_pin.sym} 500 1330 0 0 {name=l86 lab=vss}
-T {wire load estimate, bottom plate to substrate and route} 530 1255 0 0 0 0.2 0.2 {}
+T {wire load estimate, bottom plate to substrate and route} 530 1255 0 0 0.2 0.2 {}
 C {capa.sym} 750 1300 0 0 {name=Cwf2xp m=1 value=30f}
 C {lab_pin.sym} 750 1270 0 0 {name=l87 lab=f2xp}
 C {lab_pin.sym} 750 1330 0 0 {name=l88 lab=vss}
@@ -182,11 +184,11 @@ C {lab_pin.sym} 1000 1330 0 0 {name=l90 lab=vss}
 C {capa.sym} 1250 1300 0 0 {name=Cwf4xp m=1 value=30f}
 C {lab_pin.sym} 1250 1270 0 0 {name=l91 lab=f4xp}
 C {lab_pin.sym} 1250 1330 0 0 {name=l92 lab=vss}
-T {BANK X N SIDE} 1600 -100 0 0 0 0.4 0.4 {}
+T {BANK X N SIDE} 1600 -100 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CS1xn model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l93 lab=sxn}
 C {lab_pin.sym} 1600 30 0 0 {name=l94 lab=bcsxn}
-T {50u x 50u: 3.75 pF, sigma 0.02% per unit} 1630 -45 0 0 0 0.2 0.2 {}
+T {50u x 50u: 3.75 pF, sigma 0.02% per unit} 1630 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1850 0 0 0 {name=CF1xn model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1850 -30 0 0 {name=l95 lab=sxn}
 C {lab_pin.sym} 1850 30 0 0 {name=l96 lab=f1xn}
@@ -213,49 +215,49 @@ C {lab_pin.sym} 2120 -30 0 0 {name=l109 lab=sxn}
 C {lab_pin.sym} 2080 0 0 0 {name=l110 lab=rstx_b}
 C {lab_pin.sym} 2120 30 0 0 {name=l111 lab=vcmi}
 C {lab_pin.sym} 2120 0 0 0 {name=l112 lab=vss}
-T {W 10u: 180 ohm at 0.7 V, ss_cold} 2140 -45 0 0 0 0.2 0.2 {}
+T {W 10u: 170 ohm at 0.7 V, ss_cold} 2140 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 150 0 0 {name=Mhcsxn l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 120 0 0 {name=l113 lab=bcsxn}
-C {lab_pin.sym} 2080 150 0 0 {name=l114 lab=hldx_b}
+C {lab_pin.sym} 2080 150 0 0 {name=l114 lab=hcsx_b}
 C {lab_pin.sym} 2120 180 0 0 {name=l115 lab=vcm}
 C {lab_pin.sym} 2120 150 0 0 {name=l116 lab=vss}
-T {W 40u: 30 ohm at VCM, ss_cold} 2140 105 0 0 0 0.2 0.2 {}
+T {W 40u: 28 ohm at VCM, ss_cold} 2140 105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=Msmpxn l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 270 0 0 {name=l117 lab=f1xn}
 C {lab_pin.sym} 2080 300 0 0 {name=l118 lab=smpx_b}
 C {lab_pin.sym} 2120 330 0 0 {name=l119 lab=vcm}
 C {lab_pin.sym} 2120 300 0 0 {name=l120 lab=vss}
-T {W 10u: 120 ohm at VCM} 2140 255 0 0 0 0.2 0.2 {}
+T {W 10u: 112 ohm at VCM} 2140 255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 450 0 0 {name=Mprcxn l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 420 0 0 {name=l121 lab=f1xn}
 C {lab_pin.sym} 2080 450 0 0 {name=l122 lab=prcx_b}
 C {lab_pin.sym} 2120 480 0 0 {name=l123 lab=voutn}
 C {lab_pin.sym} 2120 450 0 0 {name=l124 lab=vss}
-T {W 40u: 135 ohm at 0.85 V, ss_cold} 2140 405 0 0 0 0.2 0.2 {}
+T {W 40u: 112 ohm at 0.85 V, ss_cold} 2140 405 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=Mhcf2xn l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 0 {name=l125 lab=f2xn}
 C {lab_pin.sym} 2080 600 0 0 {name=l126 lab=hldx_b}
 C {lab_pin.sym} 2120 630 0 0 {name=l127 lab=voutn}
 C {lab_pin.sym} 2120 600 0 0 {name=l128 lab=vss}
-T {W 40u: four in parallel 34 ohm at 0.85 V} 2140 555 0 0 0 0.2 0.2 {}
+T {W 40u: four in parallel 28 ohm at 0.85 V} 2140 555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2350 600 0 0 {name=Mdz2xn l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2370 570 0 0 {name=l129 lab=f2xn}
 C {lab_pin.sym} 2330 600 0 0 {name=l130 lab=dzx1_b}
 C {lab_pin.sym} 2370 630 0 0 {name=l131 lab=vcm}
 C {lab_pin.sym} 2370 600 0 0 {name=l132 lab=vss}
-T {W 10u: 120 ohm at VCM} 2390 555 0 0 0 0.2 0.2 {}
+T {W 10u: 112 ohm at VCM} 2390 555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 600 0 0 {name=Mdp2xn l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 570 0 0 {name=l133 lab=f2xn}
 C {lab_pin.sym} 2580 600 0 0 {name=l134 lab=dpx1_b}
 C {lab_pin.sym} 2620 630 0 0 {name=l135 lab=vrefn}
 C {lab_pin.sym} 2620 600 0 0 {name=l136 lab=vss}
-T {W 6u: 105 ohm at VREFN} 2640 555 0 0 0 0.2 0.2 {}
+T {W 6u: 107 ohm at VREFN} 2640 555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2850 600 0 0 {name=Mdn2xn l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2870 570 0 0 {name=l137 lab=f2xn}
 C {lab_pin.sym} 2830 600 0 0 {name=l138 lab=dnx1_b}
 C {lab_pin.sym} 2870 630 0 0 {name=l139 lab=vrefp}
 C {lab_pin.sym} 2870 600 0 0 {name=l140 lab=vss}
-T {W 40u: 135 ohm at VREFP} 2890 555 0 0 0 0.2 0.2 {}
+T {W 40u: 112 ohm at VREFP} 2890 555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 750 0 0 {name=Mhcf3xn l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 720 0 0 {name=l141 lab=f3xn}
 C {lab_pin.sym} 2080 750 0 0 {name=l142 lab=hldx_b}
@@ -299,15 +301,15 @@ C {lab_pin.sym} 2870 900 0 0 {name=l172 lab=vss}
 C {capa.sym} 2100 1100 0 0 {name=Cwsxn m=1 value=50f}
 C {lab_pin.sym} 2100 1070 0 0 {name=l173 lab=sxn}
 C {lab_pin.sym} 2100 1130 0 0 {name=l174 lab=vss}
-T {wire load estimate, top plates and route to the pair} 2130 1055 0 0 0 0.2 0.2 {}
+T {wire load estimate, top plates and route to the pair} 2130 1055 0 0 0.2 0.2 {}
 C {capa.sym} 2350 1100 0 0 {name=Cwbxn m=1 value=100f}
 C {lab_pin.sym} 2350 1070 0 0 {name=l175 lab=bcsxn}
 C {lab_pin.sym} 2350 1130 0 0 {name=l176 lab=vss}
-T {wire load estimate, four bottom plates to substrate and route} 2380 1055 0 0 0 0.2 0.2 {}
+T {wire load estimate, four bottom plates to substrate and route} 2380 1055 0 0 0.2 0.2 {}
 C {capa.sym} 2100 1300 0 0 {name=Cwf1xn m=1 value=30f}
 C {lab_pin.sym} 2100 1270 0 0 {name=l177 lab=f1xn}
 C {lab_pin.sym} 2100 1330 0 0 {name=l178 lab=vss}
-T {wire load estimate, bottom plate to substrate and route} 2130 1255 0 0 0 0.2 0.2 {}
+T {wire load estimate, bottom plate to substrate and route} 2130 1255 0 0 0.2 0.2 {}
 C {capa.sym} 2350 1300 0 0 {name=Cwf2xn m=1 value=30f}
 C {lab_pin.sym} 2350 1270 0 0 {name=l179 lab=f2xn}
 C {lab_pin.sym} 2350 1330 0 0 {name=l180 lab=vss}
@@ -317,11 +319,11 @@ C {lab_pin.sym} 2600 1330 0 0 {name=l182 lab=vss}
 C {capa.sym} 2850 1300 0 0 {name=Cwf4xn m=1 value=30f}
 C {lab_pin.sym} 2850 1270 0 0 {name=l183 lab=f4xn}
 C {lab_pin.sym} 2850 1330 0 0 {name=l184 lab=vss}
-T {BANK Y P SIDE} 3200 -100 0 0 0 0.4 0.4 {}
+T {BANK Y P SIDE} 3200 -100 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 3200 0 0 0 {name=CS1yp model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3200 -30 0 0 {name=l185 lab=syp}
 C {lab_pin.sym} 3200 30 0 0 {name=l186 lab=bcsyp}
-T {50u x 50u: 3.75 pF, sigma 0.02% per unit} 3230 -45 0 0 0 0.2 0.2 {}
+T {50u x 50u: 3.75 pF, sigma 0.02% per unit} 3230 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3450 0 0 0 {name=CF1yp model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3450 -30 0 0 {name=l187 lab=syp}
 C {lab_pin.sym} 3450 30 0 0 {name=l188 lab=f1yp}
@@ -348,49 +350,49 @@ C {lab_pin.sym} 3720 -30 0 0 {name=l201 lab=syp}
 C {lab_pin.sym} 3680 0 0 0 {name=l202 lab=rsty_b}
 C {lab_pin.sym} 3720 30 0 0 {name=l203 lab=vcmi}
 C {lab_pin.sym} 3720 0 0 0 {name=l204 lab=vss}
-T {W 10u: 180 ohm at 0.7 V, ss_cold} 3740 -45 0 0 0 0.2 0.2 {}
+T {W 10u: 170 ohm at 0.7 V, ss_cold} 3740 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 150 0 0 {name=Mhcsyp l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 120 0 0 {name=l205 lab=bcsyp}
-C {lab_pin.sym} 3680 150 0 0 {name=l206 lab=hldy_b}
+C {lab_pin.sym} 3680 150 0 0 {name=l206 lab=hcsy_b}
 C {lab_pin.sym} 3720 180 0 0 {name=l207 lab=vcm}
 C {lab_pin.sym} 3720 150 0 0 {name=l208 lab=vss}
-T {W 40u: 30 ohm at VCM, ss_cold} 3740 105 0 0 0 0.2 0.2 {}
+T {W 40u: 28 ohm at VCM, ss_cold} 3740 105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 300 0 0 {name=Msmpyp l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 270 0 0 {name=l209 lab=f1yp}
 C {lab_pin.sym} 3680 300 0 0 {name=l210 lab=smpy_b}
 C {lab_pin.sym} 3720 330 0 0 {name=l211 lab=vcm}
 C {lab_pin.sym} 3720 300 0 0 {name=l212 lab=vss}
-T {W 10u: 120 ohm at VCM} 3740 255 0 0 0 0.2 0.2 {}
+T {W 10u: 112 ohm at VCM} 3740 255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 450 0 0 {name=Mprcyp l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 420 0 0 {name=l213 lab=f1yp}
 C {lab_pin.sym} 3680 450 0 0 {name=l214 lab=prcy_b}
 C {lab_pin.sym} 3720 480 0 0 {name=l215 lab=voutp}
 C {lab_pin.sym} 3720 450 0 0 {name=l216 lab=vss}
-T {W 40u: 135 ohm at 0.85 V, ss_cold} 3740 405 0 0 0 0.2 0.2 {}
+T {W 40u: 112 ohm at 0.85 V, ss_cold} 3740 405 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 600 0 0 {name=Mhcf2yp l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 570 0 0 {name=l217 lab=f2yp}
 C {lab_pin.sym} 3680 600 0 0 {name=l218 lab=hldy_b}
 C {lab_pin.sym} 3720 630 0 0 {name=l219 lab=voutp}
 C {lab_pin.sym} 3720 600 0 0 {name=l220 lab=vss}
-T {W 40u: four in parallel 34 ohm at 0.85 V} 3740 555 0 0 0 0.2 0.2 {}
+T {W 40u: four in parallel 28 ohm at 0.85 V} 3740 555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3950 600 0 0 {name=Mdz2yp l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3970 570 0 0 {name=l221 lab=f2yp}
 C {lab_pin.sym} 3930 600 0 0 {name=l222 lab=dzy1_b}
 C {lab_pin.sym} 3970 630 0 0 {name=l223 lab=vcm}
 C {lab_pin.sym} 3970 600 0 0 {name=l224 lab=vss}
-T {W 10u: 120 ohm at VCM} 3990 555 0 0 0 0.2 0.2 {}
+T {W 10u: 112 ohm at VCM} 3990 555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 600 0 0 {name=Mdp2yp l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 570 0 0 {name=l225 lab=f2yp}
 C {lab_pin.sym} 4180 600 0 0 {name=l226 lab=dpy1_b}
 C {lab_pin.sym} 4220 630 0 0 {name=l227 lab=vrefp}
 C {lab_pin.sym} 4220 600 0 0 {name=l228 lab=vss}
-T {W 40u: 135 ohm at VREFP} 4240 555 0 0 0 0.2 0.2 {}
+T {W 40u: 112 ohm at VREFP} 4240 555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4450 600 0 0 {name=Mdn2yp l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4470 570 0 0 {name=l229 lab=f2yp}
 C {lab_pin.sym} 4430 600 0 0 {name=l230 lab=dny1_b}
 C {lab_pin.sym} 4470 630 0 0 {name=l231 lab=vrefn}
 C {lab_pin.sym} 4470 600 0 0 {name=l232 lab=vss}
-T {W 6u: 105 ohm at VREFN} 4490 555 0 0 0 0.2 0.2 {}
+T {W 6u: 107 ohm at VREFN} 4490 555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 750 0 0 {name=Mhcf3yp l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 720 0 0 {name=l233 lab=f3yp}
 C {lab_pin.sym} 3680 750 0 0 {name=l234 lab=hldy_b}
@@ -434,15 +436,15 @@ C {lab_pin.sym} 4470 900 0 0 {name=l264 lab=vss}
 C {capa.sym} 3700 1100 0 0 {name=Cwsyp m=1 value=50f}
 C {lab_pin.sym} 3700 1070 0 0 {name=l265 lab=syp}
 C {lab_pin.sym} 3700 1130 0 0 {name=l266 lab=vss}
-T {wire load estimate, top plates and route to the pair} 3730 1055 0 0 0 0.2 0.2 {}
+T {wire load estimate, top plates and route to the pair} 3730 1055 0 0 0.2 0.2 {}
 C {capa.sym} 3950 1100 0 0 {name=Cwbyp m=1 value=100f}
 C {lab_pin.sym} 3950 1070 0 0 {name=l267 lab=bcsyp}
 C {lab_pin.sym} 3950 1130 0 0 {name=l268 lab=vss}
-T {wire load estimate, four bottom plates to substrate and route} 3980 1055 0 0 0 0.2 0.2 {}
+T {wire load estimate, four bottom plates to substrate and route} 3980 1055 0 0 0.2 0.2 {}
 C {capa.sym} 3700 1300 0 0 {name=Cwf1yp m=1 value=30f}
 C {lab_pin.sym} 3700 1270 0 0 {name=l269 lab=f1yp}
 C {lab_pin.sym} 3700 1330 0 0 {name=l270 lab=vss}
-T {wire load estimate, bottom plate to substrate and route} 3730 1255 0 0 0 0.2 0.2 {}
+T {wire load estimate, bottom plate to substrate and route} 3730 1255 0 0 0.2 0.2 {}
 C {capa.sym} 3950 1300 0 0 {name=Cwf2yp m=1 value=30f}
 C {lab_pin.sym} 3950 1270 0 0 {name=l271 lab=f2yp}
 C {lab_pin.sym} 3950 1330 0 0 {name=l272 lab=vss}
@@ -452,11 +454,11 @@ C {lab_pin.sym} 4200 1330 0 0 {name=l274 lab=vss}
 C {capa.sym} 4450 1300 0 0 {name=Cwf4yp m=1 value=30f}
 C {lab_pin.sym} 4450 1270 0 0 {name=l275 lab=f4yp}
 C {lab_pin.sym} 4450 1330 0 0 {name=l276 lab=vss}
-T {BANK Y N SIDE} 4800 -100 0 0 0 0.4 0.4 {}
+T {BANK Y N SIDE} 4800 -100 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 4800 0 0 0 {name=CS1yn model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4800 -30 0 0 {name=l277 lab=syn}
 C {lab_pin.sym} 4800 30 0 0 {name=l278 lab=bcsyn}
-T {50u x 50u: 3.75 pF, sigma 0.02% per unit} 4830 -45 0 0 0 0.2 0.2 {}
+T {50u x 50u: 3.75 pF, sigma 0.02% per unit} 4830 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5050 0 0 0 {name=CF1yn model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5050 -30 0 0 {name=l279 lab=syn}
 C {lab_pin.sym} 5050 30 0 0 {name=l280 lab=f1yn}
@@ -483,49 +485,49 @@ C {lab_pin.sym} 5320 -30 0 0 {name=l293 lab=syn}
 C {lab_pin.sym} 5280 0 0 0 {name=l294 lab=rsty_b}
 C {lab_pin.sym} 5320 30 0 0 {name=l295 lab=vcmi}
 C {lab_pin.sym} 5320 0 0 0 {name=l296 lab=vss}
-T {W 10u: 180 ohm at 0.7 V, ss_cold} 5340 -45 0 0 0 0.2 0.2 {}
+T {W 10u: 170 ohm at 0.7 V, ss_cold} 5340 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5300 150 0 0 {name=Mhcsyn l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5320 120 0 0 {name=l297 lab=bcsyn}
-C {lab_pin.sym} 5280 150 0 0 {name=l298 lab=hldy_b}
+C {lab_pin.sym} 5280 150 0 0 {name=l298 lab=hcsy_b}
 C {lab_pin.sym} 5320 180 0 0 {name=l299 lab=vcm}
 C {lab_pin.sym} 5320 150 0 0 {name=l300 lab=vss}
-T {W 40u: 30 ohm at VCM, ss_cold} 5340 105 0 0 0 0.2 0.2 {}
+T {W 40u: 28 ohm at VCM, ss_cold} 5340 105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5300 300 0 0 {name=Msmpyn l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5320 270 0 0 {name=l301 lab=f1yn}
 C {lab_pin.sym} 5280 300 0 0 {name=l302 lab=smpy_b}
 C {lab_pin.sym} 5320 330 0 0 {name=l303 lab=vcm}
 C {lab_pin.sym} 5320 300 0 0 {name=l304 lab=vss}
-T {W 10u: 120 ohm at VCM} 5340 255 0 0 0 0.2 0.2 {}
+T {W 10u: 112 ohm at VCM} 5340 255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5300 450 0 0 {name=Mprcyn l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5320 420 0 0 {name=l305 lab=f1yn}
 C {lab_pin.sym} 5280 450 0 0 {name=l306 lab=prcy_b}
 C {lab_pin.sym} 5320 480 0 0 {name=l307 lab=voutn}
 C {lab_pin.sym} 5320 450 0 0 {name=l308 lab=vss}
-T {W 40u: 135 ohm at 0.85 V, ss_cold} 5340 405 0 0 0 0.2 0.2 {}
+T {W 40u: 112 ohm at 0.85 V, ss_cold} 5340 405 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5300 600 0 0 {name=Mhcf2yn l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5320 570 0 0 {name=l309 lab=f2yn}
 C {lab_pin.sym} 5280 600 0 0 {name=l310 lab=hldy_b}
 C {lab_pin.sym} 5320 630 0 0 {name=l311 lab=voutn}
 C {lab_pin.sym} 5320 600 0 0 {name=l312 lab=vss}
-T {W 40u: four in parallel 34 ohm at 0.85 V} 5340 555 0 0 0 0.2 0.2 {}
+T {W 40u: four in parallel 28 ohm at 0.85 V} 5340 555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5550 600 0 0 {name=Mdz2yn l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5570 570 0 0 {name=l313 lab=f2yn}
 C {lab_pin.sym} 5530 600 0 0 {name=l314 lab=dzy1_b}
 C {lab_pin.sym} 5570 630 0 0 {name=l315 lab=vcm}
 C {lab_pin.sym} 5570 600 0 0 {name=l316 lab=vss}
-T {W 10u: 120 ohm at VCM} 5590 555 0 0 0 0.2 0.2 {}
+T {W 10u: 112 ohm at VCM} 5590 555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5800 600 0 0 {name=Mdp2yn l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5820 570 0 0 {name=l317 lab=f2yn}
 C {lab_pin.sym} 5780 600 0 0 {name=l318 lab=dpy1_b}
 C {lab_pin.sym} 5820 630 0 0 {name=l319 lab=vrefn}
 C {lab_pin.sym} 5820 600 0 0 {name=l320 lab=vss}
-T {W 6u: 105 ohm at VREFN} 5840 555 0 0 0 0.2 0.2 {}
+T {W 6u: 107 ohm at VREFN} 5840 555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6050 600 0 0 {name=Mdn2yn l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6070 570 0 0 {name=l321 lab=f2yn}
 C {lab_pin.sym} 6030 600 0 0 {name=l322 lab=dny1_b}
 C {lab_pin.sym} 6070 630 0 0 {name=l323 lab=vrefp}
 C {lab_pin.sym} 6070 600 0 0 {name=l324 lab=vss}
-T {W 40u: 135 ohm at VREFP} 6090 555 0 0 0 0.2 0.2 {}
+T {W 40u: 112 ohm at VREFP} 6090 555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5300 750 0 0 {name=Mhcf3yn l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5320 720 0 0 {name=l325 lab=f3yn}
 C {lab_pin.sym} 5280 750 0 0 {name=l326 lab=hldy_b}
@@ -569,15 +571,15 @@ C {lab_pin.sym} 6070 900 0 0 {name=l356 lab=vss}
 C {capa.sym} 5300 1100 0 0 {name=Cwsyn m=1 value=50f}
 C {lab_pin.sym} 5300 1070 0 0 {name=l357 lab=syn}
 C {lab_pin.sym} 5300 1130 0 0 {name=l358 lab=vss}
-T {wire load estimate, top plates and route to the pair} 5330 1055 0 0 0 0.2 0.2 {}
+T {wire load estimate, top plates and route to the pair} 5330 1055 0 0 0.2 0.2 {}
 C {capa.sym} 5550 1100 0 0 {name=Cwbyn m=1 value=100f}
 C {lab_pin.sym} 5550 1070 0 0 {name=l359 lab=bcsyn}
 C {lab_pin.sym} 5550 1130 0 0 {name=l360 lab=vss}
-T {wire load estimate, four bottom plates to substrate and route} 5580 1055 0 0 0 0.2 0.2 {}
+T {wire load estimate, four bottom plates to substrate and route} 5580 1055 0 0 0.2 0.2 {}
 C {capa.sym} 5300 1300 0 0 {name=Cwf1yn m=1 value=30f}
 C {lab_pin.sym} 5300 1270 0 0 {name=l361 lab=f1yn}
 C {lab_pin.sym} 5300 1330 0 0 {name=l362 lab=vss}
-T {wire load estimate, bottom plate to substrate and route} 5330 1255 0 0 0 0.2 0.2 {}
+T {wire load estimate, bottom plate to substrate and route} 5330 1255 0 0 0.2 0.2 {}
 C {capa.sym} 5550 1300 0 0 {name=Cwf2yn m=1 value=30f}
 C {lab_pin.sym} 5550 1270 0 0 {name=l363 lab=f2yn}
 C {lab_pin.sym} 5550 1330 0 0 {name=l364 lab=vss}
@@ -590,7 +592,7 @@ C {lab_pin.sym} 6050 1330 0 0 {name=l368 lab=vss}
 C {capa.sym} 6400 100 0 0 {name=Cwop m=1 value=100f}
 C {lab_pin.sym} 6400 70 0 0 {name=l369 lab=voutp}
 C {lab_pin.sym} 6400 130 0 0 {name=l370 lab=vss}
-T {wire load estimate, output route across both banks} 6430 55 0 0 0 0.2 0.2 {}
+T {wire load estimate, output route across both banks} 6430 55 0 0 0.2 0.2 {}
 C {capa.sym} 6400 300 0 0 {name=Cwon m=1 value=100f}
 C {lab_pin.sym} 6400 270 0 0 {name=l371 lab=voutn}
 C {lab_pin.sym} 6400 330 0 0 {name=l372 lab=vss}

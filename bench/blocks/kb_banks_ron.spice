@@ -33,6 +33,8 @@ Vcdnx1 cdnx1 0 0
 Vcdzx1 cdzx1 0 0
 Vcrsty crsty 0 0
 Vchldy chldy 0 0
+Vchcsx chcsx 0 0
+Vchcsy chcsy 0 0
 Xg1 rstx_b crstx vbst gate
 Xg2 hldx_b chldx vbst gate
 Xg3 prcx_b cprcx vbst gate
@@ -42,11 +44,13 @@ Xg6 dnx1_b cdnx1 vbst gate
 Xg7 dzx1_b cdzx1 vbst gate
 Xg8 rsty_b crsty vbst gate
 Xg9 hldy_b chldy vbst gate
+Xg10 hcsx_b chcsx vbst gate
+Xg11 hcsy_b chcsy vbst gate
 Vlow low 0 0
 
 Xbanks bcsxp bcsxn bcsyp bcsyn sxp sxn syp syn voutp voutn vrefp vrefn vcm vcmi
 + rstx_b hldx_b prcx_b smpx_b dpx1_b low low dnx1_b low low dzx1_b low low
-+ rsty_b hldy_b low low low low low low low low low low low 0 kb_banks
++ rsty_b hldy_b low low low low low low low low low low low hcsx_b hcsy_b 0 kb_banks
 
 .control
 set wr_singlescale
@@ -74,22 +78,23 @@ alter vsxp dc = 0.70
 alter vsxn dc = 0.70
 alter vsyp dc = 0.70
 
-alter vchldx dc = 1
-alter vchldy dc = 1
+alter vchcsx dc = 1
+alter vchcsy dc = 1
 alter vbxp dc = 0.61
 alter vbxn dc = 0.61
 alter vbyp dc = 0.61
 op
 let r = vstep/abs(i(vbxp))
-echo "ron_hldcs_xp = $&r"
+echo "ron_hcs_xp = $&r"
 let r = vstep/abs(i(vbxn))
-echo "ron_hldcs_xn = $&r"
+echo "ron_hcs_xn = $&r"
 let r = vstep/abs(i(vbyp))
-echo "ron_hldcs_yp = $&r"
+echo "ron_hcs_yp = $&r"
 alter vbxp dc = 0.6
 alter vbxn dc = 0.6
 alter vbyp dc = 0.6
-alter vchldy dc = 0
+alter vchcsx dc = 0
+alter vchcsy dc = 0
 
 * SWITCHES BEHIND A CF UNIT, AC
 * The ac current is taken at the summing node, so only the path through the
@@ -97,6 +102,7 @@ alter vchldy dc = 0
 let w = 2*pi*1e6
 
 * CF array to the output in hold, and one prc, at three output levels
+alter vchldx dc = 1
 foreach vo 35 60 85
   alter voutp dc = 0.$vo
   alter voutn dc = 0.$vo

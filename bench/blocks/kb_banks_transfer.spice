@@ -48,6 +48,8 @@ B1 g 0 V=V(vbst)*V(c)
 Vrst crst 0 PULSE(0 1 0.5n 0.1n 0.1n 49.4n 100n)
 Vsmp csmp 0 PULSE(0 1 0.5n 0.1n 0.1n 49.7n 100n)
 Vhld chld 0 PULSE(0 1 50.8n 0.1n 0.1n 24.1n 100n)
+* CS to VCM opens 0.3 ns before CF2 to CF4 leave the output
+Vhcs chcs 0 PULSE(0 1 50.8n 0.1n 0.1n 23.8n 100n)
 Vprc cprc 0 PULSE(0 1 50.8n 0.1n 0.1n 48.8n 100n)
 Vdz1 cdz1 0 PWL(0n 0 0.5n 0 0.6n 1 50.3n 1 50.4n 0 100.5n 0 100.6n 1 150.3n 1 150.4n 0 200.5n 0 200.6n 1 250.3n 1 250.4n 0 300.5n 0 300.6n 1 350.3n 1 350.4n 0 375.5n 0 375.6n 1 399.7n 1 399.8n 0 400.5n 0 400.6n 1 450.3n 1 450.4n 0 500.5n 0 500.6n 1 550.3n 1 550.4n 0 600.5n 0 600.6n 1 650.3n 1 650.4n 0)
 Vdp1 cdp1 0 PWL(0n 0 475.5n 0 475.6n 1 499.7n 1 499.8n 0 575.5n 0 575.6n 1 599.7n 1 599.8n 0 675.5n 0 675.6n 1 699.7n 1 699.8n 0)
@@ -71,11 +73,12 @@ Xg10 dnx3_b cdn3 vbst gate
 Xg11 dzx1_b cdz1 vbst gate
 Xg12 dzx2_b cdz2 vbst gate
 Xg13 dzx3_b cdz3 vbst gate
+Xg14 hcsx_b chcs vbst gate
 Vlow low 0 0
 
 Xbanks bcsxp bcsxn bcsyp bcsyn sxp sxn syp syn voutp voutn vrefp vrefn vcm vcmi
 + rstx_b hldx_b prcx_b smpx_b dpx1_b dpx2_b dpx3_b dnx1_b dnx2_b dnx3_b dzx1_b dzx2_b dzx3_b
-+ vbst low low low low low low low low low low low low 0 kb_banks
++ vbst low low low low low low low low low low low low hcsx_b low 0 kb_banks
 
 .control
 save v(voutp) v(voutn) v(vind) v(sxp) v(sxn) v(bcsxp)
@@ -83,7 +86,7 @@ tran 20p 700n
 let vd = v(voutp) - v(voutn)
 let n = 0
 foreach code -3 -2 -1 0 1 2 3
-  let th = n*100e-9 + 74.9e-9
+  let th = n*100e-9 + 74.5e-9
   let ta = n*100e-9 + 99.6e-9
   meas tran vh find vd at=$&th
   meas tran va find vd at=$&ta

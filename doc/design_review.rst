@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand calculation. Each row
+below is a failing case found then, its severity, what the design does about
+it and the run that covers it. A run named as pending in ``signoff/pending``
+has not passed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At 1.14 V and ss_cold both devices of a transmission gate at VCM,
+       VCMI, the references or the output sit below threshold.
+     - blocks the specification
+     - Every such switch is an NMOS driven from a boosted phase (kb_boost,
+       about VDD + 0.5 V). On-resistance budgets at ss_cold are 40 ohm for
+       an array path, 150 ohm for a DAC unit and 250 ohm for the reset.
+     - ``bench/blocks/kb_banks_ron.spice`` at ss_cold, and every ss_cold row
+   * - DR2
+     - The hold margin was budgeted at 60 degrees with poles left out, and
+       gm1 rises about 29% at -40 C under a fixed bias.
+     - risks pm_hold
+     - IBIAS is PTAT. The margin is aimed at 70 degrees in the one-pole
+       estimate with every pole at both cap corners.
+     - loop bench (pm_hold_deg, pm_amplify_deg, crossovers) at every corner
+   * - DR3
+     - With one cascode shared by pairs X and Y, the idle pair conducts
+       between the output-side nodes and A0 falls 10 to 15 dB when hot.
+     - risks residue_error
+     - Three paths with their own cascodes. The idle path's tail opens and
+       its cascode gate goes to VSS.
+     - loop bench (a0_db with the idle paths present), residue_error at
+       ss_hot and ff_hot
+   * - DR4
+     - Ladder current through 10 ohm on VREFP and VREFN makes every DAC step
+       0.8 mV short, which no common offset removes.
+     - risks residue_error
+     - The ladder has its own pins, VRLP and VRLN.
+     - stage bench, which drives every reference through 10 ohm and covers
+       all seven codes
+   * - DR5
+     - A next-stage switch that closes while the comparators decide pulls
+       the output by about 0.2 V and flips a code.
+     - risks function
+     - PHA rises only once every comparator has decided and the code has
+       passed the decode.
+     - stage bench, whose level order puts opposite extreme residues next to
+       each other, at every corner
+   * - DR6
+     - The per-instance draws of l and w and the true noise gain of about
+       2.2 give 3 sigma of about 4.1 mV of bank offset.
+     - risks offset_match
+     - Each input device is at least eight separate instances, L at least
+       0.5 um and WL about 350 um2.
+     - mismatch bench (offset_diff_mv), 30 seeds
+   * - DR7
+     - With the clocks gated a latch can rest at its metastable point and
+       draw tens of uA.
+     - risks powerdown_current
+     - Every latch and flip-flop is reset from power-down.
+     - power-down bench, which drives the circuit into power-down in a
+       transient
+   * - DR8
+     - The co-simulated sequencer draws no current, and IBIAS had no path in
+       the budget.
+     - risks powerdown_current
+     - Only the EN synchronizer and a clock gate see CLK in power-down. The
+       power-down bench runs the sequencer's synthesized netlist at
+       transistor level, and the macro opens IBIAS.
+     - power-down bench
+   * - DR9
+     - The CMFB capacitors can hold up to 1.2 V of error after power-down,
+       and 20 to 40 refresh cycles pass before the output common mode
+       settles.
+     - risks wake_time
+     - Op-amp outputs and CMFB capacitors are held at their nominal charge
+       in power-down and reset.
+     - stage bench, which starts from outputs preset to a rail
+   * - DR10
+     - The first CPU budget came to about 45 minutes on 8 cores.
+     - blocks CI
+     - Short mismatch runs, a stage run of 2 us past EN plus 32 conversions,
+       faults aimed at short benches.
+     - the CI time recorded in the README
+   * - DR11
+     - A hold error reaches the residue almost doubled, so 7.5 time
+       constants in hold give 0.51 mV at full scale.
+     - minor
+     - Hold settles to 9 time constants.
+     - residue_error at ss_hot
+   * - DR12
+     - The gain-matching factor between banks was taken as two times
+       sqrt(1.25) sigma_u.
+     - checked, not a fault
+     - The differential gain averages the two sides, so sqrt(1.25) sigma_u
+       stands. The unit is 2500 um2 for margin.
+     - mismatch bench (gain_diff_pct), 30 seeds
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - Routing in the drawn banks can add 15 fF between a summing node and
+       the bottom plate of CF1, which scales the residue by 0.4% (2 mV at a
+       0.5 V residue) while the schematic passes.
+     - risks residue_error
+     - The residue and phase-margin rows are to be judged on the extracted
+       op-amp and banks, in analog configurations with DRC and LVS.
+     - pending: the layout of the core is not drawn yet
+   * - DR14
+     - A ladder switch left on draws up to 20 uA from VRLP, and an output
+       hold switch can draw from VCM, while a figure of VDD, VDDD and IBIAS
+       alone stays under 5 uA.
+     - risks powerdown_current
+     - idd_ua sums the magnitudes of the currents of VDD, VDDD, IBIAS,
+       VREFP, VREFN, VRLP, VRLN, VCM and VCMI.
+     - power-down bench, and the measurement's test of opposite currents

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Run the block decks at their corners and collect their figures into runs/blocks.txt."""
+import argparse
+import concurrent.futures
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELLS = ["kb_banks", "kb_bootsw", "kb_boost", "kb_opamp", "kb_comp", "kb_ladder", "kb_phases", "kb_dacdrv"]
+
+# deck: corners, seeds
+DECKS = {
+    "kb_banks_ron": (["ss_cold", "tt"], []),
+    "kb_banks_transfer": (["ss_cold", "tt"], []),
+    "kb_boost": (["ss_cold", "tt", "ff_hot"], []),
+    "kb_bootsw": (["ss_cold", "tt", "ff_hot"], []),
+    "kb_comp": (["ss_cold", "ss_hot", "tt", "ff_hot"], []),
+    "kb_comp_offset": (["tt"], list(range(1, 21))),
+    "kb_dacdrv": (["ss_hot", "tt"], []),
+    "kb_ladder": (["ss_cold"], []),
+    "kb_opamp_op": (["ss_cold", "ss_hot", "tt", "ff_hot"], []),
+    "kb_opamp_noise": (["ss_hot", "tt", "ff_hot"], []),
+    "kb_opamp_offset": (["tt"], list(range(1, 11))),
+    "kb_phases": (["ss_cold", "tt", "ff_hot"], []),
+    "kb_subadc": (["tt"], []),
+    "kb_wakeup_syn": (["ff_hot"], []),
+}
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
+
+
+def folder(deck, corner, seed):
+    name = deck + (f"_s{seed}" if seed is not None else "")
+    return ROOT / "build/blocks" / name / corner
+
+
+def run(deck, corner, seed):
+    command = [sys.executable, str(ROOT / "tools/runblock.py"), str(ROOT / "bench/blocks" / f"{deck}.spice"),
+               "--corner", corner]
+    if seed is not None:
+        command += ["--seed", str(seed)]
+    for cell in CELLS:
+        command += ["--include", str(ROOT / "build/xschem" / f"{cell}.spice")]
+    subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+
+
+def jobs():
+    for deck, (corners, seeds) in DECKS.items():
+        for corner in corners:
+            for seed in seeds or [None]:
+                yield deck, corner, seed
+
+
+def collect():
+    lines = ["# Written by tools/record_blocks.py from the last run of each block deck (schematic netlists).",
+             "# deck corner seed figure value"]
+    missing = []
+    for deck, corner, seed in jobs():
+        log = folder(deck, corner, seed) / "run.log"
+        figures = []
+        if log.is_file():
+            for line in log.read_text(errors="replace").splitlines():
+                match = FIGURE.match(line.strip())
+                if match:
+                    figures.append(match.groups())
+        if not figures:
+            missing.append(f"{deck} {corner} {seed if seed is not None else '-'}")
+        for name, value in figures:
+            lines.append(f"{deck} {corner} {seed if seed is not None else '-'} {name} {value}")
+    for item in missing:
+        lines.append(f"# no figures: {item}")
+    (ROOT / "runs/blocks.txt").write_text("\n".join(lines) + "\n")
+    return missing
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", action="store_true", help="rerun every deck first")
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args()
+    if args.run:
+        with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+            list(pool.map(lambda job: run(*job), jobs()))
+    missing = collect()
+    print(f"runs/blocks.txt written, {len(missing)} runs without figures")
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

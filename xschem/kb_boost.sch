@@ -1,0 +1,453 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -1200 0 0 0 {name=p1 lab=ckp}
+C {ipin.sym} -1200 40 0 0 {name=p2 lab=run}
+C {ipin.sym} -1200 80 0 0 {name=p3 lab=rstx}
+C {ipin.sym} -1200 120 0 0 {name=p4 lab=hldx}
+C {ipin.sym} -1200 160 0 0 {name=p5 lab=prcx}
+C {ipin.sym} -1200 200 0 0 {name=p6 lab=smpx}
+C {ipin.sym} -1200 240 0 0 {name=p7 lab=dpx1}
+C {ipin.sym} -1200 280 0 0 {name=p8 lab=dpx2}
+C {ipin.sym} -1200 320 0 0 {name=p9 lab=dpx3}
+C {ipin.sym} -1200 360 0 0 {name=p10 lab=dnx1}
+C {ipin.sym} -1200 400 0 0 {name=p11 lab=dnx2}
+C {ipin.sym} -1200 440 0 0 {name=p12 lab=dnx3}
+C {ipin.sym} -1200 480 0 0 {name=p13 lab=dzx1}
+C {ipin.sym} -1200 520 0 0 {name=p14 lab=dzx2}
+C {ipin.sym} -1200 560 0 0 {name=p15 lab=dzx3}
+C {ipin.sym} -1200 600 0 0 {name=p16 lab=rsty}
+C {ipin.sym} -1200 640 0 0 {name=p17 lab=hldy}
+C {ipin.sym} -1200 680 0 0 {name=p18 lab=prcy}
+C {ipin.sym} -1200 720 0 0 {name=p19 lab=smpy}
+C {ipin.sym} -1200 760 0 0 {name=p20 lab=dpy1}
+C {ipin.sym} -1200 800 0 0 {name=p21 lab=dpy2}
+C {ipin.sym} -1200 840 0 0 {name=p22 lab=dpy3}
+C {ipin.sym} -1200 880 0 0 {name=p23 lab=dny1}
+C {ipin.sym} -1200 920 0 0 {name=p24 lab=dny2}
+C {ipin.sym} -1200 960 0 0 {name=p25 lab=dny3}
+C {ipin.sym} -1200 1000 0 0 {name=p26 lab=dzy1}
+C {ipin.sym} -1200 1040 0 0 {name=p27 lab=dzy2}
+C {ipin.sym} -1200 1080 0 0 {name=p28 lab=dzy3}
+C {ipin.sym} -1200 1120 0 0 {name=p29 lab=cm1}
+C {ipin.sym} -1200 1160 0 0 {name=p30 lab=cm2}
+C {ipin.sym} -1200 1200 0 0 {name=p31 lab=hcsx}
+C {ipin.sym} -1200 1240 0 0 {name=p32 lab=hcsy}
+C {opin.sym} -1200 1280 0 0 {name=p33 lab=rstx_b}
+C {opin.sym} -1200 1320 0 0 {name=p34 lab=hldx_b}
+C {opin.sym} -1200 1360 0 0 {name=p35 lab=prcx_b}
+C {opin.sym} -1200 1400 0 0 {name=p36 lab=smpx_b}
+C {opin.sym} -1200 1440 0 0 {name=p37 lab=dpx1_b}
+C {opin.sym} -1200 1480 0 0 {name=p38 lab=dpx2_b}
+C {opin.sym} -1200 1520 0 0 {name=p39 lab=dpx3_b}
+C {opin.sym} -1200 1560 0 0 {name=p40 lab=dnx1_b}
+C {opin.sym} -1200 1600 0 0 {name=p41 lab=dnx2_b}
+C {opin.sym} -1200 1640 0 0 {name=p42 lab=dnx3_b}
+C {opin.sym} -1200 1680 0 0 {name=p43 lab=dzx1_b}
+C {opin.sym} -1200 1720 0 0 {name=p44 lab=dzx2_b}
+C {opin.sym} -1200 1760 0 0 {name=p45 lab=dzx3_b}
+C {opin.sym} -1200 1800 0 0 {name=p46 lab=rsty_b}
+C {opin.sym} -1200 1840 0 0 {name=p47 lab=hldy_b}
+C {opin.sym} -1200 1880 0 0 {name=p48 lab=prcy_b}
+C {opin.sym} -1200 1920 0 0 {name=p49 lab=smpy_b}
+C {opin.sym} -1200 1960 0 0 {name=p50 lab=dpy1_b}
+C {opin.sym} -1200 2000 0 0 {name=p51 lab=dpy2_b}
+C {opin.sym} -1200 2040 0 0 {name=p52 lab=dpy3_b}
+C {opin.sym} -1200 2080 0 0 {name=p53 lab=dny1_b}
+C {opin.sym} -1200 2120 0 0 {name=p54 lab=dny2_b}
+C {opin.sym} -1200 2160 0 0 {name=p55 lab=dny3_b}
+C {opin.sym} -1200 2200 0 0 {name=p56 lab=dzy1_b}
+C {opin.sym} -1200 2240 0 0 {name=p57 lab=dzy2_b}
+C {opin.sym} -1200 2280 0 0 {name=p58 lab=dzy3_b}
+C {opin.sym} -1200 2320 0 0 {name=p59 lab=cm1_b}
+C {opin.sym} -1200 2360 0 0 {name=p60 lab=cm2_b}
+C {opin.sym} -1200 2400 0 0 {name=p61 lab=hcsx_b}
+C {opin.sym} -1200 2440 0 0 {name=p62 lab=hcsy_b}
+C {opin.sym} -1200 2480 0 0 {name=p63 lab=vbst}
+C {iopin.sym} -1200 2520 0 0 {name=p64 lab=vdd}
+C {iopin.sym} -1200 2560 0 0 {name=p65 lab=vss}
+T {PHASE DRIVERS} -800 -300 0 0 0.4 0.4 {}
+C {kb_boost_drv.sym} -800 -400 0 0 {name=xd_rstx wna=1.5u wnb=1.5u wpa=0.6u wpb=0.4u wpo=1.5u wno=2u ngo=1}
+C {lab_pin.sym} -900 -430 0 0 {name=l1 lab=rstx}
+C {lab_pin.sym} -700 -430 0 0 {name=l2 lab=rstx_b}
+C {lab_pin.sym} -900 -410 0 0 {name=l3 lab=vbst}
+C {lab_pin.sym} -900 -390 0 0 {name=l4 lab=vdd}
+C {lab_pin.sym} -900 -370 0 0 {name=l5 lab=vss}
+T {class S: up to 50 fF (rst, smp, dz, cm)} -760 -470 0 0 0.2 0.2 {}
+C {kb_boost_drv.sym} -500 -400 0 0 {name=xd_hldx wna=7.5u wnb=2u wpa=3u wpb=0.6u wpo=12u wno=12u ngo=3}
+C {lab_pin.sym} -600 -430 0 0 {name=l6 lab=hldx}
+C {lab_pin.sym} -400 -430 0 0 {name=l7 lab=hldx_b}
+C {lab_pin.sym} -600 -410 0 0 {name=l8 lab=vbst}
+C {lab_pin.sym} -600 -390 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} -600 -370 0 0 {name=l10 lab=vss}
+T {class L: 0.45 pF, the six CF2 to CF4 output switches of one bank} -460 -470 0 0 0.2 0.2 {}
+C {kb_boost_drv.sym} -200 -400 0 0 {name=xd_prcx wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1}
+C {lab_pin.sym} -300 -430 0 0 {name=l11 lab=prcx}
+C {lab_pin.sym} -100 -430 0 0 {name=l12 lab=prcx_b}
+C {lab_pin.sym} -300 -410 0 0 {name=l13 lab=vbst}
+C {lab_pin.sym} -300 -390 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} -300 -370 0 0 {name=l15 lab=vss}
+T {class M: up to 150 fF (prc, hcs, dp, dn)} -160 -470 0 0 0.2 0.2 {}
+C {kb_boost_drv.sym} 100 -400 0 0 {name=xd_smpx wna=1.5u wnb=1.5u wpa=0.6u wpb=0.4u wpo=1.5u wno=2u ngo=1}
+C {lab_pin.sym} 0 -430 0 0 {name=l16 lab=smpx}
+C {lab_pin.sym} 200 -430 0 0 {name=l17 lab=smpx_b}
+C {lab_pin.sym} 0 -410 0 0 {name=l18 lab=vbst}
+C {lab_pin.sym} 0 -390 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 0 -370 0 0 {name=l20 lab=vss}
+C {kb_boost_drv.sym} -800 -550 0 0 {name=xd_dpx1 wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1}
+C {lab_pin.sym} -900 -580 0 0 {name=l21 lab=dpx1}
+C {lab_pin.sym} -700 -580 0 0 {name=l22 lab=dpx1_b}
+C {lab_pin.sym} -900 -560 0 0 {name=l23 lab=vbst}
+C {lab_pin.sym} -900 -540 0 0 {name=l24 lab=vdd}
+C {lab_pin.sym} -900 -520 0 0 {name=l25 lab=vss}
+C {kb_boost_drv.sym} -500 -550 0 0 {name=xd_dpx2 wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1}
+C {lab_pin.sym} -600 -580 0 0 {name=l26 lab=dpx2}
+C {lab_pin.sym} -400 -580 0 0 {name=l27 lab=dpx2_b}
+C {lab_pin.sym} -600 -560 0 0 {name=l28 lab=vbst}
+C {lab_pin.sym} -600 -540 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} -600 -520 0 0 {name=l30 lab=vss}
+C {kb_boost_drv.sym} -200 -550 0 0 {name=xd_dpx3 wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1}
+C {lab_pin.sym} -300 -580 0 0 {name=l31 lab=dpx3}
+C {lab_pin.sym} -100 -580 0 0 {name=l32 lab=dpx3_b}
+C {lab_pin.sym} -300 -560 0 0 {name=l33 lab=vbst}
+C {lab_pin.sym} -300 -540 0 0 {name=l34 lab=vdd}
+C {lab_pin.sym} -300 -520 0 0 {name=l35 lab=vss}
+C {kb_boost_drv.sym} 100 -550 0 0 {name=xd_dnx1 wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1}
+C {lab_pin.sym} 0 -580 0 0 {name=l36 lab=dnx1}
+C {lab_pin.sym} 200 -580 0 0 {name=l37 lab=dnx1_b}
+C {lab_pin.sym} 0 -560 0 0 {name=l38 lab=vbst}
+C {lab_pin.sym} 0 -540 0 0 {name=l39 lab=vdd}
+C {lab_pin.sym} 0 -520 0 0 {name=l40 lab=vss}
+C {kb_boost_drv.sym} -800 -700 0 0 {name=xd_dnx2 wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1}
+C {lab_pin.sym} -900 -730 0 0 {name=l41 lab=dnx2}
+C {lab_pin.sym} -700 -730 0 0 {name=l42 lab=dnx2_b}
+C {lab_pin.sym} -900 -710 0 0 {name=l43 lab=vbst}
+C {lab_pin.sym} -900 -690 0 0 {name=l44 lab=vdd}
+C {lab_pin.sym} -900 -670 0 0 {name=l45 lab=vss}
+C {kb_boost_drv.sym} -500 -700 0 0 {name=xd_dnx3 wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1}
+C {lab_pin.sym} -600 -730 0 0 {name=l46 lab=dnx3}
+C {lab_pin.sym} -400 -730 0 0 {name=l47 lab=dnx3_b}
+C {lab_pin.sym} -600 -710 0 0 {name=l48 lab=vbst}
+C {lab_pin.sym} -600 -690 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} -600 -670 0 0 {name=l50 lab=vss}
+C {kb_boost_drv.sym} -200 -700 0 0 {name=xd_dzx1 wna=1.5u wnb=1.5u wpa=0.6u wpb=0.4u wpo=1.5u wno=2u ngo=1}
+C {lab_pin.sym} -300 -730 0 0 {name=l51 lab=dzx1}
+C {lab_pin.sym} -100 -730 0 0 {name=l52 lab=dzx1_b}
+C {lab_pin.sym} -300 -710 0 0 {name=l53 lab=vbst}
+C {lab_pin.sym} -300 -690 0 0 {name=l54 lab=vdd}
+C {lab_pin.sym} -300 -670 0 0 {name=l55 lab=vss}
+C {kb_boost_drv.sym} 100 -700 0 0 {name=xd_dzx2 wna=1.5u wnb=1.5u wpa=0.6u wpb=0.4u wpo=1.5u wno=2u ngo=1}
+C {lab_pin.sym} 0 -730 0 0 {name=l56 lab=dzx2}
+C {lab_pin.sym} 200 -730 0 0 {name=l57 lab=dzx2_b}
+C {lab_pin.sym} 0 -710 0 0 {name=l58 lab=vbst}
+C {lab_pin.sym} 0 -690 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 0 -670 0 0 {name=l60 lab=vss}
+C {kb_boost_drv.sym} -800 -850 0 0 {name=xd_dzx3 wna=1.5u wnb=1.5u wpa=0.6u wpb=0.4u wpo=1.5u wno=2u ngo=1}
+C {lab_pin.sym} -900 -880 0 0 {name=l61 lab=dzx3}
+C {lab_pin.sym} -700 -880 0 0 {name=l62 lab=dzx3_b}
+C {lab_pin.sym} -900 -860 0 0 {name=l63 lab=vbst}
+C {lab_pin.sym} -900 -840 0 0 {name=l64 lab=vdd}
+C {lab_pin.sym} -900 -820 0 0 {name=l65 lab=vss}
+C {kb_boost_drv.sym} -500 -850 0 0 {name=xd_rsty wna=1.5u wnb=1.5u wpa=0.6u wpb=0.4u wpo=1.5u wno=2u ngo=1}
+C {lab_pin.sym} -600 -880 0 0 {name=l66 lab=rsty}
+C {lab_pin.sym} -400 -880 0 0 {name=l67 lab=rsty_b}
+C {lab_pin.sym} -600 -860 0 0 {name=l68 lab=vbst}
+C {lab_pin.sym} -600 -840 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} -600 -820 0 0 {name=l70 lab=vss}
+C {kb_boost_drv.sym} -200 -850 0 0 {name=xd_hldy wna=7.5u wnb=2u wpa=3u wpb=0.6u wpo=12u wno=12u ngo=3}
+C {lab_pin.sym} -300 -880 0 0 {name=l71 lab=hldy}
+C {lab_pin.sym} -100 -880 0 0 {name=l72 lab=hldy_b}
+C {lab_pin.sym} -300 -860 0 0 {name=l73 lab=vbst}
+C {lab_pin.sym} -300 -840 0 0 {name=l74 lab=vdd}
+C {lab_pin.sym} -300 -820 0 0 {name=l75 lab=vss}
+C {kb_boost_drv.sym} 100 -850 0 0 {name=xd_prcy wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1}
+C {lab_pin.sym} 0 -880 0 0 {name=l76 lab=prcy}
+C {lab_pin.sym} 200 -880 0 0 {name=l77 lab=prcy_b}
+C {lab_pin.sym} 0 -860 0 0 {name=l78 lab=vbst}
+C {lab_pin.sym} 0 -840 0 0 {name=l79 lab=vdd}
+C {lab_pin.sym} 0 -820 0 0 {name=l80 lab=vss}
+C {kb_boost_drv.sym} -800 -1000 0 0 {name=xd_smpy wna=1.5u wnb=1.5u wpa=0.6u wpb=0.4u wpo=1.5u wno=2u ngo=1}
+C {lab_pin.sym} -900 -1030 0 0 {name=l81 lab=smpy}
+C {lab_pin.sym} -700 -1030 0 0 {name=l82 lab=smpy_b}
+C {lab_pin.sym} -900 -1010 0 0 {name=l83 lab=vbst}
+C {lab_pin.sym} -900 -990 0 0 {name=l84 lab=vdd}
+C {lab_pin.sym} -900 -970 0 0 {name=l85 lab=vss}
+C {kb_boost_drv.sym} -500 -1000 0 0 {name=xd_dpy1 wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1}
+C {lab_pin.sym} -600 -1030 0 0 {name=l86 lab=dpy1}
+C {lab_pin.sym} -400 -1030 0 0 {name=l87 lab=dpy1_b}
+C {lab_pin.sym} -600 -1010 0 0 {name=l88 lab=vbst}
+C {lab_pin.sym} -600 -990 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} -600 -970 0 0 {name=l90 lab=vss}
+C {kb_boost_drv.sym} -200 -1000 0 0 {name=xd_dpy2 wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1}
+C {lab_pin.sym} -300 -1030 0 0 {name=l91 lab=dpy2}
+C {lab_pin.sym} -100 -1030 0 0 {name=l92 lab=dpy2_b}
+C {lab_pin.sym} -300 -1010 0 0 {name=l93 lab=vbst}
+C {lab_pin.sym} -300 -990 0 0 {name=l94 lab=vdd}
+C {lab_pin.sym} -300 -970 0 0 {name=l95 lab=vss}
+C {kb_boost_drv.sym} 100 -1000 0 0 {name=xd_dpy3 wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1}
+C {lab_pin.sym} 0 -1030 0 0 {name=l96 lab=dpy3}
+C {lab_pin.sym} 200 -1030 0 0 {name=l97 lab=dpy3_b}
+C {lab_pin.sym} 0 -1010 0 0 {name=l98 lab=vbst}
+C {lab_pin.sym} 0 -990 0 0 {name=l99 lab=vdd}
+C {lab_pin.sym} 0 -970 0 0 {name=l100 lab=vss}
+C {kb_boost_drv.sym} -800 -1150 0 0 {name=xd_dny1 wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1}
+C {lab_pin.sym} -900 -1180 0 0 {name=l101 lab=dny1}
+C {lab_pin.sym} -700 -1180 0 0 {name=l102 lab=dny1_b}
+C {lab_pin.sym} -900 -1160 0 0 {name=l103 lab=vbst}
+C {lab_pin.sym} -900 -1140 0 0 {name=l104 lab=vdd}
+C {lab_pin.sym} -900 -1120 0 0 {name=l105 lab=vss}
+C {kb_boost_drv.sym} -500 -1150 0 0 {name=xd_dny2 wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1}
+C {lab_pin.sym} -600 -1180 0 0 {name=l106 lab=dny2}
+C {lab_pin.sym} -400 -1180 0 0 {name=l107 lab=dny2_b}
+C {lab_pin.sym} -600 -1160 0 0 {name=l108 lab=vbst}
+C {lab_pin.sym} -600 -1140 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} -600 -1120 0 0 {name=l110 lab=vss}
+C {kb_boost_drv.sym} -200 -1150 0 0 {name=xd_dny3 wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1}
+C {lab_pin.sym} -300 -1180 0 0 {name=l111 lab=dny3}
+C {lab_pin.sym} -100 -1180 0 0 {name=l112 lab=dny3_b}
+C {lab_pin.sym} -300 -1160 0 0 {name=l113 lab=vbst}
+C {lab_pin.sym} -300 -1140 0 0 {name=l114 lab=vdd}
+C {lab_pin.sym} -300 -1120 0 0 {name=l115 lab=vss}
+C {kb_boost_drv.sym} 100 -1150 0 0 {name=xd_dzy1 wna=1.5u wnb=1.5u wpa=0.6u wpb=0.4u wpo=1.5u wno=2u ngo=1}
+C {lab_pin.sym} 0 -1180 0 0 {name=l116 lab=dzy1}
+C {lab_pin.sym} 200 -1180 0 0 {name=l117 lab=dzy1_b}
+C {lab_pin.sym} 0 -1160 0 0 {name=l118 lab=vbst}
+C {lab_pin.sym} 0 -1140 0 0 {name=l119 lab=vdd}
+C {lab_pin.sym} 0 -1120 0 0 {name=l120 lab=vss}
+C {kb_boost_drv.sym} -800 -1300 0 0 {name=xd_dzy2 wna=1.5u wnb=1.5u wpa=0.6u wpb=0.4u wpo=1.5u wno=2u ngo=1}
+C {lab_pin.sym} -900 -1330 0 0 {name=l121 lab=dzy2}
+C {lab_pin.sym} -700 -1330 0 0 {name=l122 lab=dzy2_b}
+C {lab_pin.sym} -900 -1310 0 0 {name=l123 lab=vbst}
+C {lab_pin.sym} -900 -1290 0 0 {name=l124 lab=vdd}
+C {lab_pin.sym} -900 -1270 0 0 {name=l125 lab=vss}
+C {kb_boost_drv.sym} -500 -1300 0 0 {name=xd_dzy3 wna=1.5u wnb=1.5u wpa=0.6u wpb=0.4u wpo=1.5u wno=2u ngo=1}
+C {lab_pin.sym} -600 -1330 0 0 {name=l126 lab=dzy3}
+C {lab_pin.sym} -400 -1330 0 0 {name=l127 lab=dzy3_b}
+C {lab_pin.sym} -600 -1310 0 0 {name=l128 lab=vbst}
+C {lab_pin.sym} -600 -1290 0 0 {name=l129 lab=vdd}
+C {lab_pin.sym} -600 -1270 0 0 {name=l130 lab=vss}
+C {kb_boost_drv.sym} -200 -1300 0 0 {name=xd_cm1 wna=1.5u wnb=1.5u wpa=0.6u wpb=0.4u wpo=1.5u wno=2u ngo=1}
+C {lab_pin.sym} -300 -1330 0 0 {name=l131 lab=cm1}
+C {lab_pin.sym} -100 -1330 0 0 {name=l132 lab=cm1_b}
+C {lab_pin.sym} -300 -1310 0 0 {name=l133 lab=vbst}
+C {lab_pin.sym} -300 -1290 0 0 {name=l134 lab=vdd}
+C {lab_pin.sym} -300 -1270 0 0 {name=l135 lab=vss}
+C {kb_boost_drv.sym} 100 -1300 0 0 {name=xd_cm2 wna=1.5u wnb=1.5u wpa=0.6u wpb=0.4u wpo=1.5u wno=2u ngo=1}
+C {lab_pin.sym} 0 -1330 0 0 {name=l136 lab=cm2}
+C {lab_pin.sym} 200 -1330 0 0 {name=l137 lab=cm2_b}
+C {lab_pin.sym} 0 -1310 0 0 {name=l138 lab=vbst}
+C {lab_pin.sym} 0 -1290 0 0 {name=l139 lab=vdd}
+C {lab_pin.sym} 0 -1270 0 0 {name=l140 lab=vss}
+C {kb_boost_drv.sym} -800 -1450 0 0 {name=xd_hcsx wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1}
+C {lab_pin.sym} -900 -1480 0 0 {name=l141 lab=hcsx}
+C {lab_pin.sym} -700 -1480 0 0 {name=l142 lab=hcsx_b}
+C {lab_pin.sym} -900 -1460 0 0 {name=l143 lab=vbst}
+C {lab_pin.sym} -900 -1440 0 0 {name=l144 lab=vdd}
+C {lab_pin.sym} -900 -1420 0 0 {name=l145 lab=vss}
+C {kb_boost_drv.sym} -500 -1450 0 0 {name=xd_hcsy wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1}
+C {lab_pin.sym} -600 -1480 0 0 {name=l146 lab=hcsy}
+C {lab_pin.sym} -400 -1480 0 0 {name=l147 lab=hcsy_b}
+C {lab_pin.sym} -600 -1460 0 0 {name=l148 lab=vbst}
+C {lab_pin.sym} -600 -1440 0 0 {name=l149 lab=vdd}
+C {lab_pin.sym} -600 -1420 0 0 {name=l150 lab=vss}
+T {REGULATION TAPS} 600 -190 0 0 0.4 0.4 {}
+T {VBST is held at 1.4 VDD: half of VBST is compared with 0.7 VDD. Both dividers are switched at} 600 -150 0 0 0.4 0.4 {}
+T {the top and carry matched capacitors, so the taps are right from the first cycle after run rises.} 600 -110 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -30 0 0 {name=Mdivb l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 600 0 0 0 {name=l151 lab=btop}
+C {lab_pin.sym} 560 -30 0 0 {name=l152 lab=runn_b}
+C {lab_pin.sym} 600 -60 0 0 {name=l153 lab=vbst}
+C {lab_pin.sym} 600 -30 0 0 {name=l154 lab=vbst}
+T {opens the dividers in power-down} 620 -75 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 150 0 0 {name=Rb1 w=0.5e-6 l=300e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 120 0 0 {name=l155 lab=btop}
+C {lab_pin.sym} 600 180 0 0 {name=l156 lab=tapb}
+T {312 um rhigh each, about 0.85 Mohm} 630 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 300 0 0 {name=Rb2 w=0.5e-6 l=300e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 270 0 0 {name=l157 lab=tapb}
+C {lab_pin.sym} 600 330 0 0 {name=l158 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -30 0 0 {name=Mdivd l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 0 0 0 {name=l159 lab=dtop}
+C {lab_pin.sym} 860 -30 0 0 {name=l160 lab=runn}
+C {lab_pin.sym} 900 -60 0 0 {name=l161 lab=vdd}
+C {lab_pin.sym} 900 -30 0 0 {name=l162 lab=vdd}
+C {sg13g2_pr/rhigh.sym} 900 150 0 0 {name=Rd1 w=0.5e-6 l=180e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 120 0 0 {name=l163 lab=dtop}
+C {lab_pin.sym} 900 180 0 0 {name=l164 lab=tapd}
+T {3 : 7} 930 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 900 300 0 0 {name=Rd2 w=0.5e-6 l=420e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 270 0 0 {name=l165 lab=tapd}
+C {lab_pin.sym} 900 330 0 0 {name=l166 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 150 0 0 {name=Cb1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 120 0 0 {name=l167 lab=btop}
+C {lab_pin.sym} 1200 180 0 0 {name=l168 lab=tapb}
+T {1 pF pairs in the divider ratio: kickback under 5 mV} 1230 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=Cb2 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 270 0 0 {name=l169 lab=tapb}
+C {lab_pin.sym} 1200 330 0 0 {name=l170 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1450 150 0 0 {name=Cd1 model=cap_cmim w=30.5e-6 l=30.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1450 120 0 0 {name=l171 lab=dtop}
+C {lab_pin.sym} 1450 180 0 0 {name=l172 lab=tapd}
+C {sg13g2_pr/cap_cmim.sym} 1450 300 0 0 {name=Cd2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1450 270 0 0 {name=l173 lab=tapd}
+C {lab_pin.sym} 1450 330 0 0 {name=l174 lab=vss}
+T {CLOCKED COMPARATOR} 600 450 0 0 0.4 0.4 {}
+T {Evaluates while the delayed clock is high. outn falls when VBST is below its target.} 600 490 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1050 0 0 {name=Mtail l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1020 0 0 {name=l175 lab=tail}
+C {lab_pin.sym} 580 1050 0 0 {name=l176 lab=clkc}
+C {lab_pin.sym} 620 1080 0 0 {name=l177 lab=vss}
+C {lab_pin.sym} 620 1050 0 0 {name=l178 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=Min1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 870 0 0 {name=l179 lab=x1}
+C {lab_pin.sym} 580 900 0 0 {name=l180 lab=tapd}
+C {lab_pin.sym} 620 930 0 0 {name=l181 lab=tail}
+C {lab_pin.sym} 620 900 0 0 {name=l182 lab=vss}
+T {WL 1 um2: 4 mV sigma, 8 mV at VBST} 640 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=Min2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 870 0 0 {name=l183 lab=x2}
+C {lab_pin.sym} 880 900 0 0 {name=l184 lab=tapb}
+C {lab_pin.sym} 920 930 0 0 {name=l185 lab=tail}
+C {lab_pin.sym} 920 900 0 0 {name=l186 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=Mlat1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 720 0 0 {name=l187 lab=outn}
+C {lab_pin.sym} 580 750 0 0 {name=l188 lab=outp}
+C {lab_pin.sym} 620 780 0 0 {name=l189 lab=x1}
+C {lab_pin.sym} 620 750 0 0 {name=l190 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=Mlat2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 720 0 0 {name=l191 lab=outp}
+C {lab_pin.sym} 880 750 0 0 {name=l192 lab=outn}
+C {lab_pin.sym} 920 780 0 0 {name=l193 lab=x2}
+C {lab_pin.sym} 920 750 0 0 {name=l194 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=Mlat3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 630 0 0 {name=l195 lab=outn}
+C {lab_pin.sym} 580 600 0 0 {name=l196 lab=outp}
+C {lab_pin.sym} 620 570 0 0 {name=l197 lab=vdd}
+C {lab_pin.sym} 620 600 0 0 {name=l198 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=Mlat4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 630 0 0 {name=l199 lab=outp}
+C {lab_pin.sym} 880 600 0 0 {name=l200 lab=outn}
+C {lab_pin.sym} 920 570 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} 920 600 0 0 {name=l202 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=Mrs1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 630 0 0 {name=l203 lab=outn}
+C {lab_pin.sym} 1180 600 0 0 {name=l204 lab=clkc}
+C {lab_pin.sym} 1220 570 0 0 {name=l205 lab=vdd}
+C {lab_pin.sym} 1220 600 0 0 {name=l206 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=Mrs2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 630 0 0 {name=l207 lab=outp}
+C {lab_pin.sym} 1480 600 0 0 {name=l208 lab=clkc}
+C {lab_pin.sym} 1520 570 0 0 {name=l209 lab=vdd}
+C {lab_pin.sym} 1520 600 0 0 {name=l210 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 750 0 0 {name=Mrs3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 780 0 0 {name=l211 lab=x1}
+C {lab_pin.sym} 1180 750 0 0 {name=l212 lab=clkc}
+C {lab_pin.sym} 1220 720 0 0 {name=l213 lab=vdd}
+C {lab_pin.sym} 1220 750 0 0 {name=l214 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 750 0 0 {name=Mrs4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 780 0 0 {name=l215 lab=x2}
+C {lab_pin.sym} 1480 750 0 0 {name=l216 lab=clkc}
+C {lab_pin.sym} 1520 720 0 0 {name=l217 lab=vdd}
+C {lab_pin.sym} 1520 750 0 0 {name=l218 lab=vdd}
+T {COMPARATOR CLOCK AND PUMP ENABLE} 600 1210 0 0 0.4 0.4 {}
+T {The comparator clock lags ckp by about 3 ns through Rck and Cck, so each decision sees VBST} 600 1250 0 0 0.4 0.4 {}
+T {after the delivery at the ckp rise. One decision covers the deliveries at the next two edges.} 600 1290 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} 300 1400 0 0 {name=Rck w=0.5e-6 l=15e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 1370 0 0 {name=l219 lab=ckp}
+C {lab_pin.sym} 300 1430 0 0 {name=l220 lab=ckr}
+T {44 kohm with Cck: 3 ns} 330 1355 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1550 0 0 {name=Cck model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 1520 0 0 {name=l221 lab=ckr}
+C {lab_pin.sym} 300 1580 0 0 {name=l222 lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 1400 0 0 {name=xi_ckr VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 560 1400 0 0 {name=l223 lab=ckr}
+C {lab_pin.sym} 640 1400 0 0 {name=l224 lab=ckrn}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 850 1400 0 0 {name=xi_run VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 810 1400 0 0 {name=l225 lab=run}
+C {lab_pin.sym} 890 1400 0 0 {name=l226 lab=runn}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1100 1400 0 0 {name=xi_clkc VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1040 1380 0 0 {name=l227 lab=ckrn}
+C {lab_pin.sym} 1040 1420 0 0 {name=l228 lab=runn}
+C {lab_pin.sym} 1160 1400 0 0 {name=l229 lab=clkc}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 600 1600 0 0 {name=xi_en VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 540 1580 0 0 {name=l230 lab=outn}
+C {lab_pin.sym} 540 1620 0 0 {name=l231 lab=enb}
+C {lab_pin.sym} 660 1600 0 0 {name=l232 lab=en}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} 850 1600 0 0 {name=xi_enb VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 790 1560 0 0 {name=l233 lab=outp}
+C {lab_pin.sym} 790 1600 0 0 {name=l234 lab=en}
+C {lab_pin.sym} 790 1640 0 0 {name=l235 lab=run}
+C {lab_pin.sym} 910 1600 0 0 {name=l236 lab=enb}
+T {run low clears en} 890 1530 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 600 1800 0 0 {name=xi_d1x VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 540 1780 0 0 {name=l237 lab=ckp}
+C {lab_pin.sym} 540 1820 0 0 {name=l238 lab=enb}
+C {lab_pin.sym} 660 1800 0 0 {name=l239 lab=d1x}
+C {sg13g2_stdcells/sg13g2_buf_8.sym} 850 1800 0 0 {name=xi_d1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 810 1800 0 0 {name=l240 lab=d1x}
+C {lab_pin.sym} 890 1800 0 0 {name=l241 lab=d1}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 1100 1800 0 0 {name=xi_d2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1060 1800 0 0 {name=l242 lab=d1x}
+C {lab_pin.sym} 1140 1800 0 0 {name=l243 lab=d2}
+T {d2 rests high while the pump skips} 1140 1730 0 0 0.2 0.2 {}
+T {CHARGE PUMP} 1800 -150 0 0 0.4 0.4 {}
+T {Cross-coupled doubler. The n-wells of Mp1 and Mp2 sit on VBST.} 1800 -110 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=Cf1 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -30 0 0 {name=l244 lab=n1}
+C {lab_pin.sym} 1800 30 0 0 {name=l245 lab=d1}
+T {4.5 pF: about 100 uA at ss_cold against 60 to 80 uA of load} 1830 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2050 0 0 0 {name=Cf2 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2050 -30 0 0 {name=l246 lab=n2}
+C {lab_pin.sym} 2050 30 0 0 {name=l247 lab=d2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=Mn1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 170 0 0 {name=l248 lab=vdd}
+C {lab_pin.sym} 1780 200 0 0 {name=l249 lab=n2}
+C {lab_pin.sym} 1820 230 0 0 {name=l250 lab=n1}
+C {lab_pin.sym} 1820 200 0 0 {name=l251 lab=vss}
+T {W 4u: refills Cf in 5 ns, gate only VBST - VDD above VDD at the end} 1840 155 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2050 200 0 0 {name=Mn2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2070 170 0 0 {name=l252 lab=vdd}
+C {lab_pin.sym} 2030 200 0 0 {name=l253 lab=n1}
+C {lab_pin.sym} 2070 230 0 0 {name=l254 lab=n2}
+C {lab_pin.sym} 2070 200 0 0 {name=l255 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=Mp1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 430 0 0 {name=l256 lab=n1}
+C {lab_pin.sym} 1780 400 0 0 {name=l257 lab=n2}
+C {lab_pin.sym} 1820 370 0 0 {name=l258 lab=vbst}
+C {lab_pin.sym} 1820 400 0 0 {name=l259 lab=vbst}
+T {W 6u: delivers in about 1.5 ns} 1840 355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2050 400 0 0 {name=Mp2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2070 430 0 0 {name=l260 lab=n2}
+C {lab_pin.sym} 2030 400 0 0 {name=l261 lab=n1}
+C {lab_pin.sym} 2070 370 0 0 {name=l262 lab=vbst}
+C {lab_pin.sym} 2070 400 0 0 {name=l263 lab=vbst}
+C {sg13g2_pr/cap_cmim.sym} 2300 200 0 0 {name=Ct model=cap_cmim w=70e-6 l=70e-6 m=14 spiceprefix=X}
+C {lab_pin.sym} 2300 170 0 0 {name=l264 lab=vbst}
+C {lab_pin.sym} 2300 230 0 0 {name=l265 lab=vss}
+T {103 pF tank: a delivery adds 30 mV and the hld step of 1.4 pC takes 14 mV} 2330 155 0 0 0.2 0.2 {}
+T {PARK AT VDD IN POWER-DOWN} 1800 650 0 0 0.4 0.4 {}
+C {kb_boost_drv.sym} 1800 800 0 0 {name=xd_run wna=1.5u wnb=1.5u wpa=0.6u wpb=0.4u wpo=1.5u wno=2u ngo=1}
+C {lab_pin.sym} 1700 770 0 0 {name=l266 lab=run}
+C {lab_pin.sym} 1900 770 0 0 {name=l267 lab=run_b}
+C {lab_pin.sym} 1700 790 0 0 {name=l268 lab=vbst}
+C {lab_pin.sym} 1700 810 0 0 {name=l269 lab=vdd}
+C {lab_pin.sym} 1700 830 0 0 {name=l270 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 800 0 0 {name=Mpark l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 830 0 0 {name=l271 lab=vbst}
+C {lab_pin.sym} 2080 800 0 0 {name=l272 lab=run_b}
+C {lab_pin.sym} 2120 770 0 0 {name=l273 lab=vdd}
+C {lab_pin.sym} 2120 800 0 0 {name=l274 lab=vbst}
+T {W 8u: VBST down to VDD in about 50 ns} 2140 755 0 0 0.2 0.2 {}
+C {kb_boost_drv.sym} 1800 1050 0 0 {name=xd_runn wna=1.5u wnb=1.5u wpa=0.6u wpb=0.4u wpo=1.5u wno=2u ngo=1}
+C {lab_pin.sym} 1700 1020 0 0 {name=l275 lab=runn}
+C {lab_pin.sym} 1900 1020 0 0 {name=l276 lab=runn_b}
+C {lab_pin.sym} 1700 1040 0 0 {name=l277 lab=vbst}
+C {lab_pin.sym} 1700 1060 0 0 {name=l278 lab=vdd}
+C {lab_pin.sym} 1700 1080 0 0 {name=l279 lab=vss}
+C {capa.sym} 2400 800 0 0 {name=Cwv m=1 value=200f}
+C {lab_pin.sym} 2400 770 0 0 {name=l280 lab=vbst}
+C {lab_pin.sym} 2400 830 0 0 {name=l281 lab=vss}
+T {wire load estimate, VBST route to 32 drivers} 2430 755 0 0 0.2 0.2 {}
