@@ -84,11 +84,13 @@ Vinn vinn_s 0 pwl(
 + 1600n 0.79355) r=0
 
 * START IN POWER-DOWN
-* Outputs and the CMFB sense node preset to a rail, as after a long power-down with leakage.
+* The run starts from a cold supply (uic), because the operating point in power-down does not
+* converge at ss_cold. Outputs and the CMFB sense node are preset to a rail, as after a long
+* power-down with leakage.
 .ic v(voutp)=0 v(voutn)=0 v(xdut.xopamp.cmsense)=0
 
 .option method=gear xtrtol=7
-.tran 0.1n 3700n
+.tran 0.1n 3700n uic
 .control
 set num_threads=1
 save v(clk_s) v(en) v(pha) v(bank) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(voutp) v(voutn) v(vinp_s) v(vinn_s)

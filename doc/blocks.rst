@@ -18,7 +18,10 @@ roles swap. All phases are high when their switch is closed.
 
 At CLK rise the following happens in this order:
 
-#. ``ampx``/``ampy`` fall, which ends the DAC connections and PHA.
+#. ``ampx``/``ampy`` fall, and PHA falls two gates later, so the back end
+   samples the residue first.
+#. kb_dacdrv ends the DAC connections from a copy of ``amp`` delayed by one
+   delay cell, after PHA has fallen.
 #. ``rst`` of the sampling bank falls. This is its sampling instant.
 #. ``smp`` of the sampling bank falls (input switch and CF to VCM open).
 #. ``prc`` of the bank that was amplifying falls (CF1 leaves the output),
@@ -154,17 +157,19 @@ on1..on6    in   comparator "below" rails
 ampx, ampy  in   amplify windows
 smpx, smpy  in   sample phases (CF units to VCM while sampling)
 dpx1..dpx3  out  unit k of bank X to VREFP on the p side, VREFN on the n
-                 side: ``ampx & op(3+k)``
-dnx1..dnx3  out  the reverse: ``ampx & on(4-k)``
+                 side: ``ampxd & op(3+k)``
+dnx1..dnx3  out  the reverse: ``ampxd & on(4-k)``
 dzx1..dzx3  out  unit k to VCM on both sides:
-                 ``smpx | (ampx & on(3+k) & op(4-k))``
+                 ``smpx | (ampxd & on(3+k) & op(4-k))``
 dpy1..dzy3  out  the same for bank Y
-pha         out  back end's sampling phase
+pha         out  back end's sampling phase: ``(ampx | ampy) & (ampxd | ampyd)``
+                 ``& done``, with ``done`` delayed like the decode
 vddd        pwr
 vss         pwr
 ==========  ===  =======================================================
 
-The port order is op1..op6, on1..on6, ampx, ampy, smpx, smpy, dpx1..dpx3,
+``ampxd`` is ``ampx`` through one delay cell, so the DAC drives end after
+PHA falls. The port order is op1..op6, on1..on6, ampx, ampy, smpx, smpy, dpx1..dpx3,
 dnx1..dnx3, dzx1..dzx3, dpy1..dpy3, dny1..dny3, dzy1..dzy3, pha, vddd, vss.
 
 kb_boost

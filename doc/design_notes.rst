@@ -97,6 +97,14 @@ kb_phases
 kb_dacdrv
 ---------
 
+- In the first mismatch run at tt (seed 1) the residue grew by about 2 mV
+  between the end of amplify and the fall of PHA, in the direction of the
+  residue, which read as a gain of 4.09 instead of 4. The amplify output had
+  settled to within 0.1 mV, but at CLK rise amp fell, and the DAC switches
+  opened through the booster as fast as PHA reached the back end, so their
+  channel charge kicked the output before the back end sampled it. The DAC
+  drives now end on a copy of amp delayed by one delay cell, and PHA rises on
+  the delayed copy but falls on amp itself.
 - PHA fell 0.34 ns after amp, which left little time before prc fell. PHA
   now comes from a two-stage NOR-NOR gate, and the prc tail was lengthened.
 
@@ -108,8 +116,20 @@ Stage
   and READY, and SPICE names are not case-sensitive, so every output buffer
   had its input tied to its own output. The internal nets are now bank_core,
   pha_core and ready_core.
+- The stage found no operating point at ss_cold in power-down: gmin and
+  source stepping both failed, and rshunt of 1e12 ohm did not help. The
+  stage bench now starts its transient from a cold supply (uic), which runs
+  at ss_cold, and presets the outputs and the CMFB sense node by .ic as
+  before.
 - A stage transient took about 0.09 s of CPU for each time point, twice what
   the CPU budget assumed. ngspice lowers the truncation tolerance trtol from 7
   to 1 whenever XSPICE devices are present (here the co-simulated sequencer
   and its bridges), which nearly doubled the time points. The benches set
   xtrtol=7, which halved the run time of the first 400 ns.
+- With reltol at 1e-4 the stage bench needed about 110 CPU-minutes at tt
+  and a mismatch sample about 20, which put the whole sign-off run near two
+  hours on eight cores. The benches run at ngspice's default reltol of 1e-3.
+  On the first mismatch sample (seed 1, tt) the bank figures at 1e-3 were
+  0.021% and 0.022 mV. The same deck at 1e-4 was stopped before it
+  finished, so the effect of the tolerance on these figures is not measured
+  yet.
