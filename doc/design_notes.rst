@@ -105,6 +105,18 @@ kb_dacdrv
   channel charge kicked the output before the back end sampled it. The DAC
   drives now end on a copy of amp delayed by one delay cell, and PHA rises on
   the delayed copy but falls on amp itself.
+- The delayed DAC drives did not remove the error. In the sign-off stage run
+  at tt every code is right, but the residue is 2.3% larger than four times
+  the input (9.8 mV at a 0.43 V residue), and the error grows linearly with
+  the residue inside each code. A mismatch run shows the held output at the
+  end of hold within 0.02% of the input, the output 0.2 ns before CLK rise
+  0.8% above four times the held value, and a further move of about 1.5% in
+  the 0.8 ns between CLK rise and the fall of PHA at the pin. The cause is
+  not found yet. An error that follows the residue and not the code points
+  at the feedback network or the op-amp, for example the CMFB phases that
+  swap at CLK rise, rather than at the comparators' reset, whose kickback
+  would step with the code. The next runs probe the summing nodes, the CMFB
+  sense node and the bank switch gates around CLK rise.
 - PHA fell 0.34 ns after amp, which left little time before prc fell. PHA
   now comes from a two-stage NOR-NOR gate, and the prc tail was lengthened.
 
@@ -121,6 +133,12 @@ Stage
   stage bench now starts its transient from a cold supply (uic), which runs
   at ss_cold, and presets the outputs and the CMFB sense node by .ic as
   before.
+- Two of the first eight mismatch samples stopped with 'time reversal in
+  Icarus Shim VPI': ngspice rejected a time step after the co-simulated
+  sequencer had already moved on. The run is void and its figures are
+  missing. Not fixed yet. The sequencer could run under Verilator through
+  d_cosim instead, or the mismatch bench could use the synthesized netlist
+  as the power-down bench does.
 - A stage transient took about 0.09 s of CPU for each time point, twice what
   the CPU budget assumed. ngspice lowers the truncation tolerance trtol from 7
   to 1 whenever XSPICE devices are present (here the co-simulated sequencer

@@ -32,13 +32,34 @@ The circuit runs from 1.14 to 1.26 V over -40 to 85 C on sg13_lv devices. Refere
 
 ## Results
 
-Figures come from the schematic (xschem leaf cells with estimated wire loads, the hand-written stage netlist) unless a row says otherwise. Each names the run that made it.
+Every figure below comes from the schematic: the xschem leaf cells with estimated wire loads, inside the hand-written stage netlist. Nothing is drawn yet, so no figure comes from an extracted layout, and the model is not built. Each figure names its run: `signoff` is the sign-off run in the working tree, whose bench outputs are copied to `runs/signoff/`, and a block deck names its file in `bench/blocks/` and its record in `runs/blocks.txt`.
 
-| Row | Limit | Corner | Figure | Source and run |
-|---|---|---|---|---|
-| function_tt | 0 levels wrong | tt | to be filled | schematic, `signoff run` |
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| function_tt | 0 levels wrong at tt | 14 of 32, unmet: every code is right, the residue gain is 2.3% high | signoff, stage bench at tt (`runs/signoff/stage_tt.txt`) |
+| function | 0 levels wrong, every corner | 14 at tt, 6 at ff_hot; ss_cold and ss_hot were still running when recorded | signoff, stage bench |
+| residue_error | 1.5 mV after a common offset | 9.78 mV at tt, 6.77 mV at ff_hot, unmet | signoff, stage bench |
+| wake_time | 2 us | not measured, because no residue stays within 1.5 mV | signoff, stage bench |
+| active_power | 5 mW at tt | 3.23 mW (4.32 mW at ff_hot, no limit there) | signoff, stage bench |
+| pm_hold | at least 60 deg | 64.4 deg worst (ff_hot), 68.3 at tt | signoff, loop bench |
+| pm_amplify | at least 60 deg | 89.2 deg worst (ff_hot) | signoff, loop bench |
+| pm_common_mode | at least 45 deg | 59.3 deg worst (ff_hot) | signoff, loop bench |
+| A0 in amplify (printed, no row) | 80 dB in the budget | 77.0 dB worst (ss_hot) | signoff, loop bench |
+| gain_match | 0.1% (mean and 3 sigma, 30 samples) | single samples from -0.46% to +0.43%, unmet | signoff, mismatch bench at tt |
+| offset_match | 4 mV (mean and 3 sigma, 30 samples) | single samples up to -2.07 mV; some samples stop (time reversal in the co-simulation), unmet | signoff, mismatch bench at tt |
+| powerdown_current | 5 uA at ff_hot | 8.6 uA (VCM 3.56, VDDD 3.43, VDD 1.54), unmet | block-deck run of `bench/powerdown.spice` at ff_hot through `tools/runblock.py`, made before the early CS phase and with EN falling at 1 us |
+| model_agreement | 0.5 mV rms | not built | none |
+| sndr, sfdr (stretch) | 58 dB, 64 dBc | not built | none |
+| sequencer_bench | 0 failures | 0 of 81 checks failed | signoff, sequencer bench in Icarus |
+| flow rows | slack and derate | not built | none |
 
-The CI run's time on this machine is recorded below once measured.
+The residue transfer and its error after the common offset at tt:
+
+![Residue at tt](doc/residue_tt.png)
+
+The figure was made by `tools/plot_stage.py` from the stage record of the sign-off run. The stage converts every level into the right code, but the residue is 2.3% larger than four times the input. The error grows linearly with the residue within each code, so it is a gain error of the residue, not of the sub-ADC; its cause is being traced (see the design notes). Every row that is not met stands in `signoff/pending` with its figure.
+
+The sign-off run in the working tree had run for about 65 minutes when these figures were recorded, with the stage bench finished at tt and ff_hot and 12 of the 30 mismatch samples done or stopped. From those rates the whole run takes about 95 minutes on the eight cores of this machine, against an aim of 30: the stage bench takes about 65 CPU-minutes at each corner and each mismatch sample about 12. A clean clone was checked through its build, pytest, lock and sequencer steps only; the full `.ci/run` on a clean clone was not run to its end in this session.
 
 ## Building and testing
 
