@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from . import conversion
-from .wave import MeasureError, load, run_folder
+from .wave import MeasureError, post
 
 USED = 4   # the last conversions: two levels in each bank
 
@@ -39,16 +39,9 @@ def measure(conv):
 
 
 def main(argv):
-    folder = run_folder(argv)
-    figures = measure(conversion.extract(load(folder / "mismatch.txt")))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    figures = post(argv, "mismatch.txt", lambda data: measure(conversion.extract(data)), "mismatch")
+    return 1 if figures is None else 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv))
-    except MeasureError as error:
-        print(f"mismatch measurement failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main(sys.argv))

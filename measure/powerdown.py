@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from .wave import MeasureError, average_current, column, crossings, load, run_folder
+from .wave import MeasureError, average_current, column, crossings, post
 
 PINS = ("vdd", "vddd", "ibias", "vrefp", "vrefn", "vrlp", "vrln", "vcm", "vcmi")
 SETTLE = 0.5e-6   # s after EN falls before the window opens
@@ -26,16 +26,9 @@ def measure(data):
 
 
 def main(argv):
-    folder = run_folder(argv)
-    figures = measure(load(folder / "powerdown.txt"))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    figures = post(argv, "powerdown.txt", measure, "power-down")
+    return 1 if figures is None else 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv))
-    except MeasureError as error:
-        print(f"power-down measurement failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main(sys.argv))

@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from . import conversion
-from .wave import MeasureError, at, column, crossings, load, run_folder
+from .wave import MeasureError, at, column, crossings, post
 
 LAST = 32          # conversions judged for residue error and function
 SETTLED = 1.5e-3   # V, residue band for the wake-up time
@@ -43,18 +43,13 @@ def measure(data):
 
 
 def main(argv):
-    folder = run_folder(argv)
-    figures = measure(load(folder / "stage.txt"))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures = post(argv, "stage.txt", measure, "stage")
+    if figures is None:
+        return 1
     if "wake_us" not in figures:
         print("wake_us not measured: the residue never stays within 1.5 mV through the last conversions")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv))
-    except MeasureError as error:
-        print(f"stage measurement failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main(sys.argv))

@@ -1,5 +1,6 @@
 import os
 import pathlib
+import sys
 
 import numpy as np
 
@@ -67,3 +68,15 @@ def average_current(time, charge, start, stop):
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
     return (at(time, charge, stop) - at(time, charge, start)) / (stop - start)
+
+
+def post(argv, record, measure, label):
+    """Run one measurement as a bench's post: print its figures, or fail with the reason."""
+    try:
+        figures = measure(load(run_folder(argv) / record))
+    except MeasureError as error:
+        print(f"{label} measurement failed: {error}", file=sys.stderr)
+        return None
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return figures
