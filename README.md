@@ -37,8 +37,8 @@ Every figure below comes from the schematic: the xschem leaf cells with estimate
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | function_tt | 0 levels wrong at tt | 14 of 32, unmet: every code is right, the residue gain is 2.3% high | signoff, stage bench at tt (`runs/signoff/stage_tt.txt`) |
-| function | 0 levels wrong, every corner | 14 at tt, 6 at ff_hot; ss_cold and ss_hot were still running when recorded | signoff, stage bench |
-| residue_error | 1.5 mV after a common offset | 9.78 mV at tt, 6.77 mV at ff_hot, unmet | signoff, stage bench |
+| function | 0 levels wrong, every corner | 14 at tt, 6 at ss_hot, 6 at ff_hot; ss_cold was still running when recorded | signoff, stage bench |
+| residue_error | 1.5 mV after a common offset | 9.78 mV at tt, 7.48 mV at ss_hot, 6.77 mV at ff_hot, unmet | signoff, stage bench |
 | wake_time | 2 us | not measured, because no residue stays within 1.5 mV | signoff, stage bench |
 | active_power | 5 mW at tt | 3.23 mW (4.32 mW at ff_hot, no limit there) | signoff, stage bench |
 | pm_hold | at least 60 deg | 64.4 deg worst (ff_hot), 68.3 at tt | signoff, loop bench |
@@ -59,7 +59,7 @@ The residue transfer and its error after the common offset at tt:
 
 The figure was made by `tools/plot_stage.py` from the stage record of the sign-off run. The stage converts every level into the right code, but the residue is 2.3% larger than four times the input. The error grows linearly with the residue within each code, so it is a gain error of the residue, not of the sub-ADC; its cause is being traced (see the design notes). Every row that is not met stands in `signoff/pending` with its figure.
 
-The sign-off run in the working tree had run for about 65 minutes when these figures were recorded, with the stage bench finished at tt and ff_hot and 12 of the 30 mismatch samples done or stopped. From those rates the whole run takes about 95 minutes on the eight cores of this machine, against an aim of 30: the stage bench takes about 65 CPU-minutes at each corner and each mismatch sample about 12. A clean clone was checked through its build, pytest, lock and sequencer steps only; the full `.ci/run` on a clean clone was not run to its end in this session.
+The sign-off run in the working tree had run for about 65 minutes when these figures were recorded, with the stage bench finished at tt, ss_hot and ff_hot and 12 of the 30 mismatch samples done or stopped. From those rates the whole run takes about 95 minutes on the eight cores of this machine, against an aim of 30: the stage bench takes about 65 CPU-minutes at each corner and each mismatch sample about 12. A clean clone was checked through its build, pytest, lock and sequencer steps only; the full `.ci/run` on a clean clone was not run to its end in this session.
 
 ## Building and testing
 
