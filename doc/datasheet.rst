@@ -33,7 +33,10 @@ Block figures
 -------------
 
 Each row names the block deck in ``bench/blocks/`` and the corner. The
-figures are recorded in ``runs/blocks.txt`` by ``make blocks``.
+figures are recorded in ``runs/blocks.txt``, which was collected from the
+last run of each deck while the cells were designed. A deck that uses a
+neighbouring cell (kb_subadc uses kb_phases) may have run before that cell's
+last change; ``make blocks`` runs every deck again and rewrites the record.
 
 .. list-table::
    :header-rows: 1
