@@ -106,17 +106,17 @@ kb_dacdrv
   drives now end on a copy of amp delayed by one delay cell, and PHA rises on
   the delayed copy but falls on amp itself.
 - The delayed DAC drives did not remove the error. In the sign-off stage run
-  at tt every code is right, but the residue is 2.3% larger than four times
-  the input (9.8 mV at a 0.43 V residue), and the error grows linearly with
-  the residue inside each code. A mismatch run shows the held output at the
-  end of hold within 0.02% of the input, the output 0.2 ns before CLK rise
-  0.8% above four times the held value, and a further move of about 1.5% in
-  the 0.8 ns between CLK rise and the fall of PHA at the pin. The cause is
-  not found yet. An error that follows the residue and not the code points
-  at the feedback network or the op-amp, for example the CMFB phases that
-  swap at CLK rise, rather than at the comparators' reset, whose kickback
-  would step with the code. The next runs probe the summing nodes, the CMFB
-  sense node and the bank switch gates around CLK rise.
+  at tt every code is right, but the residue read at the fall of PHA is 2.3%
+  larger than four times the input (9.8 mV at a 0.43 V residue). The stage
+  record shows the amplify output settled to 0.41968 V for an ideal 0.4200 V
+  (-0.3 mV) up to 0.4 ns after CLK rise. From 0.5 ns on the output moves by
+  several mV, and PHA crosses half supply at the pin only 0.8 ns after CLK
+  rise, so the back end samples the kicked output. One delay cell on the DAC
+  drives is too little: the path from CLK through kb_phases, kb_dacdrv and
+  the pin buffer to PHA is slower than the path from the delayed amp through
+  kb_boost to the DAC switches. Not fixed yet. The fix is to let PHA fall
+  directly on the buffered CLK edge and to end the DAC drives and prc well
+  after it (about 1 ns), then check the order at every corner.
 - PHA fell 0.34 ns after amp, which left little time before prc fell. PHA
   now comes from a two-stage NOR-NOR gate, and the prc tail was lengthened.
 
