@@ -111,10 +111,11 @@ kb_dacdrv
   record shows the amplify output settled to 0.41968 V for an ideal 0.4200 V
   (-0.3 mV) up to 0.4 ns after CLK rise. From 0.5 ns on the output moves by
   several mV, and PHA crosses half supply at the pin only 0.8 ns after CLK
-  rise, so the back end samples the kicked output. One delay cell on the DAC
-  drives is too little: the path from CLK through kb_phases, kb_dacdrv and
-  the pin buffer to PHA is slower than the path from the delayed amp through
-  kb_boost to the DAC switches. Not fixed yet. The fix is to let PHA fall
+  rise, so the back end samples the kicked output. The timing matches the
+  DAC switches opening through the delayed amp and kb_boost, which would mean
+  that one delay cell is too little against the path from CLK through
+  kb_phases, kb_dacdrv and the pin buffer to PHA. The switch gates were not
+  probed yet. Not fixed yet. The fix is to let PHA fall
   directly on the buffered CLK edge and to end the DAC drives and prc well
   after it (about 1 ns), then check the order at every corner.
 - PHA fell 0.34 ns after amp, which left little time before prc fell. PHA

@@ -57,7 +57,7 @@ The residue transfer and its error after the common offset at tt:
 
 ![Residue at tt](doc/residue_tt.png)
 
-The figure was made by `tools/plot_stage.py` from the stage record of the sign-off run. The stage converts every level into the right code, but the residue is 2.3% larger than four times the input. The amplify output itself settles to within 0.3 mV of the ideal residue, but the DAC switches open at CLK rise before PHA has fallen at the pin, and their kick reaches the residue that the back end samples (see the design notes). Every row that is not met stands in `signoff/pending` with its figure.
+The figure was made by `tools/plot_stage.py` from the stage record of the sign-off run. The stage converts every level into the right code, but the residue is 2.3% larger than four times the input. The amplify output itself settles to within 0.3 mV of the ideal residue, but about 0.5 ns after CLK rise, before PHA has fallen at the pin, the output starts to move, and the back end samples the moved residue. The timing points at the DAC switches opening (see the design notes). Every row that is not met stands in `signoff/pending` with its figure.
 
 The sign-off run in the working tree had run for about 65 minutes when these figures were recorded, with the stage bench finished at tt, ss_hot and ff_hot and 12 of the 30 mismatch samples done or stopped. From those rates the whole run takes about 95 minutes on the eight cores of this machine, against an aim of 30: the stage bench takes about 65 CPU-minutes at each corner and each mismatch sample about 12. A clean clone was checked through its build, pytest, lock and sequencer steps only; the full `.ci/run` on a clean clone was not run to its end in this session.
 
