@@ -30,8 +30,8 @@ Rinp vinp_s vinp 50
 Rinn vinn_s vinn 50
 
 * NEXT STAGE
-* 1 pF behind a boosted switch that closes while PHA is high, plus 0.1 pF of comparators. The far
-* plates float while PHA is low, so each residue meets the charge of the one before.
+* 1 pF behind a boosted switch that closes while PHA is high, plus 0.1 pF of comparators. The
+* switch-side plates float while PHA is low, so each residue meets the charge of the one before.
 * The next stage's own booster is a supply here, driving one channel of the stage's boost driver.
 Vvnext vnext 0 {vdd}
 Vvbnext vbnext 0 {vdd+0.5}

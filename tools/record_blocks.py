@@ -8,6 +8,9 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+from runblock import run_folder  # noqa: E402
+
 CELLS = ["kb_banks", "kb_bootsw", "kb_boost", "kb_opamp", "kb_comp", "kb_ladder", "kb_phases", "kb_dacdrv"]
 
 # deck: corners, seeds
@@ -28,11 +31,6 @@ DECKS = {
     "kb_wakeup_syn": (["ff_hot"], []),
 }
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
-
-
-def folder(deck, corner, seed):
-    name = deck + (f"_s{seed}" if seed is not None else "")
-    return ROOT / "build/blocks" / name / corner
 
 
 def run(deck, corner, seed):
@@ -57,7 +55,7 @@ def collect():
              "# deck corner seed figure value"]
     missing = []
     for deck, corner, seed in jobs():
-        log = folder(deck, corner, seed) / "run.log"
+        log = run_folder(deck, corner, seed) / "run.log"
         figures = []
         if log.is_file():
             for line in log.read_text(errors="replace").splitlines():

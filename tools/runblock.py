@@ -19,6 +19,11 @@ def corners():
     return {c["name"]: c for c in data["corner"]}
 
 
+def run_folder(deck_stem, corner, seed=None):
+    name = deck_stem + (f"_s{seed}" if seed is not None else "")
+    return ROOT / "build/blocks" / name / corner
+
+
 def header(corner, seed):
     process = corner.get("process", "tt")
     res = corner.get("res", "typ")
@@ -55,8 +60,7 @@ def main():
 
     corner = corners()[args.corner]
     deck = pathlib.Path(args.deck).resolve()
-    name = deck.stem + (f"_s{args.seed}" if args.seed is not None else "")
-    out = pathlib.Path(args.out or ROOT / "build/blocks" / name / args.corner).resolve()
+    out = pathlib.Path(args.out or run_folder(deck.stem, args.corner, args.seed)).resolve()
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
