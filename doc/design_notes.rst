@@ -134,6 +134,10 @@ Stage
   stage bench now starts its transient from a cold supply (uic), which runs
   at ss_cold, and presets the outputs and the CMFB sense node by .ic as
   before.
+- The wake-up count went from 12 to 8 cycles, because kb_boost settles in
+  430 ns at tt and 526 ns at ss_cold after RUN, and the 12-cycle count made
+  every mismatch sample 0.2 us longer. The mismatch bench now reads the last
+  four conversions (two levels in each bank) of a 1 us run.
 - Two of the first eight mismatch samples stopped with 'time reversal in
   Icarus Shim VPI': ngspice rejected a time step after the co-simulated
   sequencer had already moved on. The run is void and its figures are
