@@ -18,14 +18,15 @@ roles swap. All phases are high when their switch is closed.
 
 At CLK rise the following happens in this order:
 
-#. ``ampx``/``ampy`` fall, and PHA falls two gates later, so the back end
-   samples the residue first.
-#. kb_dacdrv ends the DAC connections from a copy of ``amp`` delayed by one
-   delay cell, after PHA has fallen.
+#. PHA falls one gate after the buffered CLK (kb_dacdrv gates it with
+   ``clk``), and the back end's switch opens.
+#. Nothing else moves until kb_phases' own clock arrives. It runs through
+   four delay cells behind the clock gate, about 1.7 ns at tt, so every
+   phase below comes at least 1 ns after the back end's switch has opened.
+#. ``amp`` falls, and the DAC drives of the bank that was amplifying end.
 #. ``rst`` of the sampling bank falls. This is its sampling instant.
 #. ``smp`` of the sampling bank falls (input switch and CF to VCM open).
-#. ``prc`` of the bank that was amplifying falls (CF1 leaves the output),
-   after the next stage's switch has opened.
+#. ``prc`` of the bank that was amplifying falls (CF1 leaves the output).
 #. After the non-overlap gap, ``hld``, ``hcs`` and ``prc`` of the new bank
    rise, ``ext`` rises, and the tail moves: the new bank's ``t`` rises and the old
    one's falls about 0.5 ns later, so the tail source never opens.
@@ -156,21 +157,22 @@ op1..op6    in   comparator "above" rails
 on1..on6    in   comparator "below" rails
 ampx, ampy  in   amplify windows
 smpx, smpy  in   sample phases (CF units to VCM while sampling)
+clk         in   buffered CLK, ends PHA at once
 dpx1..dpx3  out  unit k of bank X to VREFP on the p side, VREFN on the n
-                 side: ``ampxd & op(3+k)``
-dnx1..dnx3  out  the reverse: ``ampxd & on(4-k)``
+                 side: ``ampx & op(3+k)``
+dnx1..dnx3  out  the reverse: ``ampx & on(4-k)``
 dzx1..dzx3  out  unit k to VCM on both sides:
-                 ``smpx | (ampxd & on(3+k) & op(4-k))``
+                 ``smpx | (ampx & on(3+k) & op(4-k))``
 dpy1..dzy3  out  the same for bank Y
-pha         out  back end's sampling phase: ``(ampx | ampy) & (ampxd | ampyd)``
-                 ``& done``, with ``done`` delayed like the decode
+pha         out  back end's sampling phase: ``(ampx | ampy) & done & ~clk``,
+                 with ``done`` delayed like the decode
 vddd        pwr
 vss         pwr
 ==========  ===  =======================================================
 
-``ampxd`` is ``ampx`` through one delay cell, so the DAC drives end after
-PHA falls. The port order is op1..op6, on1..on6, ampx, ampy, smpx, smpy, dpx1..dpx3,
-dnx1..dnx3, dzx1..dzx3, dpy1..dpy3, dny1..dny3, dzy1..dzy3, pha, vddd, vss.
+The port order is op1..op6, on1..on6, ampx, ampy, smpx, smpy, clk,
+dpx1..dpx3, dnx1..dnx3, dzx1..dzx3, dpy1..dpy3, dny1..dny3, dzy1..dzy3, pha,
+vddd, vss.
 
 kb_boost
 --------

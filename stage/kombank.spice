@@ -11,11 +11,11 @@ Xseq clki eni run_raw ready_raw VDDD VSS kb_wakeup
 Xrunbuf run run_raw VDDD VSS sg13g2_buf_2
 Xrdybuf ready_core ready_raw VDDD VSS sg13g2_buf_2
 Xpdinv pd run VDDD VSS sg13g2_inv_2
-Xparkinv park ready_core VDDD VSS sg13g2_inv_2
 
 * PHASES
+* kb_phases releases the op-amp's park on the edge that starts the first hold.
 Xphases clki run ready_core bank_core rstx rsty smpx smpy hldx hldy hcsx hcsy prcx prcy ampx ampy tx ty ext lat cm1 cm2 ckp
-+ VDDD VSS kb_phases
++ park VDDD VSS kb_phases
 
 * SUB-ADC
 Xladder VRLP VRLN pd t3 t5 t7 t9 t11 t13 VDD VSS kb_ladder
@@ -28,7 +28,7 @@ Xcomp6 VOUTP VOUTN t13 t3 lat pd op6 on6 q6 VDD VSS kb_comp
 
 * DAC DECODE
 Xdacdrv op1 op2 op3 op4 op5 op6 on1 on2 on3 on4 on5 on6
-+ ampx ampy smpx smpy dpx1 dpx2 dpx3 dnx1 dnx2 dnx3 dzx1 dzx2 dzx3
++ ampx ampy smpx smpy clki dpx1 dpx2 dpx3 dnx1 dnx2 dnx3 dzx1 dzx2 dzx3
 + dpy1 dpy2 dpy3 dny1 dny2 dny3 dzy1 dzy2 dzy3 pha_core VDDD VSS kb_dacdrv
 
 * GATE BOOSTER

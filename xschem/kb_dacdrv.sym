@@ -59,6 +59,9 @@ B 5 -102.5 277.5 -97.5 282.5 {name=smpx dir=in}
 L 7 -100 300 -80 300 {}
 T {smpy} -75 294 0 0 0.15 0.15 {}
 B 5 -102.5 297.5 -97.5 302.5 {name=smpy dir=in}
+L 7 -100 320 -80 320 {}
+T {clk} -75 314 0 0 0.15 0.15 {}
+B 5 -102.5 317.5 -97.5 322.5 {name=clk dir=in}
 L 7 80 0 100 0 {}
 T {dpx1} 75 -6 0 1 0.15 0.15 {}
 B 5 97.5 -2.5 102.5 2.5 {name=dpx1 dir=out}

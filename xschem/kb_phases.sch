@@ -27,6 +27,7 @@ C {opin.sym} -800 570 0 0 {name=p20 lab=lat}
 C {opin.sym} -800 600 0 0 {name=p21 lab=cm1}
 C {opin.sym} -800 630 0 0 {name=p22 lab=cm2}
 C {opin.sym} -800 660 0 0 {name=p23 lab=ckp}
+C {opin.sym} -800 675 0 0 {name=p26 lab=park}
 C {iopin.sym} -800 690 0 0 {name=p24 lab=vddd}
 C {iopin.sym} -800 720 0 0 {name=p25 lab=vss}
 T {CLOCK AND DIVIDER} 0 -100 0 0 0.2 0.2 {}
@@ -35,8 +36,24 @@ C {lab_pin.sym} -390 -10 0 0 {name=l26 lab=clk}
 C {lab_pin.sym} -390 10 0 0 {name=l27 lab=run}
 C {lab_pin.sym} -210 -10 0 1 {name=l28 lab=cg}
 T {no clock inside while RUN is low} -340 70 0 0 0.2 0.2 {}
+T {HOLD DELAY} -400 150 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -400 250 0 0 {name=x80 VDD=vddd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -440 250 0 0 {name=l200 lab=cg}
+C {lab_pin.sym} -360 250 0 1 {name=l201 lab=cg1}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -400 330 0 0 {name=x81 VDD=vddd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -440 330 0 0 {name=l202 lab=cg1}
+C {lab_pin.sym} -360 330 0 1 {name=l203 lab=cg2}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -400 410 0 0 {name=x82 VDD=vddd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -440 410 0 0 {name=l204 lab=cg2}
+C {lab_pin.sym} -360 410 0 1 {name=l205 lab=cg3}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -400 490 0 0 {name=x83 VDD=vddd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -440 490 0 0 {name=l206 lab=cg3}
+C {lab_pin.sym} -360 490 0 1 {name=l207 lab=cgd}
+T {PHA falls on the undelayed clock in kb_dacdrv. Every phase here
+moves about 1.6 ns later at tt (1.2 ns at ff_hot), so the back end's
+switch is open before anything in the stage moves the output.} -400 560 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} 0 0 0 0 {name=x1 VDD=vddd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -40 0 0 0 {name=l29 lab=cg}
+C {lab_pin.sym} -40 0 0 0 {name=l29 lab=cgd}
 C {lab_pin.sym} 40 0 0 1 {name=l30 lab=c}
 T {eight clock loads} -40 70 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 0 0 0 {name=x2 VDD=vddd VSS=vss prefix=sg13g2_ }
@@ -50,9 +67,18 @@ C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 200 0 0 {name=x3 VDD=vddd VSS=vss pre
 C {lab_pin.sym} 210 180 0 0 {name=l36 lab=c}
 C {lab_pin.sym} 210 200 0 0 {name=l37 lab=ready}
 C {lab_pin.sym} 210 220 0 0 {name=l38 lab=run}
-C {lab_pin.sym} 390 180 0 1 {name=l39 lab=en}
-C {lab_pin.sym} 390 200 0 1 {name=l40 lab=enn}
+C {lab_pin.sym} 390 180 0 1 {name=l39 lab=rdy1}
+C {lab_pin.sym} 390 200 0 1 {name=l40 lab=rdy1n}
 T {ready retimed to CLK rise} 260 270 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 350 0 0 {name=x84 VDD=vddd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 210 330 0 0 {name=l208 lab=c}
+C {lab_pin.sym} 210 350 0 0 {name=l209 lab=rdy1}
+C {lab_pin.sym} 210 370 0 0 {name=l210 lab=run}
+C {lab_pin.sym} 390 330 0 1 {name=l211 lab=en}
+C {lab_pin.sym} 390 350 0 1 {name=l212 lab=park}
+T {READY comes about 1 ns before the delayed clock, so the first flop takes it on the edge that
+launched it. park holds the op-amp until the first hold: unparked with both banks in reset,
+its output common mode fell from 0.6 V to 0 V within 20 ns.} 260 420 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} 600 0 0 0 {name=x4 VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 560 0 0 0 {name=l41 lab=b}
 C {lab_pin.sym} 640 0 0 1 {name=l42 lab=bank}
