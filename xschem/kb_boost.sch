@@ -353,15 +353,30 @@ C {lab_pin.sym} 1480 750 0 0 {name=l216 lab=clkc}
 C {lab_pin.sym} 1520 720 0 0 {name=l217 lab=vdd}
 C {lab_pin.sym} 1520 750 0 0 {name=l218 lab=vdd}
 T {COMPARATOR CLOCK AND PUMP ENABLE} 600 1210 0 0 0.4 0.4 {}
-T {The comparator clock lags ckp by about 3 ns through Rck and Cck, so each decision sees VBST} 600 1250 0 0 0.4 0.4 {}
+T {The comparator clock lags ckp by about 3 ns through seven delay cells, so each decision sees VBST} 600 1250 0 0 0.4 0.4 {}
 T {after the delivery at the ckp rise. One decision covers the deliveries at the next two edges.} 600 1290 0 0 0.4 0.4 {}
-C {sg13g2_pr/rhigh.sym} 300 1400 0 0 {name=Rck w=0.5e-6 l=15e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 1370 0 0 {name=l219 lab=ckp}
-C {lab_pin.sym} 300 1430 0 0 {name=l220 lab=ckr}
-T {44 kohm with Cck: 3 ns} 330 1355 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1550 0 0 {name=Cck model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 1520 0 0 {name=l221 lab=ckr}
-C {lab_pin.sym} 300 1580 0 0 {name=l222 lab=vss}
+T {An RC delay into an inverter gave a slow edge that stopped the stage transient at 'timestep too small'.} 600 1330 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 1400 0 0 {name=xdck1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 260 1400 0 0 {name=l900 lab=ckp}
+C {lab_pin.sym} 340 1400 0 1 {name=l901 lab=ckd1}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 1480 0 0 {name=xdck2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 260 1480 0 0 {name=l902 lab=ckd1}
+C {lab_pin.sym} 340 1480 0 1 {name=l903 lab=ckd2}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 1560 0 0 {name=xdck3 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 260 1560 0 0 {name=l904 lab=ckd2}
+C {lab_pin.sym} 340 1560 0 1 {name=l905 lab=ckd3}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 1640 0 0 {name=xdck4 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 260 1640 0 0 {name=l906 lab=ckd3}
+C {lab_pin.sym} 340 1640 0 1 {name=l907 lab=ckd4}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 1720 0 0 {name=xdck5 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 260 1720 0 0 {name=l908 lab=ckd4}
+C {lab_pin.sym} 340 1720 0 1 {name=l909 lab=ckd5}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 1800 0 0 {name=xdck6 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 260 1800 0 0 {name=l910 lab=ckd5}
+C {lab_pin.sym} 340 1800 0 1 {name=l911 lab=ckd6}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 1880 0 0 {name=xdck7 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 260 1880 0 0 {name=l912 lab=ckd6}
+C {lab_pin.sym} 340 1880 0 1 {name=l913 lab=ckr}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 1400 0 0 {name=xi_ckr VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 560 1400 0 0 {name=l223 lab=ckr}
 C {lab_pin.sym} 640 1400 0 0 {name=l224 lab=ckrn}

@@ -1,8 +1,10 @@
 kb_boost start-up, ripple and driver delays
 .option method=gear reltol=1e-4 rshunt=1e12
 
-Vdd vdd 0 {vdd}
-Vddd vddd 0 {vddd}
+* Supplies ramp up from zero with UIC, because the operating point of the comparator's
+* clock delay cells fails at ss_cold.
+Vdd vdd 0 pwl(0 0 5n {vdd})
+Vddd vddd 0 pwl(0 0 5n {vddd})
 
 * PHASES
 * Power-down until 50 ns, reset state with the banks parked until 600 ns,
@@ -112,11 +114,11 @@ Xboost ckp run rstx hldx prcx smpx dpx1 dpx2 dpx3 dnx1 dnx2 dnx3 dzx1 dzx2 dzx3 
 
 .control
 save v(vbst) v(vdd) v(vddd) i(vdd) v(rstx) v(rstx_b) v(hldx) v(hldx_b) v(prcx) v(prcx_b) v(smpx) v(smpx_b) v(dpx1) v(dpx1_b) v(dpx2) v(dpx2_b) v(dpx3) v(dpx3_b) v(dnx1) v(dnx1_b) v(dnx2) v(dnx2_b) v(dnx3) v(dnx3_b) v(dzx1) v(dzx1_b) v(dzx2) v(dzx2_b) v(dzx3) v(dzx3_b) v(rsty) v(rsty_b) v(hldy) v(hldy_b) v(prcy) v(prcy_b) v(smpy) v(smpy_b) v(dpy1) v(dpy1_b) v(dpy2) v(dpy2_b) v(dpy3) v(dpy3_b) v(dny1) v(dny1_b) v(dny2) v(dny2_b) v(dny3) v(dny3_b) v(dzy1) v(dzy1_b) v(dzy2) v(dzy2_b) v(dzy3) v(dzy3_b) v(cm1) v(cm1_b) v(cm2) v(cm2_b) v(hcsx) v(hcsx_b) v(hcsy) v(hcsy_b)
-tran 20p 1.5u
+tran 20p 1.5u uic
 
-let vddv = v(vdd)[0]
+let vddv = vecmax(v(vdd))
 let target = 1.4*vddv
-let vh = 0.5*v(vddd)[0]
+let vh = 0.5*vecmax(v(vddd))
 let vb = 0.5*target
 
 * START-UP FROM RUN RISE
