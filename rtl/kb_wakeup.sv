@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module kb_wakeup #(
-  parameter int SETTLE = 8   // cycles with both banks in reset
+  parameter int SETTLE = 12  // cycles with both banks in reset
 ) (
   input  logic clk,
   input  logic en,
