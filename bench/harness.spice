@@ -30,16 +30,22 @@ Rinp vinp_s vinp 50
 Rinn vinn_s vinn 50
 
 * NEXT STAGE
-* 1 pF behind a boosted switch that closes while PHA is high, plus 0.1 pF of comparators. The
-* switch-side plates float while PHA is low, so each residue meets the charge of the one before.
-* The next stage's own booster is a supply here, driving one channel of the stage's boost driver.
+* 1 pF per side with bottom-plate sampling, plus 0.1 pF of comparators. The top plates leave VCM
+* on PHA (gnext), which is the sampling instant, and the input switches open one delay cell later,
+* so their channel charge does not depend on the residue. The plates float while PHA is low, so
+* each residue meets the charge of the one before. The next stage's own booster is a supply here,
+* driving one channel of the stage's boost driver for each switch.
 Vvnext vnext 0 {vdd}
 Vvbnext vbnext 0 {vdd+0.5}
 Xnextdrv pha gnext vbnext vnext 0 kb_boost_drv wpo=3u wno=2u
-XMnextp voutp gnext nextp 0 sg13_lv_nmos w=10u l=0.13u ng=2
-XMnextn voutn gnext nextn 0 sg13_lv_nmos w=10u l=0.13u ng=2
-XCnextp nextp vcm_s cap_cmim w=25.8u l=25.8u
-XCnextn nextn vcm_s cap_cmim w=25.8u l=25.8u
+Xnextdly phad pha vnext 0 sg13g2_dlygate4sd2_1
+Xnextdrvd phad gnextd vbnext vnext 0 kb_boost_drv wpo=3u wno=2u
+XMnextp voutp gnextd nextp 0 sg13_lv_nmos w=10u l=0.13u ng=2
+XMnextn voutn gnextd nextn 0 sg13_lv_nmos w=10u l=0.13u ng=2
+XCnextp nextp nexttp cap_cmim w=25.8u l=25.8u
+XCnextn nextn nexttn cap_cmim w=25.8u l=25.8u
+XMnexttp nexttp gnext vcm_s 0 sg13_lv_nmos w=4u l=0.13u
+XMnexttn nexttn gnext vcm_s 0 sg13_lv_nmos w=4u l=0.13u
 XCcompp voutp 0 cap_cmim w=8.2u l=8.2u
 XCcompn voutn 0 cap_cmim w=8.2u l=8.2u
 

@@ -1,29 +1,60 @@
-kombank bank matching: two levels for each bank inside code 0, after wake-up
+kombank bank matching: two levels for each bank inside code 0, from the settled state
 .include stage/kombank.spice
-.include stage/kb_wakeup_cosim.spice
-.model kb_wakeup_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kb_wakeup.vvp"] delay=10p
+.include build/seq/kb_wakeup_syn.spice
 
+.param periods=6
 
 .include bench/harness.spice
 
-Ven en 0 pwl(0 0 10n 0 10.1n {vddd})
+Ven en 0 {vddd}
 
 * LINE
-* -30 mV for two periods (one for each bank), then +30 mV for two, so that every bank sees both
-* levels. Both stay 32 mV inside the code-0 thresholds, about three comparator sigmas.
-Vinp vinp_s 0 pwl(0 0.615 2n 0.615 2.5n 0.585 102n 0.585 102.5n 0.615 202n 0.615) r=2n
-Vinn vinn_s 0 pwl(0 0.585 2n 0.585 2.5n 0.615 102n 0.615 102.5n 0.585 202n 0.585) r=2n
+* +30 mV at clock rises 4k and 4k+3, -30 mV at 4k+1 and 4k+2, so that the last four conversions of a
+* run of 4k+2 periods give each bank both levels. Both stay 32 mV inside the code-0 thresholds, about
+* three comparator sigmas. Each level changes 8 ns after a rise, because the sampling edges trail CLK
+* by up to 4 ns.
+Vinp vinp_s 0 pwl(0 0.615 8n 0.615 8.5n 0.585 108n 0.585 108.5n 0.615 208n 0.615) r=8n
+Vinn vinn_s 0 pwl(0 0.585 8n 0.585 8.5n 0.615 108n 0.615 108.5n 0.585 208n 0.585) r=8n
 
-.option method=gear xtrtol=7
-.tran 0.1n 1000n
+* SETTLED STATE
+* Taken from a tt wake-up with this line, at the CLK rise 1 us after EN (about 250 ns after READY),
+* while bank X ends its amplify. The operating point holds these nodes and releases them at t=0, so
+* every flip-flop and latch that the clock does not write before its first edge gets its storage
+* nodes here, and so do the nodes that float at DC (the summing nodes and CS plates of bank X).
+* VBST never settles at tt: the booster cycles between about 1.57 and 1.77 V over about 500 ns.
+.ic v(xdut.vbst)=1.683 v(xdut.xopamp.cmsense)=0.3418 v(voutp)=0.6679 v(voutn)=0.5480
+.ic v(xdut.sxp)=0.5931 v(xdut.sxn)=0.5931 v(xdut.bcsxp)=0.5877 v(xdut.bcsxn)=0.5877
+.ic v(xdut.xboost.en)={vdd} v(xdut.xboost.enb)=0 v(xdut.xboost.n1)=1.697 v(xdut.xboost.n2)=1.129
+* sequencer: RUN and READY set, count at 11, clock gate closed
+.ic v(xdut.xseq.x_40_.net5)={vddd} v(xdut.xseq.x_40_.net2)=0 v(xdut.xseq.x_41_.net5)={vddd} v(xdut.xseq.x_41_.net2)=0
+.ic v(xdut.xseq.x_34_.net5)={vddd} v(xdut.xseq.x_34_.net2)=0
+.ic v(xdut.xseq.x_35_.net5)={vddd} v(xdut.xseq.x_35_.net2)=0 v(xdut.xseq.x_36_.net5)={vddd} v(xdut.xseq.x_36_.net2)=0
+.ic v(xdut.xseq.x_37_.net5)=0 v(xdut.xseq.x_37_.net2)={vddd} v(xdut.xseq.x_38_.net5)={vddd} v(xdut.xseq.x_38_.net2)=0
+.ic v(xdut.xseq.x_39_.net5)=0 v(xdut.xseq.x_39_.net2)={vddd} v(xdut.xseq.gate_enable)=0
+* kb_phases: divider with bank X processed, ready retimed twice
+.ic v(xdut.xphases.x2.net5)={vddd} v(xdut.xphases.x2.net2)=0 v(xdut.xphases.x3.net5)={vddd} v(xdut.xphases.x3.net2)=0
+.ic v(xdut.xphases.x84.net5)={vddd} v(xdut.xphases.x84.net2)=0
+* comparators: code 0
+.ic v(xdut.xcomp1.xl)={vdd} v(xdut.xcomp1.xr)=0 v(xdut.xcomp2.xl)={vdd} v(xdut.xcomp2.xr)=0
+.ic v(xdut.xcomp3.xl)={vdd} v(xdut.xcomp3.xr)=0 v(xdut.xcomp4.xl)=0 v(xdut.xcomp4.xr)={vdd}
+.ic v(xdut.xcomp5.xl)=0 v(xdut.xcomp5.xr)={vdd} v(xdut.xcomp6.xl)=0 v(xdut.xcomp6.xr)={vdd}
+
+* KLU cut the CPU time of a mismatch sample by about 40% against the default solver, but finds no
+* operating point while nodes with only capacitors on them float at DC. rshunt puts 1e12 ohm from
+* every node to ground (about 1 pA each), which moved idd_ua at ff_hot by 0.007 uA.
+.option method=gear klu rshunt=1e12
+* TMAX is 0.5 ns as in the stage bench: the busy edges set the step.
+.tran 0.1n {50n*periods - 20n} 0 0.5n
 .control
 set num_threads=1
-save v(clk_s) v(en) v(pha) v(bank) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(voutp) v(voutn) v(vinp_s) v(vinn_s)
+save v(clk_s) v(en) v(pha) v(bank) v(ready) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(voutp) v(voutn)
++ v(vinp_s) v(vinn_s) v(nextp) v(nextn) v(nexttp) v(nexttn)
 run
 let clk = v(clk_s)
 let en = v(en)
 let pha = v(pha)
 let bank = v(bank)
+let ready = v(ready)
 let d0 = v(d0)
 let d1 = v(d1)
 let d2 = v(d2)
@@ -32,9 +63,10 @@ let d4 = v(d4)
 let d5 = v(d5)
 let vin = v(vinp_s) - v(vinn_s)
 let vout = v(voutp) - v(voutn)
-linearize clk en pha bank d0 d1 d2 d3 d4 d5 vin vout
+let vnext = v(nextp) - v(nexttp) - v(nextn) + v(nexttn)
+linearize clk en pha bank ready d0 d1 d2 d3 d4 d5 vin vout vnext
 set wr_singlescale
 set wr_vecnames
-wrdata mismatch.txt clk en pha bank d0 d1 d2 d3 d4 d5 vin vout
+wrdata mismatch.txt clk en pha bank ready d0 d1 d2 d3 d4 d5 vin vout vnext
 .endc
 .end

@@ -1,24 +1,46 @@
-kombank power-down current: awake, then EN low with the clock running
+kombank power-down current: awake from the settled state, then EN low with the clock running
 .include stage/kombank.spice
 .include build/seq/kb_wakeup_syn.spice
 
-.param toff=700n
+* The post reads from 0.5 us after EN falls to the end, and needs at least 0.2 us.
+.param toff=50n tstop=1000n
 
 .include bench/harness.spice
 
-Ven en 0 pwl(0 0 10n 0 10.1n {vddd} {toff} {vddd} {toff+100p} 0)
+Ven en 0 pwl(0 {vddd} {toff} {vddd} {toff+100p} 0)
 
 * LINE
 Vinp vinp_s 0 0.7
 Vinn vinn_s 0 0.5
 
-.option method=gear xtrtol=7
-.tran 0.1n 1400n
+* SETTLED STATE
+* The preset of the mismatch bench: awake at tt, RUN and READY set, bank X ending its amplify.
+.ic v(xdut.vbst)=1.683 v(xdut.xopamp.cmsense)=0.3418 v(voutp)=0.6679 v(voutn)=0.5480
+.ic v(xdut.sxp)=0.5931 v(xdut.sxn)=0.5931 v(xdut.bcsxp)=0.5877 v(xdut.bcsxn)=0.5877
+.ic v(xdut.xboost.en)={vdd} v(xdut.xboost.enb)=0 v(xdut.xboost.n1)=1.697 v(xdut.xboost.n2)=1.129
+.ic v(xdut.xseq.x_40_.net5)={vddd} v(xdut.xseq.x_40_.net2)=0 v(xdut.xseq.x_41_.net5)={vddd} v(xdut.xseq.x_41_.net2)=0
+.ic v(xdut.xseq.x_34_.net5)={vddd} v(xdut.xseq.x_34_.net2)=0
+.ic v(xdut.xseq.x_35_.net5)={vddd} v(xdut.xseq.x_35_.net2)=0 v(xdut.xseq.x_36_.net5)={vddd} v(xdut.xseq.x_36_.net2)=0
+.ic v(xdut.xseq.x_37_.net5)=0 v(xdut.xseq.x_37_.net2)={vddd} v(xdut.xseq.x_38_.net5)={vddd} v(xdut.xseq.x_38_.net2)=0
+.ic v(xdut.xseq.x_39_.net5)=0 v(xdut.xseq.x_39_.net2)={vddd} v(xdut.xseq.gate_enable)=0
+.ic v(xdut.xphases.x2.net5)={vddd} v(xdut.xphases.x2.net2)=0 v(xdut.xphases.x3.net5)={vddd} v(xdut.xphases.x3.net2)=0
+.ic v(xdut.xphases.x84.net5)={vddd} v(xdut.xphases.x84.net2)=0
+.ic v(xdut.xcomp1.xl)={vdd} v(xdut.xcomp1.xr)=0 v(xdut.xcomp2.xl)={vdd} v(xdut.xcomp2.xr)=0
+.ic v(xdut.xcomp3.xl)={vdd} v(xdut.xcomp3.xr)=0 v(xdut.xcomp4.xl)=0 v(xdut.xcomp4.xr)={vdd}
+.ic v(xdut.xcomp5.xl)=0 v(xdut.xcomp5.xr)={vdd} v(xdut.xcomp6.xl)=0 v(xdut.xcomp6.xr)={vdd}
+
+* KLU cut the CPU time of a mismatch sample by about 40% against the default solver, but finds no
+* operating point while nodes with only capacitors on them float at DC. rshunt puts 1e12 ohm from
+* every node to ground (about 1 pA each), which moved idd_ua at ff_hot by 0.007 uA.
+.option method=gear klu rshunt=1e12
+* TMAX is 0.5 ns as in the stage bench: the busy edges set the step.
+.tran 0.1n {tstop} 0 0.5n
 .control
 set num_threads=1
-save v(en) i(vvdd) i(vvddd) i(vrefp) i(vrefn) i(vrlp) i(vrln) i(vcm) i(vcmi) i(vibias)
+save v(en) v(ready) i(vvdd) i(vvddd) i(vrefp) i(vrefn) i(vrlp) i(vrln) i(vcm) i(vcmi) i(vibias)
 run
 let en = v(en)
+let ready = v(ready)
 let q_vdd = integ(-i(vvdd))
 let q_vddd = integ(-i(vvddd))
 let q_ibias = integ(i(vibias))
@@ -28,9 +50,9 @@ let q_vrlp = integ(-i(vrlp))
 let q_vrln = integ(-i(vrln))
 let q_vcm = integ(-i(vcm))
 let q_vcmi = integ(-i(vcmi))
-linearize en q_vdd q_vddd q_ibias q_vrefp q_vrefn q_vrlp q_vrln q_vcm q_vcmi
+linearize en ready q_vdd q_vddd q_ibias q_vrefp q_vrefn q_vrlp q_vrln q_vcm q_vcmi
 set wr_singlescale
 set wr_vecnames
-wrdata powerdown.txt en q_vdd q_vddd q_ibias q_vrefp q_vrefn q_vrlp q_vrln q_vcm q_vcmi
+wrdata powerdown.txt en ready q_vdd q_vddd q_ibias q_vrefp q_vrefn q_vrlp q_vrln q_vcm q_vcmi
 .endc
 .end

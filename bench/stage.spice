@@ -1,87 +1,84 @@
 kombank stage: wake-up from power-down, then 32 levels that cover every code
 .include stage/kombank.spice
-.include stage/kb_wakeup_cosim.spice
-.model kb_wakeup_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kb_wakeup.vvp"] delay=10p
+.include build/seq/kb_wakeup_syn.spice
 
-.param ten=100n
+.param ten=10n
 
 .include bench/harness.spice
 
 Ven en 0 pwl(0 0 {ten} 0 {ten+100p} {vddd})
 
 * LINE
-* Each level is held across one clock rise and changes 2 ns after it, so the bank that starts
-* sampling then tracks it for the rest of the period.
+* READY rises after the CLK rise at 700 ns, and the first conversion samples at the next one. Each
+* level is held across one CLK rise and changes 8 ns after it, once the phases of the stage (2 to
+* 2.5 ns behind CLK) have moved, so the bank that starts sampling then tracks it for the rest of
+* the period.
 Vinp vinp_s 0 pwl(
-+ 0 0.40645
-+ 2n 0.40645 2.5n 0.84000
-+ 52n 0.84000 52.5n 0.36000
-+ 102n 0.36000 102.5n 0.82452
-+ 152n 0.82452 152.5n 0.37548
-+ 202n 0.37548 202.5n 0.43742
-+ 252n 0.43742 252.5n 0.76258
-+ 302n 0.76258 302.5n 0.49935
-+ 352n 0.49935 352.5n 0.70065
-+ 402n 0.70065 402.5n 0.56129
-+ 452n 0.56129 452.5n 0.63871
-+ 502n 0.63871 502.5n 0.62323
-+ 552n 0.62323 552.5n 0.57677
-+ 602n 0.57677 602.5n 0.68516
-+ 652n 0.68516 652.5n 0.51484
-+ 702n 0.51484 702.5n 0.74710
-+ 752n 0.74710 752.5n 0.45290
-+ 802n 0.45290 802.5n 0.80903
-+ 852n 0.80903 852.5n 0.39097
-+ 902n 0.39097 902.5n 0.42194
-+ 952n 0.42194 952.5n 0.77806
-+ 1002n 0.77806 1002.5n 0.48387
-+ 1052n 0.48387 1052.5n 0.71613
-+ 1102n 0.71613 1102.5n 0.54581
-+ 1152n 0.54581 1152.5n 0.65419
-+ 1202n 0.65419 1202.5n 0.60774
-+ 1252n 0.60774 1252.5n 0.59226
-+ 1302n 0.59226 1302.5n 0.66968
-+ 1352n 0.66968 1352.5n 0.53032
-+ 1402n 0.53032 1402.5n 0.73161
-+ 1452n 0.73161 1452.5n 0.46839
-+ 1502n 0.46839 1502.5n 0.79355
-+ 1552n 0.79355 1552.5n 0.40645
-+ 1600n 0.40645) r=0
++ 0 0.84000
++ 758n 0.84000 758.5n 0.36000
++ 808n 0.36000 808.5n 0.82452
++ 858n 0.82452 858.5n 0.37548
++ 908n 0.37548 908.5n 0.43742
++ 958n 0.43742 958.5n 0.76258
++ 1008n 0.76258 1008.5n 0.49935
++ 1058n 0.49935 1058.5n 0.70065
++ 1108n 0.70065 1108.5n 0.56129
++ 1158n 0.56129 1158.5n 0.63871
++ 1208n 0.63871 1208.5n 0.62323
++ 1258n 0.62323 1258.5n 0.57677
++ 1308n 0.57677 1308.5n 0.68516
++ 1358n 0.68516 1358.5n 0.51484
++ 1408n 0.51484 1408.5n 0.74710
++ 1458n 0.74710 1458.5n 0.45290
++ 1508n 0.45290 1508.5n 0.80903
++ 1558n 0.80903 1558.5n 0.39097
++ 1608n 0.39097 1608.5n 0.42194
++ 1658n 0.42194 1658.5n 0.77806
++ 1708n 0.77806 1708.5n 0.48387
++ 1758n 0.48387 1758.5n 0.71613
++ 1808n 0.71613 1808.5n 0.54581
++ 1858n 0.54581 1858.5n 0.65419
++ 1908n 0.65419 1908.5n 0.60774
++ 1958n 0.60774 1958.5n 0.59226
++ 2008n 0.59226 2008.5n 0.66968
++ 2058n 0.66968 2058.5n 0.53032
++ 2108n 0.53032 2108.5n 0.73161
++ 2158n 0.73161 2158.5n 0.46839
++ 2208n 0.46839 2208.5n 0.79355
++ 2258n 0.79355 2258.5n 0.40645)
 Vinn vinn_s 0 pwl(
-+ 0 0.79355
-+ 2n 0.79355 2.5n 0.36000
-+ 52n 0.36000 52.5n 0.84000
-+ 102n 0.84000 102.5n 0.37548
-+ 152n 0.37548 152.5n 0.82452
-+ 202n 0.82452 202.5n 0.76258
-+ 252n 0.76258 252.5n 0.43742
-+ 302n 0.43742 302.5n 0.70065
-+ 352n 0.70065 352.5n 0.49935
-+ 402n 0.49935 402.5n 0.63871
-+ 452n 0.63871 452.5n 0.56129
-+ 502n 0.56129 502.5n 0.57677
-+ 552n 0.57677 552.5n 0.62323
-+ 602n 0.62323 602.5n 0.51484
-+ 652n 0.51484 652.5n 0.68516
-+ 702n 0.68516 702.5n 0.45290
-+ 752n 0.45290 752.5n 0.74710
-+ 802n 0.74710 802.5n 0.39097
-+ 852n 0.39097 852.5n 0.80903
-+ 902n 0.80903 902.5n 0.77806
-+ 952n 0.77806 952.5n 0.42194
-+ 1002n 0.42194 1002.5n 0.71613
-+ 1052n 0.71613 1052.5n 0.48387
-+ 1102n 0.48387 1102.5n 0.65419
-+ 1152n 0.65419 1152.5n 0.54581
-+ 1202n 0.54581 1202.5n 0.59226
-+ 1252n 0.59226 1252.5n 0.60774
-+ 1302n 0.60774 1302.5n 0.53032
-+ 1352n 0.53032 1352.5n 0.66968
-+ 1402n 0.66968 1402.5n 0.46839
-+ 1452n 0.46839 1452.5n 0.73161
-+ 1502n 0.73161 1502.5n 0.40645
-+ 1552n 0.40645 1552.5n 0.79355
-+ 1600n 0.79355) r=0
++ 0 0.36000
++ 758n 0.36000 758.5n 0.84000
++ 808n 0.84000 808.5n 0.37548
++ 858n 0.37548 858.5n 0.82452
++ 908n 0.82452 908.5n 0.76258
++ 958n 0.76258 958.5n 0.43742
++ 1008n 0.43742 1008.5n 0.70065
++ 1058n 0.70065 1058.5n 0.49935
++ 1108n 0.49935 1108.5n 0.63871
++ 1158n 0.63871 1158.5n 0.56129
++ 1208n 0.56129 1208.5n 0.57677
++ 1258n 0.57677 1258.5n 0.62323
++ 1308n 0.62323 1308.5n 0.51484
++ 1358n 0.51484 1358.5n 0.68516
++ 1408n 0.68516 1408.5n 0.45290
++ 1458n 0.45290 1458.5n 0.74710
++ 1508n 0.74710 1508.5n 0.39097
++ 1558n 0.39097 1558.5n 0.80903
++ 1608n 0.80903 1608.5n 0.77806
++ 1658n 0.77806 1658.5n 0.42194
++ 1708n 0.42194 1708.5n 0.71613
++ 1758n 0.71613 1758.5n 0.48387
++ 1808n 0.48387 1808.5n 0.65419
++ 1858n 0.65419 1858.5n 0.54581
++ 1908n 0.54581 1908.5n 0.59226
++ 1958n 0.59226 1958.5n 0.60774
++ 2008n 0.60774 2008.5n 0.53032
++ 2058n 0.53032 2058.5n 0.66968
++ 2108n 0.66968 2108.5n 0.46839
++ 2158n 0.46839 2158.5n 0.73161
++ 2208n 0.73161 2208.5n 0.40645
++ 2258n 0.40645 2258.5n 0.79355)
 
 * START IN POWER-DOWN
 * The run starts from a cold supply (uic), because the operating point in power-down does not
@@ -89,11 +86,16 @@ Vinn vinn_s 0 pwl(
 * power-down with leakage.
 .ic v(voutp)=0 v(voutn)=0 v(xdut.xopamp.cmsense)=0
 
-.option method=gear xtrtol=7
-.tran 0.1n 3700n uic
+* The sequencer runs as its synthesized netlist, because d_cosim can stop a run with a time
+* reversal after ngspice rejects a step. TMAX is 0.5 ns: the busy edges set the step, and a larger
+* TMAX saved under 10% in a trial. KLU with rshunt ran 10% faster than the default solver and
+* agreed with it within 10 uV on the residue.
+.option method=gear klu rshunt=1e12
+.tran 0.1n 2390n 0 0.5n uic
 .control
 set num_threads=1
 save v(clk_s) v(en) v(pha) v(bank) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(voutp) v(voutn) v(vinp_s) v(vinn_s)
++ v(nextp) v(nextn) v(nexttp) v(nexttn) v(gnext)
 + v(vdd) v(vddd) v(vrefp) v(vrefn) v(vrlp) v(vrln) v(vcm) v(vcmi) v(ibias)
 + i(vvdd) i(vvddd) i(vrefp) i(vrefn) i(vrlp) i(vrln) i(vcm) i(vcmi) i(vibias)
 run
@@ -109,12 +111,14 @@ let d4 = v(d4)
 let d5 = v(d5)
 let vin = v(vinp_s) - v(vinn_s)
 let vout = v(voutp) - v(voutn)
+let vnext = v(nextp) - v(nexttp) - v(nextn) + v(nexttn)
+let gnext = v(gnext)
 let power = -v(vdd)*i(vvdd) - v(vddd)*i(vvddd) - v(vrefp)*i(vrefp) - v(vrefn)*i(vrefn) - v(vrlp)*i(vrlp)
 + - v(vrln)*i(vrln) - v(vcm)*i(vcm) - v(vcmi)*i(vcmi) + v(ibias)*i(vibias)
 let energy = integ(power)
-linearize clk en pha bank d0 d1 d2 d3 d4 d5 vin vout energy
+linearize clk en pha bank d0 d1 d2 d3 d4 d5 vin vout vnext gnext energy
 set wr_singlescale
 set wr_vecnames
-wrdata stage.txt clk en pha bank d0 d1 d2 d3 d4 d5 vin vout energy
+wrdata stage.txt clk en pha bank d0 d1 d2 d3 d4 d5 vin vout vnext gnext energy
 .endc
 .end

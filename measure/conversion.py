@@ -15,8 +15,9 @@ def ideal_code(vin):
 
 
 def extract(data):
-    """One entry for each fall of PHA: the residue there, the code and bank before it, and the input
-    that the bank sampled at the clock edge one period earlier."""
+    """One entry for each fall of PHA: the residue that the next stage holds once its switch has
+    opened (read at the following CLK fall), the code and bank before the fall, and the input that
+    the bank sampled at the clock rise one period earlier."""
     time = column(data, "time")
     clock = column(data, "clk")
     pha = column(data, "pha")
@@ -25,20 +26,24 @@ def extract(data):
         raise MeasureError("the clock does not toggle")
 
     clock_rises = crossings(time, clock, half, rising=True)
+    clock_falls = crossings(time, clock, half, rising=False)
     pha_falls = crossings(time, pha, half, rising=False)
     bits = np.array([column(data, f"d{i}") for i in range(6)])
     bank = column(data, "bank")
     vin = column(data, "vin")
-    vout = column(data, "vout")
+    held = column(data, "vnext")
 
     rows = []
     for fall in pha_falls:
         k = np.searchsorted(clock_rises, fall) - 1
         if k < 1 or fall - clock_rises[k] > 10e-9:
             continue
+        later = clock_falls[clock_falls > fall]
+        if len(later) == 0:
+            continue
         read = fall - CODE_SETUP
         code_bits = np.array([at(time, b, read) for b in bits]) > half
-        rows.append((fall, at(time, vin, clock_rises[k - 1]), at(time, vout, fall), code_bits,
+        rows.append((fall, at(time, vin, clock_rises[k - 1]), at(time, held, later[0]), code_bits,
                      at(time, bank, read) > half))
     if not rows:
         raise MeasureError("no conversion found")

@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from . import conversion
-from .wave import MeasureError, post
+from .wave import MeasureError, column, post
 
 USED = 4   # the last conversions: two levels in each bank
 
@@ -38,8 +38,18 @@ def measure(conv):
     }
 
 
+def awake(data):
+    """Refuse a run in which READY is ever low. The bench presets the settled state by .ic, and ngspice
+    only warns about a preset node that no longer exists."""
+    clock = column(data, "clk")
+    ready = column(data, "ready")
+    if ready.min() < 0.5 * (clock.max() + clock.min()):
+        raise MeasureError("READY is low in the run, so the stage did not start awake")
+    return data
+
+
 def main(argv):
-    figures = post(argv, "mismatch.txt", lambda data: measure(conversion.extract(data)), "mismatch")
+    figures = post(argv, "mismatch.txt", lambda data: measure(conversion.extract(awake(data))), "mismatch")
     return 1 if figures is None else 0
 
 

@@ -17,7 +17,10 @@ def measure(data):
         raise MeasureError(f"EN falls {len(falls)} times, once expected")
     start, stop = falls[0] + SETTLE, time[-1]
     if stop - start < WINDOW:
-        raise MeasureError("the run ends too soon after power-down")
+        raise MeasureError(f"the window after power-down is {1e6 * (stop - start):.3f} us, {1e6 * WINDOW:g} us needed")
+    ready = column(data, "ready")
+    if ready[time >= start].max() > 0.5 * (enable.max() + enable.min()):
+        raise MeasureError("READY is high in the window, so the stage is not in power-down")
     # magnitudes, so that a pin sourcing current cannot hide one sinking it
     currents = {pin: abs(average_current(time, column(data, f"q_{pin}"), start, stop)) for pin in PINS}
     figures = {"idd_ua": 1e6 * sum(currents.values())}

@@ -7,6 +7,30 @@ from .wave import MeasureError, at, column, crossings, post
 
 LAST = 32          # conversions judged for residue error and function
 SETTLED = 1.5e-3   # V, residue band for the wake-up time
+MOVED = 3e-3       # V, above the kick of the back end's own input switch (1.4 mV at 0.42 V, tt)
+WATCH = 10e-9      # s after CLK rise searched for that move
+
+
+def hold_margin(data, conversions):
+    """Worst time from the opening of the next stage's switch (its gate through half swing) to the
+    first move of the output after the CLK rise that ends each conversion."""
+    time = column(data, "time")
+    clock = column(data, "clk")
+    gate = column(data, "gnext")
+    vout = column(data, "vout")
+    rises = crossings(time, clock, 0.5 * (clock.max() + clock.min()), rising=True)
+    opens = crossings(time, gate, 0.5 * (gate.max() + gate.min()), rising=False)
+    margins = []
+    for fall in conversions:
+        rise = rises[rises < fall][-1]
+        opening = opens[opens > rise]
+        if len(opening) == 0 or opening[0] > rise + WATCH:
+            raise MeasureError(f"the next stage's switch does not open after the CLK rise at {rise:g} s")
+        window = (time > rise) & (time < rise + WATCH)
+        moved = np.nonzero(np.abs(vout[window] - at(time, vout, rise)) > MOVED)[0]
+        first = time[window][moved[0]] if len(moved) else rise + WATCH   # a still output is a lower bound
+        margins.append(first - opening[0])
+    return min(margins)
 
 
 def measure(data):
@@ -21,6 +45,7 @@ def measure(data):
         "conversion_errors": int(np.count_nonzero(conversion.wrong(conv, offset)[last])),
         "residue_error_mv": 1e3 * deviation[last].max(),
         "offset_mv": 1e3 * offset / conversion.GAIN,
+        "hold_margin_ns": 1e9 * hold_margin(data, conv["time"][last]),
     }
 
     time = column(data, "time")

@@ -73,10 +73,46 @@ def test_residue_error_takes_the_worst_in_either_order(order):
     assert figures["residue_error_mv"] == pytest.approx(3.0 - order[1] * (order[0] * 1 + order[1] * 3) / 32, rel=1e-3)
 
 
-def test_residue_is_read_when_pha_falls_not_when_it_rises():
+def test_residue_is_read_after_pha_falls_not_when_it_rises():
     residues, codes = waves.ideal(LEVELS)
     figures = stage.measure(stage_case("pha_edge.txt", residues, codes, pha_rise_value=0.45))
     assert figures["residue_error_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_residue_is_read_from_the_next_stage_hold_not_the_output():
+    residues, codes = waves.ideal(LEVELS)
+    figures = stage.measure(stage_case("kicked.txt", residues, codes, kick=0.010))
+    assert figures["residue_error_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_hold_margin_known_answer():
+    residues, codes = waves.ideal(LEVELS)
+    figures = stage.measure(stage_case("margin.txt", residues, codes, open_after=0.6e-9))
+    assert figures["hold_margin_ns"] == pytest.approx(0.7, abs=0.11)
+
+
+@pytest.mark.parametrize("late", [-10, -25])
+def test_hold_margin_takes_the_worst_in_either_order(late):
+    residues, codes = waves.ideal(LEVELS)
+    move_after = np.full(len(LEVELS), 3.0e-9)
+    move_after[late] = 1.0e-9
+    move_after[-35 - late] = 2.0e-9
+    figures = stage.measure(stage_case("margins.txt", residues, codes, move_after=move_after))
+    assert figures["hold_margin_ns"] == pytest.approx(0.5, abs=0.11)
+
+
+def test_hold_margin_negative_when_the_output_moves_first():
+    residues, codes = waves.ideal(LEVELS)
+    figures = stage.measure(stage_case("early.txt", residues, codes, open_after=2.0e-9))
+    assert figures["hold_margin_ns"] == pytest.approx(-0.7, abs=0.11)
+
+
+def test_missing_switch_gate_fails():
+    residues, codes = waves.ideal(LEVELS)
+    data = stage_case("nogate.txt", residues, codes)
+    del data["gnext"]
+    with pytest.raises(MeasureError):
+        stage.measure(data)
 
 
 def test_wrong_code_counts_as_conversion_error():
@@ -134,24 +170,34 @@ def test_too_few_conversions_fail():
 
 
 # MISMATCH
-def mismatch_case(bank_first, offset_x=0.0, gain_x=1.0):
-    levels = np.array([-0.04, -0.04, 0.04, 0.04] * 3)
+def mismatch_record(name, bank_first="x", offset_x=0.0, gain_x=1.0, count=12, ready_from=0.0, **kw):
+    levels = np.array([-0.04, -0.04, 0.04, 0.04] * 3)[:count]
     banks = np.arange(len(levels)) % 2 == (0 if bank_first == "x" else 1)
     residues = np.where(banks, 4 * gain_x * (levels + offset_x), 4 * levels)
     codes = np.zeros(len(levels), dtype=int)
-    vectors = waves.stage_record(levels, residues, codes, banks)
-    return conversion.extract(load(waves.write(f"mismatch_{bank_first}.txt", vectors)))
+    vectors = waves.stage_record(levels, residues, codes, banks, **kw)
+    vectors["ready"] = np.where(vectors["time"] < ready_from, 0.0, waves.VDDD)
+    return load(waves.write(name, vectors))
 
 
-def test_mismatch_gain_known_answer():
-    figures = mismatch.measure(mismatch_case("x", gain_x=1.002))
-    assert figures["gain_diff_pct"] == pytest.approx(0.2 / 1.001, rel=1e-3)
+def mismatch_case(bank_first, **kw):
+    return conversion.extract(mismatch.awake(mismatch_record(f"mismatch_{bank_first}.txt", bank_first, **kw)))
+
+
+@pytest.mark.parametrize("gain_x", [1.002, 0.998])
+def test_mismatch_gain_known_answer(gain_x):
+    figures = mismatch.measure(mismatch_case("x", gain_x=gain_x))
+    assert figures["gain_diff_pct"] == pytest.approx(100 * (gain_x - 1) / (0.5 * (gain_x + 1)), rel=1e-3)
+    assert figures["gain_x"] == pytest.approx(gain_x, rel=1e-6)
+    assert figures["gain_y"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["offset_diff_mv"] == pytest.approx(0, abs=1e-6)
 
 
 @pytest.mark.parametrize("first", ["x", "y"])
 def test_bank_offset_sign_follows_the_bank_not_the_order(first):
     figures = mismatch.measure(mismatch_case(first, offset_x=0.003))
     assert figures["offset_diff_mv"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["gain_diff_pct"] == pytest.approx(0, abs=1e-6)
 
 
 def test_bank_offset_sign_flips_when_bank_order_is_swapped():
@@ -159,6 +205,11 @@ def test_bank_offset_sign_flips_when_bank_order_is_swapped():
     swapped = dict(conv, bank=~conv["bank"])
     assert mismatch.measure(conv)["offset_diff_mv"] == pytest.approx(3.0, rel=1e-3)
     assert mismatch.measure(swapped)["offset_diff_mv"] == pytest.approx(-3.0, rel=1e-3)
+
+
+def test_mismatch_reads_the_next_stage_hold_not_the_output():
+    figures = mismatch.measure(mismatch_case("x", gain_x=1.002, kick=0.010))
+    assert figures["gain_diff_pct"] == pytest.approx(0.2 / 1.001, rel=1e-3)
 
 
 def test_mismatch_levels_in_two_codes_fail():
@@ -169,18 +220,58 @@ def test_mismatch_levels_in_two_codes_fail():
         mismatch.measure(conv)
 
 
+def test_mismatch_too_few_conversions_fail():
+    with pytest.raises(MeasureError):
+        mismatch.measure(mismatch_case("x", count=3))
+
+
+def test_mismatch_one_bank_only_fails():
+    conv = mismatch_case("x")
+    with pytest.raises(MeasureError):
+        mismatch.measure(dict(conv, bank=np.ones_like(conv["bank"])))
+
+
+def test_mismatch_without_ready_at_the_start_fails():
+    with pytest.raises(MeasureError):
+        mismatch.awake(mismatch_record("mismatch_asleep.txt", ready_from=20e-9))
+
+
+@pytest.mark.parametrize("name", ["ready", "vnext"])
+def test_mismatch_missing_vector_fails(name):
+    data = mismatch_record(f"mismatch_no_{name}.txt")
+    del data[name]
+    with pytest.raises(MeasureError):
+        conversion.extract(mismatch.awake(data))
+
+
+def test_mismatch_post_fails_without_its_record(tmp_path):
+    assert mismatch.main(["mismatch", str(tmp_path)]) == 1
+
+
 # POWER-DOWN
-def powerdown_case(name, currents, fall_at=1e-6, stop=2e-6):
+def powerdown_case(name, currents, fall_at=1e-6, stop=2e-6, awake=None, ready_until=None):
+    """Constant pin currents in power-down; awake currents, where given, flow until the settling time ends."""
     time = np.arange(0, stop, 1e-9)
-    vectors = {"time": time, "en": np.where(time < fall_at, 1.2, 0.0)}
+    settled = fall_at + powerdown.SETTLE - 2e-9
+    ready_until = fall_at + 20e-9 if ready_until is None else ready_until
+    vectors = {"time": time, "en": np.where(time < fall_at, 1.2, 0.0), "ready": np.where(time < ready_until, 1.2, 0.0)}
     for pin in powerdown.PINS:
-        vectors[f"q_{pin}"] = currents.get(pin, 0.0) * time
+        before = (awake or {}).get(pin, currents.get(pin, 0.0))
+        after = currents.get(pin, 0.0)
+        vectors[f"q_{pin}"] = np.where(time < settled, before * time, before * settled + after * (time - settled))
     return load(waves.write(name, vectors))
 
 
 def test_powerdown_known_answer():
     figures = powerdown.measure(powerdown_case("pd.txt", {"vdd": 1e-6, "ibias": 0.5e-6}))
     assert figures["idd_ua"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["i_vdd_ua"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["i_ibias_ua"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_powerdown_reads_after_the_settling_time():
+    figures = powerdown.measure(powerdown_case("pd_settle.txt", {"vdd": 2e-6}, awake={"vdd": 2e-3, "vcm": 1e-4}))
+    assert figures["idd_ua"] == pytest.approx(2.0, rel=1e-6)
 
 
 def test_powerdown_sums_magnitudes():
@@ -193,3 +284,39 @@ def test_powerdown_missing_pin_fails():
     del data["q_vcmi"]
     with pytest.raises(MeasureError):
         powerdown.measure(data)
+
+
+def test_powerdown_missing_ready_fails():
+    data = powerdown_case("pd_no_ready.txt", {"vdd": 1e-6})
+    del data["ready"]
+    with pytest.raises(MeasureError):
+        powerdown.measure(data)
+
+
+def test_powerdown_ready_still_high_fails():
+    with pytest.raises(MeasureError):
+        powerdown.measure(powerdown_case("pd_awake.txt", {"vdd": 1e-6}, ready_until=2e-6))
+
+
+def test_powerdown_short_window_fails():
+    stop = 1e-6 + powerdown.SETTLE + powerdown.WINDOW - 10e-9
+    with pytest.raises(MeasureError):
+        powerdown.measure(powerdown_case("pd_short.txt", {"vdd": 1e-6}, stop=stop))
+
+
+def test_powerdown_two_enable_falls_fail():
+    data = powerdown_case("pd_twice.txt", {"vdd": 1e-6})
+    data["en"] = np.where((data["time"] < 0.3e-6) | ((data["time"] > 0.5e-6) & (data["time"] < 1e-6)), 1.2, 0.0)
+    with pytest.raises(MeasureError):
+        powerdown.measure(data)
+
+
+def test_powerdown_deck_leaves_the_post_a_window_with_margin():
+    deck = (waves.CASES.parents[2] / "bench" / "powerdown.spice").read_text()
+    line = next((line for line in deck.splitlines() if line.startswith(".param toff=")), None)
+    assert line, "no .param toff= line in bench/powerdown.spice"
+    params = {key: 1e-9 * float(value.removesuffix("n")) for key, value in (item.split("=") for item in line.split()[1:])}
+    fall, stop = params["toff"] + 50e-12, params["tstop"]
+    assert stop - fall - powerdown.SETTLE >= powerdown.WINDOW + 0.1e-6
+    figures = powerdown.measure(powerdown_case("pd_deck.txt", {"vdd": 1e-6}, fall_at=fall, stop=stop))
+    assert figures["idd_ua"] == pytest.approx(1.0, rel=1e-6)

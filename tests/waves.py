@@ -21,9 +21,12 @@ def write(name, vectors):
 
 
 def stage_record(levels, residues, codes, banks, enable_at=100e-9, first_conversion=4, energy_slope=0.0,
-                 pha_rise_value=None):
+                 pha_rise_value=None, kick=0.0, open_after=0.5e-9, move_after=None):
     """Conversion k reads levels[k] at clock rise (first_conversion + k) and puts out residues[k] and
-    codes[k] while PHA is high, until just after clock rise (first_conversion + k + 1)."""
+    codes[k] while PHA is high, until just after clock rise (first_conversion + k + 1). The next
+    stage holds the residue from then on; kick moves the output, not the hold, after PHA falls. The
+    next stage's switch opens open_after the CLK rise, and the output leaves the residue
+    move_after[k] after the CLK rise that ends conversion k (1.3 ns for all by default)."""
     count = len(levels)
     stop = (first_conversion + count + 2) * PERIOD
     time = np.arange(0, stop, STEP)
@@ -41,6 +44,10 @@ def stage_record(levels, residues, codes, banks, enable_at=100e-9, first_convers
 
     pha = np.zeros_like(time)
     vout = np.zeros_like(time)
+    vnext = np.zeros_like(time)
+    gate = np.zeros_like(time)
+    if move_after is None:
+        move_after = np.full(count, 1.3e-9)
     bank = np.zeros_like(time)
     bits = np.zeros((6, len(time)))
     for k in range(count):
@@ -48,15 +55,22 @@ def stage_record(levels, residues, codes, banks, enable_at=100e-9, first_convers
         stop_k = (first_conversion + k + 1) * PERIOD + 0.3e-9
         window = (time >= start) & (time < stop_k)
         pha[window] = VDDD
-        vout[(time >= start) & (time < stop_k + 1e-9)] = residues[k]
+        rise = (first_conversion + k + 1) * PERIOD
+        moved = rise + move_after[k]
+        vout[(time >= start) & (time < moved)] = residues[k]
+        vout[(time >= moved) & (time < moved + 2e-9)] = residues[k] + 0.1 + kick
+        gate[(time >= start) & (time < rise + open_after)] = 1.7
+        vnext[time >= start] = residues[k]
         if pha_rise_value is not None:
             vout[(time >= start) & (time < start + 2e-9)] = pha_rise_value
+            vnext[(time >= start) & (time < start + 2e-9)] = pha_rise_value
         span = (time >= (first_conversion + k) * PERIOD + 26e-9) & (time < stop_k + 1e-9)
         bank[span] = VDDD if banks[k] else 0.0
         for bit in range(6):
             bits[bit, span] = VDDD if bit < codes[k] + 3 else 0.0
 
-    vectors = {"time": time, "clk": clock, "en": enable, "pha": pha, "bank": bank, "vin": vin, "vout": vout}
+    vectors = {"time": time, "clk": clock, "en": enable, "pha": pha, "bank": bank, "vin": vin, "vout": vout, "vnext": vnext,
+               "gnext": gate}
     vectors.update({f"d{i}": bits[i] for i in range(6)})
     vectors["energy"] = energy_slope * time
     return vectors
