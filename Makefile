@@ -73,4 +73,4 @@ clean:
 
 # BLOCK DECKS AT THEIR CORNERS, RECORDED IN runs/blocks.txt
 blocks: netlist sequencer
-	$(PYTHON) tools/record_blocks.py --run
+	$(PYTHON) tools/record_blocks.py --run $(if $(DECKS),--decks $(DECKS))

@@ -22,6 +22,7 @@ DECKS = {
     "kb_comp": (["ss_cold", "ss_hot", "tt", "ff_hot"], []),
     "kb_comp_offset": (["tt"], list(range(1, 21))),
     "kb_dacdrv": (["ss_hot", "tt"], []),
+    "kb_edges": (["ss_cold", "tt", "ff_hot"], []),
     "kb_ladder": (["ss_cold"], []),
     "kb_opamp_op": (["ss_cold", "ss_hot", "tt", "ff_hot"], []),
     "kb_opamp_noise": (["ss_hot", "tt", "ff_hot"], []),
@@ -43,29 +44,49 @@ def run(deck, corner, seed):
     subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
 
 
-def jobs():
-    for deck, (corners, seeds) in DECKS.items():
+def jobs(decks):
+    for deck in decks:
+        corners, seeds = DECKS[deck]
         for corner in corners:
             for seed in seeds or [None]:
                 yield deck, corner, seed
 
 
-def collect():
+def kept_lines(decks):
+    """Lines of the other decks from the record as it stands, so that one deck can be run again alone."""
+    record = ROOT / "runs/blocks.txt"
+    if not record.is_file():
+        return {}
+    kept = {}
+    for line in record.read_text().splitlines():
+        words = line.split()
+        if line.startswith("#") or not words or words[0] in decks:
+            continue
+        kept.setdefault(words[0], []).append(line)
+    return kept
+
+
+def collect(decks):
     lines = ["# Written by tools/record_blocks.py from the last run of each block deck (schematic netlists).",
              "# deck corner seed figure value"]
+    kept = kept_lines(decks)
     missing = []
-    for deck, corner, seed in jobs():
-        log = run_folder(deck, corner, seed) / "run.log"
-        figures = []
-        if log.is_file():
-            for line in log.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line.strip())
-                if match:
-                    figures.append(match.groups())
-        if not figures:
-            missing.append(f"{deck} {corner} {seed if seed is not None else '-'}")
-        for name, value in figures:
-            lines.append(f"{deck} {corner} {seed if seed is not None else '-'} {name} {value}")
+    for deck in DECKS:
+        if deck not in decks:
+            lines += kept.get(deck, [])
+            continue
+        for _, corner, seed in jobs([deck]):
+            log = run_folder(deck, corner, seed) / "run.log"
+            figures = []
+            if log.is_file():
+                for line in log.read_text(errors="replace").splitlines():
+                    match = FIGURE.match(line.strip())
+                    if match:
+                        figures.append(match.groups())
+            if not figures:
+                missing.append(f"{deck} {corner} {seed if seed is not None else '-'}")
+            for name, value in figures:
+                lines.append(f"{deck} {corner} {seed if seed is not None else '-'} {name} {value}")
     for item in missing:
         lines.append(f"# no figures: {item}")
     (ROOT / "runs/blocks.txt").write_text("\n".join(lines) + "\n")
@@ -76,11 +97,13 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", action="store_true", help="rerun every deck first")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--decks", nargs="+", choices=list(DECKS), default=list(DECKS),
+                        help="only these decks; the record keeps the other decks' lines")
     args = parser.parse_args()
     if args.run:
         with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-            list(pool.map(lambda job: run(*job), jobs()))
-    missing = collect()
+            list(pool.map(lambda job: run(*job), jobs(args.decks)))
+    missing = collect(args.decks)
     print(f"runs/blocks.txt written, {len(missing)} runs without figures")
     return 1 if missing else 0
 

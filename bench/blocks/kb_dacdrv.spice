@@ -1,7 +1,8 @@
 kb_dacdrv decode delay, completion and glitches
 * Eight amplify windows alternate between banks Y and X with the codes
 * -3 -2 -1 0 1 2 3 0. Rails rise 1 ns after amp, and in the last window the rail op3
-* comes 0.8 ns late so that PHA must wait for it.
+* comes 0.8 ns late so that PHA must wait for it. CLK falls 2 ns before each window
+* and rises 1.9 ns before its end, as kb_phases' delayed clock places amp.
 
 * SUPPLIES
 vddd vddd 0 {vddd}
@@ -40,8 +41,10 @@ xbampx ampx sampx vddd 0 sg13g2_buf_1
 xbampy ampy sampy vddd 0 sg13g2_buf_1
 xbsmpx smpx ssmpx vddd 0 sg13g2_buf_1
 xbsmpy smpy ssmpy vddd 0 sg13g2_buf_1
+vclk sclk 0 pulse(0 {vddd} 12.1n 50p 50p 7.95n 20n)
+xbclk clk sclk vddd 0 sg13g2_buf_4
 
-xdut op1 op2 op3 op4 op5 op6 on1 on2 on3 on4 on5 on6 ampx ampy smpx smpy
+xdut op1 op2 op3 op4 op5 op6 on1 on2 on3 on4 on5 on6 ampx ampy smpx smpy clk
 + dpx1 dpx2 dpx3 dnx1 dnx2 dnx3 dzx1 dzx2 dzx3
 + dpy1 dpy2 dpy3 dny1 dny2 dny3 dzy1 dzy2 dzy3 pha vddd 0 kb_dacdrv
 
@@ -90,7 +93,7 @@ run
 let half = vecmax(v(vddd)) / 2
 let worst_delay = 0
 let worst_pha_margin = 1
-let worst_pha_fall = 0
+let worst_pha_lead = 1
 let errors = 0
 let glitch = 0
 compose codes values 0 1 2 3 4 5 6 3
@@ -168,19 +171,20 @@ while k < 8
   let tp = -1
   meas tran tp when v(pha)=$&half rise=1 from=$&tamp
   let worst_pha_margin = min(worst_pha_margin, tp - last)
+  let tearly = t0 + 11n
   let tpf = 1
-  meas tran tpf when v(pha)=$&half fall=1 from=$&tlate
+  meas tran tpf when v(pha)=$&half fall=1 from=$&tearly
   let taf = -1
   meas tran taf when v(amp$b)=$&half fall=1 from=$&tlate
-  let worst_pha_fall = max(worst_pha_fall, tpf - taf)
+  let worst_pha_lead = min(worst_pha_lead, taf - tpf)
   let k = k + 1
 end
 let code_to_switch_ns = worst_delay * 1e9
 let pha_after_decode_ns = worst_pha_margin * 1e9
-let amp_to_pha_fall_ns = worst_pha_fall * 1e9
+let pha_before_amp_ns = worst_pha_lead * 1e9
 echo "code_to_switch_ns = $&code_to_switch_ns"
 echo "pha_after_decode_ns = $&pha_after_decode_ns"
-echo "amp_to_pha_fall_ns = $&amp_to_pha_fall_ns"
+echo "pha_before_amp_ns = $&pha_before_amp_ns"
 let errors = errors + missing
 echo "decode_errors = $&errors"
 echo "glitches = $&glitch"

@@ -18,7 +18,7 @@ vrdy rdysrc 0 pwl(0 0 211n 0 211.1n {vddd} 461n {vddd} 461.1n 0)
 xrn run runsrc vddd 0 sg13g2_buf_1
 xrd ready rdysrc vddd 0 sg13g2_buf_1
 
-xdut clk run ready bank rstx rsty smpx smpy hldx hldy hcsx hcsy prcx prcy ampx ampy tx ty ext lat cm1 cm2 ckp vddd 0 kb_phases
+xdut clk run ready bank rstx rsty smpx smpy hldx hldy hcsx hcsy prcx prcy ampx ampy tx ty ext lat cm1 cm2 ckp park vddd 0 kb_phases
 
 * LOADS
 * booster driver inputs 5 fF, kb_dacdrv gates 2 fF each, plus wire
@@ -42,6 +42,7 @@ clat lat 0 60f
 ccm1 cm1 0 10f
 ccm2 cm2 0 10f
 cckp ckp 0 10f
+cpark park 0 10f
 
 .option method=gear reltol=1e-4
 .tran 20p 500n 0 0.5n uic

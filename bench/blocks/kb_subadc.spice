@@ -36,8 +36,8 @@ rrlp vrlps vrlp 10
 rrln vrlns vrln 10
 
 * SUB-ADC
-xphases clk run ready bank rstx rsty smpx smpy hldx hldy prcx prcy ampx ampy tx ty ext lat cm1 cm2 ckp
-+ vddd 0 kb_phases
+xphases clk run ready bank rstx rsty smpx smpy hldx hldy hcsx hcsy prcx prcy ampx ampy tx ty ext lat cm1 cm2 ckp
++ park vddd 0 kb_phases
 xladder vrlp vrln pd t3 t5 t7 t9 t11 t13 vdd 0 kb_ladder
 xcomp1 voutp voutn t3 t13 lat pd op1 on1 q1 vdd 0 kb_comp
 xcomp2 voutp voutn t5 t11 lat pd op2 on2 q2 vdd 0 kb_comp
@@ -46,7 +46,7 @@ xcomp4 voutp voutn t9 t7 lat pd op4 on4 q4 vdd 0 kb_comp
 xcomp5 voutp voutn t11 t5 lat pd op5 on5 q5 vdd 0 kb_comp
 xcomp6 voutp voutn t13 t3 lat pd op6 on6 q6 vdd 0 kb_comp
 xdacdrv op1 op2 op3 op4 op5 op6 on1 on2 on3 on4 on5 on6
-+ ampx ampy smpx smpy dpx1 dpx2 dpx3 dnx1 dnx2 dnx3 dzx1 dzx2 dzx3
++ ampx ampy smpx smpy clk dpx1 dpx2 dpx3 dnx1 dnx2 dnx3 dzx1 dzx2 dzx3
 + dpy1 dpy2 dpy3 dny1 dny2 dny3 dzy1 dzy2 dzy3 pha vddd 0 kb_dacdrv
 
 * LOADS
