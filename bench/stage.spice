@@ -83,8 +83,11 @@ Vinn vinn_s 0 pwl(
 * START IN POWER-DOWN
 * The run starts from a cold supply (uic), because the operating point in power-down does not
 * converge at ss_cold. Outputs and the CMFB sense node are preset to a rail, as after a long
-* power-down with leakage.
+* power-down with leakage. VBST and the pump's flying nodes are preset to VDD, where the park PMOS
+* and the pump's NMOS hold them after a long power-down. From 0 V the doubler does not start at
+* ss_cold (see the design notes).
 .ic v(voutp)=0 v(voutn)=0 v(xdut.xopamp.cmsense)=0
+.ic v(xdut.vbst)={vdd} v(xdut.xboost.n1)={vdd} v(xdut.xboost.n2)={vdd}
 
 * The sequencer runs as its synthesized netlist, because d_cosim can stop a run with a time
 * reversal after ngspice rejects a step. TMAX is 0.5 ns: the busy edges set the step, and a larger

@@ -97,15 +97,20 @@ last change; ``make blocks`` runs every deck again and rewrites the record.
      - ``kb_bootsw``, ss_cold
      - 100 ohm
    * - kb_boost
-     - VBST above VDD, minimum
-     - 0.405 V
+     - VBST, lowest and highest
+     - 1.22 and 1.38 V, unmet (target 1.596 V)
      - ``kb_boost``, ss_cold
-     - 0.4 to 0.6 V
+     - 1.5 to 1.65 V
    * - kb_boost
      - settling after RUN
-     - 526 ns
-     - ``kb_boost``, ss_cold
+     - 826 ns (tt), 478 ns (ff_hot), none at ss_cold
+     - ``kb_boost``
      - inside the wake-up
+   * - kb_phases, kb_dacdrv
+     - next stage's switch open to first phase at CLK rise
+     - 1.38 ns
+     - ``kb_edges``, ff_hot
+     - about 1 ns
    * - kb_comp
      - offset sigma, 20 seeds
      - 6.4 to 8.1 mV

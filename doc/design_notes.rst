@@ -59,6 +59,24 @@ kb_boost
   start-up. The taps now have 1 pF capacitor pairs in the divider ratio, and
   both dividers are switched at the top.
 - Ripple was still over 120 mV, so the tank grew from 51 to 103 pF.
+- With a maximum time step above 0.1 ns the stage transient stopped with
+  'timestep too small' 3 to 4 ns after a CLK fall (at 279 ns with 1 ns,
+  479 ns with 0.3 ns). A record of every node over the last steps showed
+  the regulation comparator's clock at its edge: Rck and Cck made a slow
+  ramp into an inverter. Seven sg13g2_dlygate4sd3 cells now give the same
+  3 ns with clean edges, and the same decks run to their end with a 0.3,
+  0.5 and 1 ns maximum step.
+- Started with UIC, the booster never reached its target at ss_cold: VBST
+  stayed between 1.15 and 1.38 V in the block deck, with the RC clock as
+  well as with the delay cells. The flying nodes n1 and n2 swung between
+  0.2 and 1.1 V, because a cross-coupled NMOS can only pull its node to its
+  gate voltage less a cold threshold. With VBST, n1 and n2 preset to VDD,
+  the state after a long power-down, it still stayed between 1.22 and
+  1.38 V, while the first cut's deck, started from its operating point,
+  reached 1.55 to 1.63 V. The stage bench keeps that preset. Not fixed
+  yet, and the cause is not found: start-up devices for n1 and n2 and the
+  regulator's rework against a reference come next. At tt and ff_hot the
+  same deck settles in 826 and 478 ns.
 - VBST dips 51 mV below its target after the hld edge at ss_cold. At the
   ratio of 1.4 times VDD the 0.85 V paths of kb_banks then miss their
   on-resistance budgets (about 44 ohm for the array path and 180 ohm for a
@@ -118,6 +136,14 @@ kb_dacdrv
   probed yet. Not fixed yet. The fix is to let PHA fall
   directly on the buffered CLK edge and to end the DAC drives and prc well
   after it (about 1 ns), then check the order at every corner.
+- The fix of DR15: kb_phases now runs its own clock through four
+  sg13g2_dlygate4sd3 cells behind the clock gate, and PHA falls on the
+  buffered CLK through the last NOR of kb_dacdrv. In a tt trace of the
+  stage PHA crosses half supply 0.19 ns after CLK, the next stage's switch
+  gate 0.33 ns after it, and the first phase of the stage (cm2, then lat
+  and amp) 1.88 ns after it. The output first moves by 0.5 mV at 1.95 to
+  2.0 ns. The delayed copies of amp in kb_dacdrv were then removed, because
+  the DAC drives end on amp itself well after the switch has opened.
 - PHA fell 0.34 ns after amp, which left little time before prc fell. PHA
   now comes from a two-stage NOR-NOR gate, and the prc tail was lengthened.
 
@@ -138,12 +164,81 @@ Stage
   430 ns at tt and 526 ns at ss_cold after RUN, and the 12-cycle count made
   every mismatch sample 0.2 us longer. The mismatch bench now reads the last
   four conversions (two levels in each bank) of a 1 us run.
+- The count is back at 12 cycles. The stage bench now judges the 32
+  conversions that follow READY, and in a tt trace VBST reached its 1.68 V
+  target 575 ns after RUN, which 8 cycles did not cover. Since kb_phases
+  delays its own clock, READY (launched 0.7 ns after a CLK rise at tt) is
+  taken by kb_phases on the same edge, about 1 ns before its delayed clock
+  at ff_hot, so the first conversion samples at that edge.
 - Two of the first eight mismatch samples stopped with 'time reversal in
   Icarus Shim VPI': ngspice rejected a time step after the co-simulated
   sequencer had already moved on. The run is void and its figures are
-  missing. Not fixed yet. The sequencer could run under Verilator through
-  d_cosim instead, or the mismatch bench could use the synthesized netlist
-  as the power-down bench does.
+  missing.
+- In a tt trial of the stage deck the co-simulated sequencer raised RUN one
+  cycle after EN and READY eight cycles after RUN, where the RTL counts two
+  and twelve. A small deck with the RTL under d_cosim beside the
+  synthesized netlist showed the same (READY after six cycles). The input
+  bridge had an undefined band between 0.45 and 0.55 VDDD, so every CLK
+  edge reached Icarus as 0 to x and x to 1, which Verilog counts as two
+  rising edges. Both thresholds are now at half VDDD, and the deck
+  (``bench/wakeup.spice``) finds no cycle where the two views differ at any
+  corner.
+- The time reversal stays a hazard of d_cosim. It appeared in two of about
+  ten trial stage decks, at the CLK edge at 150 ns. The stage, mismatch and
+  power-down benches therefore run the synthesized netlist at transistor
+  level, which also draws the logic's real current, and the wake-up deck
+  holds that netlist to the co-simulated RTL at every corner.
+- With the back end's switch open before the stage moves (DR15), the
+  residue that the next stage held was still 0.4% larger than the output
+  at the CLK rise (0.66 mV at 0.165 V, 1.37 mV at 0.335 V, -0.67 mV at
+  -0.171 V). The bench's next stage sampled on its top plates through one
+  NMOS, whose channel charge depends on the residue. A real next stage
+  samples on its bottom plates, so the bench now opens the top plates to
+  VCM on PHA and the input switches one delay cell later, and reads the
+  residue across the capacitors.
+- Judged from READY on, the first conversion was 149 mV off at tt, and
+  with READY retimed one more cycle the first two were off by 289 and
+  211 mV. READY released the op-amp's park while both banks were still in
+  reset, and with no feedback and both input paths off the output common
+  mode fell from 0.6 V to 0 V within 20 ns (cmsense at -0.24 V). kb_phases
+  now gives the park signal itself and releases it on the edge that starts
+  the first hold, one cycle after READY.
+- With the park released on the first hold, the first conversion after
+  READY was still 263 mV off at tt and 172 mV at ss_hot (the sign-off
+  run). The output left the park state at -0.30 V and rose slowly through
+  the first hold to 0.62 V, 0.14 V past its target, because the park holds
+  the first-stage outputs at VDD and the second stage must slew its Miller
+  capacitors out of that state. Not fixed yet: the internal park could be
+  released one cycle before the output clamp, or hold the first-stage
+  outputs at their operating level.
+- After READY a residue error that alternates with the bank decays over the
+  whole run: 0.6 mV at tt, 2.2 mV at ff_hot and 3 to 5 mV at ss_hot at the
+  start, down to 0.1 mV at tt after 1.5 us. wake_time is therefore not
+  measured. The cause is not found yet. VBST swings by 120 mV or more in
+  slow cycles of the regulator, which changes the charge the switches
+  inject, and is the first suspect.
+- The stage bench's hold margin first counted the kick of the back end's
+  own input switch, which opens 0.2 ns after the sampling instant and moves
+  the output by up to 1.4 mV at a 0.42 V residue (tt). A move now counts
+  from 3 mV, and the margin is 1.75 ns at tt.
+- In the first sign-off run with the preset start, mismatch sample 19 found
+  no operating point (gmin and source stepping failed with KLU, also with
+  more steps allowed), so its figures are void. Not fixed yet.
+- The tolerance was checked on one tt stage run at the sign-off settings
+  against the same deck at reltol 1e-4 and a 0.1 ns maximum step
+  (``runs/tolerance.txt``, 6579 CPU-s for the tighter run). From the third
+  conversion on the held residues differ by 0.27 mV at most and 0.14 mV
+  rms, about 0.06% of the residue as a common gain, so the rows fed by the
+  stage bench keep their 1.5 mV and 3.9 mV bars with margin over that
+  difference. The first two conversions, which the park fault spoils,
+  differ by up to 1 mV.
+- The maximum step matters less than the edges: over the first 700 ns of
+  the stage deck at tt a 0.3 ns step took 409 s, 0.5 ns 364 s and 1 ns
+  335 s of CPU, against about 560 s with 0.1 ns. The benches use 0.5 ns.
+  KLU without rshunt ran the stage deck at half the speed of the default
+  solver. With rshunt at 1e12 ohm it ran the first 900 ns 10% faster (680
+  against 751 s) with the residue within 10 uV, and a mismatch sample 40%
+  faster, so every deck uses it.
 - A stage transient took about 0.09 s of CPU for each time point, twice what
   the CPU budget assumed. ngspice lowers the truncation tolerance trtol from 7
   to 1 whenever XSPICE devices are present (here the co-simulated sequencer

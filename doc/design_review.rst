@@ -131,3 +131,51 @@ Second reading of the plan
      - idd_ua sums the magnitudes of the currents of VDD, VDDD, IBIAS,
        VREFP, VREFN, VRLP, VRLN, VCM and VCMI.
      - power-down bench, and the measurement's test of opposite currents
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR15
+     - At CLK rise the output moved 0.45 ns after CLK, before PHA had
+       fallen at the pin and before the next stage's switch opened, so
+       every residue carried the charge of the DAC switches (2.3% of the
+       residue at tt, 14 of 32 levels wrong).
+     - blocks function
+     - PHA falls one gate after the buffered CLK. kb_phases runs its own
+       clock through four delay cells, so no phase moves until at least
+       1.37 ns after the next stage's switch has opened (ff_hot). The stage
+       bench reads each residue from the next stage's capacitors and prints
+       hold_margin_ns.
+     - block deck kb_edges at ss_cold, tt and ff_hot (``runs/blocks.txt``);
+       stage bench, function_tt and hold_margin_ns
+   * - DR17
+     - One stage run cost about 65 CPU-minutes with a 0.1 ns step, and the
+       sign-off run about 95 minutes on 8 cores. A larger step stopped with
+       'timestep too small'.
+     - blocks CI
+     - The stop came from the booster's RC-delayed comparator clock, now a
+       chain of delay cells. The decks use a 0.5 ns maximum step, the stage
+       bench starts its 32 levels at the first conversion after READY, and
+       the mismatch and power-down benches start from the settled state.
+     - CI time recorded in the README; tolerance comparison in
+       ``runs/tolerance.txt``
+   * - DR18
+     - Two of eight mismatch samples stopped with a time reversal of the
+       co-simulated sequencer.
+     - blocks offset_match and gain_match
+     - The stage, mismatch and power-down benches run the synthesized
+       sequencer at transistor level. The wake-up deck co-simulates the RTL
+       beside that netlist at every corner, after the input bridge lost the
+       undefined band that made Icarus count each CLK edge twice.
+     - 30 mismatch samples in the sign-off run, with no time reversal but
+       sample 19 void from a failed operating point (pending); wake-up bench
+       (sequencer_cosim)

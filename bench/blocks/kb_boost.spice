@@ -1,10 +1,12 @@
 kb_boost start-up, ripple and driver delays
 .option method=gear reltol=1e-4 rshunt=1e12
 
-* Supplies ramp up from zero with UIC, because the operating point of the comparator's
-* clock delay cells fails at ss_cold.
-Vdd vdd 0 pwl(0 0 5n {vdd})
-Vddd vddd 0 pwl(0 0 5n {vddd})
+* The run starts with UIC, because the operating point of the comparator's clock delay cells
+* fails at ss_cold. VBST and the pump's flying nodes start at VDD, where the park PMOS and the
+* pump's NMOS hold them after a long power-down.
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+.ic v(vbst)={vdd} v(xboost.n1)={vdd} v(xboost.n2)={vdd}
 
 * PHASES
 * Power-down until 50 ns, reset state with the banks parked until 600 ns,

@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""Copy the figures of the last sign-off run into runs/signoff/, one file per bench and corner."""
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build/signoff/kombank/spec"
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
+BENCHES = ["stage", "loop", "mismatch", "powerdown", "wakeup"]
+
+
+def figures(folder):
+    found = []
+    for name in ("run.log", "post.log"):
+        log = folder / name
+        if log.is_file():
+            found += [m.groups() for m in map(FIGURE.match, log.read_text(errors="replace").splitlines()) if m]
+    return found
+
+
+def main():
+    out = ROOT / "runs/signoff"
+    out.mkdir(parents=True, exist_ok=True)
+    missing = 0
+    for bench in BENCHES:
+        folders = sorted((RUNS / bench).glob("*"), key=lambda p: (len(p.name), p.name))
+        if not folders:
+            print(f"{bench}: no runs in {RUNS / bench}")
+            missing += 1
+            continue
+        corners = sorted({f.name.split("_sample_")[0] for f in folders})
+        for corner in corners:
+            lines = [f"# Written by tools/record_signoff.py from build/signoff/kombank/spec/{bench}/ (schematic netlists)."]
+            for folder in folders:
+                if folder.name.split("_sample_")[0] != corner:
+                    continue
+                prefix = f"{folder.name} " if "_sample_" in folder.name else ""
+                found = figures(folder)
+                if not found:
+                    lines.append(f"{prefix}no figures")
+                    missing += 1
+                lines += [f"{prefix}{name} = {value}" for name, value in found]
+            (out / f"{bench}_{corner}.txt").write_text("\n".join(lines) + "\n")
+    print(f"runs/signoff written, {missing} runs without figures")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -32,34 +32,40 @@ The circuit runs from 1.14 to 1.26 V over -40 to 85 C on sg13_lv devices. Refere
 
 ## Results
 
-Every figure below comes from the schematic: the xschem leaf cells with estimated wire loads, inside the hand-written stage netlist. Nothing is drawn yet, so no figure comes from an extracted layout, and the model is not built. Each figure names its run: `signoff` is the sign-off run in the working tree, whose bench outputs are copied to `runs/signoff/`, and a block deck names its file in `bench/blocks/` and its record in `runs/blocks.txt`.
+Every figure below comes from the schematic: the xschem leaf cells with estimated wire loads, inside the hand-written stage netlist. Nothing is drawn yet, so no figure comes from an extracted layout, and the model is not built. `signoff` names the sign-off run in the working tree of 20 December 2026, whose figures `tools/record_signoff.py` copied to `runs/signoff/`. A block deck names its file in `bench/blocks/` and its record in `runs/blocks.txt`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_tt | 0 levels wrong at tt | 14 of 32, unmet: every code is right, the residue gain is 2.3% high | signoff, stage bench at tt (`runs/signoff/stage_tt.txt`) |
-| function | 0 levels wrong, every corner | 14 at tt, 6 at ss_hot, 6 at ff_hot; ss_cold was still running when recorded | signoff, stage bench |
-| residue_error | 1.5 mV after a common offset | 9.78 mV at tt, 7.48 mV at ss_hot, 6.77 mV at ff_hot, unmet | signoff, stage bench |
-| wake_time | 2 us | not measured, because no residue stays within 1.5 mV | signoff, stage bench |
-| active_power | 5 mW at tt | 3.23 mW (4.32 mW at ff_hot, no limit there) | signoff, stage bench |
-| pm_hold | at least 60 deg | 64.4 deg worst (ff_hot), 68.3 at tt | signoff, loop bench |
+| function_tt | 0 levels wrong at tt | 32 of 32, unmet: the first conversion after READY is 263 mV off, and conversions 2 to 32 lie within 1.06 mV of their common offset | signoff, stage bench at tt |
+| function | 0 levels wrong, every corner | 0 at ff_hot, 23 at ss_hot, 32 at tt, 31 at ss_cold with the pump not started | signoff, stage bench |
+| residue_error | 1.5 mV after a common offset | 2.2 mV at ff_hot, 254 mV at tt (1.06 mV without the first conversion), unmet | signoff, stage bench |
+| wake_time | 2 us | not measured, because the residue still moves after READY | signoff, stage bench |
+| active_power | 5 mW at tt | 3.21 mW (4.28 mW at ff_hot, no limit there) | signoff, stage bench |
+| hold margin (printed, no row) | about 1 ns | 1.75 ns at tt, 1.58 ns at ff_hot, 2.23 ns at ss_hot | signoff, stage bench |
+| edge order at CLK rise (no row) | about 1 ns | 1.38 ns at ff_hot, 1.53 ns at tt, 1.75 ns at ss_cold from the next stage's switch opening to the first phase | block deck `kb_edges` |
+| pm_hold | at least 60 deg | 64.4 deg worst (ff_hot), 68.3 at tt; the planted Miller-cap fault is caught | signoff, loop bench |
 | pm_amplify | at least 60 deg | 89.2 deg worst (ff_hot) | signoff, loop bench |
 | pm_common_mode | at least 45 deg | 59.3 deg worst (ff_hot) | signoff, loop bench |
 | A0 in amplify (printed, no row) | 80 dB in the budget | 77.0 dB worst (ss_hot) | signoff, loop bench |
-| gain_match | 0.1% (mean and 3 sigma, 30 samples) | single samples from -0.46% to +0.43%, unmet | signoff, mismatch bench at tt |
-| offset_match | 4 mV (mean and 3 sigma, 30 samples) | single samples up to -2.07 mV; some samples stop (time reversal in the co-simulation), unmet | signoff, mismatch bench at tt |
-| powerdown_current | 5 uA at ff_hot | 8.6 uA (VCM 3.56, VDDD 3.43, VDD 1.54), unmet | block-deck run of `bench/powerdown.spice` at ff_hot through `tools/runblock.py`, made before the early CS phase and with EN falling at 1 us |
+| gain_match | 0.1% (mean and 3 sigma, 30 samples) | 29 samples: mean and 3 sigma +0.093% and -0.071%; sample 19 void (operating point failed), so unmet | signoff, mismatch bench at tt |
+| offset_match | 4 mV (mean and 3 sigma, 30 samples) | 29 samples: mean and 3 sigma +2.54 and -2.69 mV; sample 19 void, so unmet | signoff, mismatch bench at tt |
+| powerdown_current | 5 uA at ff_hot | 8.90 uA (VDDD 3.65, VCM 3.56, VDD 1.61), unmet | signoff, power-down bench at ff_hot |
+| sequencer_cosim (own row) | 0 cycles | 0 at ss_cold (signoff sim), 0 at tt, ss_hot and ff_hot | wake-up bench, block runs |
 | model_agreement | 0.5 mV rms | not built | none |
 | sndr, sfdr (stretch) | 58 dB, 64 dBc | not built | none |
-| sequencer_bench | 0 failures | 0 of 81 checks failed | signoff, sequencer bench in Icarus |
+| sequencer_bench | 0 failures | 0 of 93 checks failed | sequencer bench in Icarus |
 | flow rows | slack and derate | not built | none |
 
-The residue transfer and its error after the common offset at tt:
+At CLK rise PHA now falls one gate after the clock, and every phase of the stage runs about 1.7 ns behind it, so the back end holds the residue before anything in the stage moves. The residue gain error of the first cut (2.3% at tt) is gone: at tt the conversions after the first keep every code and lie within 1.06 mV of their common offset. Two faults of the wake-up remain. The first conversion after READY is wrong, because the op-amp slews out of its park state through its first hold, and a residue error that alternates with the bank decays over the whole run (0.6 mV at tt, 2.2 mV at ff_hot, 3 to 5 mV at ss_hot after READY). Every row that is not met stands in `signoff/pending` with its figure.
+
+The residue transfer and its error after the common offset at tt, made by `tools/plot_stage.py` from the stage record of the sign-off run:
 
 ![Residue at tt](doc/residue_tt.png)
 
-The figure was made by `tools/plot_stage.py` from the stage record of the sign-off run. The stage converts every level into the right code, but the residue is 2.3% larger than four times the input. The amplify output itself settles to within 0.3 mV of the ideal residue, but about 0.5 ns after CLK rise, before PHA has fallen at the pin, the output starts to move, and the back end samples the moved residue. The timing points at the DAC switches opening (see the design notes). Every row that is not met stands in `signoff/pending` with its figure.
+## Sign-off run time
 
-The sign-off run in the working tree had run for about 65 minutes when these figures were recorded, with the stage bench finished at tt, ss_hot and ff_hot and 12 of the 30 mismatch samples done or stopped. From those rates the whole run takes about 95 minutes on the eight cores of this machine, against an aim of 30: the stage bench takes about 65 CPU-minutes at each corner and each mismatch sample about 12. A clean clone was checked through its build, pytest, lock and sequencer steps only; the full `.ci/run` on a clean clone was not run to its end in this session.
+The sign-off run in the working tree on 20 December 2026 took 61 minutes on the eight cores of this machine (359 CPU-minutes), with two other simulations running beside it. The stage deck takes about 40 CPU-minutes at each corner with a 0.5 ns maximum step, so it sets the floor, and the 30 mismatch samples take about 4 CPU-minutes each. The aim is 45 minutes with no deck over about 25 CPU-minutes, so `ci_time` stays in `signoff/pending`. The time of the last clean-clone CI run is printed at its end as `CI time`.
+
 
 ## Building and testing
 
@@ -70,20 +76,21 @@ The project needs the machine's EDA tools (ngspice 45 with d_cosim, xschem, Icar
 | `make` | builds the netlists and the sequencer, and runs the stage bench at tt, printing its figures |
 | `make test` | the test command: pytest on the measurements, then `signoff run signoff/kombank.toml`, then prints `signoff/pending` |
 | `make block DECK=bench/blocks/X.spice NETS="cell ..." CORNER=ss_cold` | one block deck at one corner |
+| `make blocks DECKS="kb_edges kb_boost"` | block decks at their corners, recorded in `runs/blocks.txt` (all decks without DECKS) |
 | `make sequencer-bench` | the sequencer's self-checking testbench in Icarus |
 
-The files under `signoff/*.limits.toml` are the specification's locked limits and are never edited.
+The files under `signoff/*.limits.toml` are the specification's locked limits and are never edited. `tools/record_signoff.py` copies the figures of the last sign-off run into `runs/signoff/`, and `tools/compare_tolerance.py` writes `runs/tolerance.txt` from two stage records.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one schematic and symbol each |
-| `stage/` | the stage netlist and the co-simulated sequencer wrapper |
+| `stage/` | the stage netlist and the d_cosim wrapper of the sequencer's RTL |
 | `rtl/` | the wake-up sequencer |
 | `bench/` | ngspice decks run by signoff, the sequencer testbench, and block decks in `bench/blocks/` |
 | `measure/` | the Python measurements run after each deck |
 | `tests/` | pytest tests of the measurements, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `tools/` | block-deck runner, the sequencer's synthesis script and netlist writer |
+| `tools/` | block-deck runner and recorder, the sequencer's synthesis script and netlist writer, run recorders |
 | `doc/` | block interfaces, the design review table and the design notes |
 | `runs/` | recorded results of sweeps too long for CI |
