@@ -37,7 +37,7 @@ Every figure below comes from the schematic: the xschem leaf cells with estimate
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | function_tt | 0 levels wrong at tt | 32 of 32, unmet: the first conversion after READY is 263 mV off, and conversions 2 to 32 lie within 1.06 mV of their common offset | signoff, stage bench at tt |
-| function | 0 levels wrong, every corner | 0 at ff_hot, 23 at ss_hot, 32 at tt, 31 at ss_cold with the pump not started | signoff, stage bench |
+| function | 0 levels wrong, every corner | 0 at ff_hot, 23 at ss_hot, 32 at tt, 31 at ss_cold with the pump not started (24 and 32 at ss_hot and ss_cold in the clean-clone CI run, which presets VBST) | signoff, stage bench |
 | residue_error | 1.5 mV after a common offset | 2.2 mV at ff_hot, 254 mV at tt (1.06 mV without the first conversion), unmet | signoff, stage bench |
 | wake_time | 2 us | not measured, because the residue still moves after READY | signoff, stage bench |
 | active_power | 5 mW at tt | 3.21 mW (4.28 mW at ff_hot, no limit there) | signoff, stage bench |
@@ -64,8 +64,7 @@ The residue transfer and its error after the common offset at tt, made by `tools
 
 ## Sign-off run time
 
-The sign-off run in the working tree on 20 December 2026 took 61 minutes on the eight cores of this machine (359 CPU-minutes), with two other simulations running beside it. The stage deck takes about 40 CPU-minutes at each corner with a 0.5 ns maximum step, so it sets the floor, and the 30 mismatch samples take about 4 CPU-minutes each. The aim is 45 minutes with no deck over about 25 CPU-minutes, so `ci_time` stays in `signoff/pending`. The time of the last clean-clone CI run is printed at its end as `CI time`.
-
+The CI run on a clean clone of 20 December 2026 (`.ci/run`, empty HOME) took 3028 s, about 50 minutes, on the eight cores of this machine and ended SIGNOFF OPEN. The sign-off run in the working tree the same day took 61 minutes with two other simulations beside it. The stage deck takes about 40 CPU-minutes at each corner with a 0.5 ns maximum step, so it sets the floor, and the 30 mismatch samples take about 4 CPU-minutes each. The aim is 45 minutes with no deck over about 25 CPU-minutes, so `ci_time` stays in `signoff/pending`.
 
 ## Building and testing
 
