@@ -226,7 +226,8 @@ Stage
   more steps allowed), so its figures are void. Not fixed yet.
 - The tolerance was checked on one tt stage run at the sign-off settings
   against the same deck at reltol 1e-4 and a 0.1 ns maximum step
-  (``runs/tolerance.txt``, 6579 CPU-s for the tighter run). From the third
+  (``runs/tolerance.txt``, 6579 CPU-s for the tighter run), both with the
+  default solver and on the design before park moved to kb_phases. From the third
   conversion on the held residues differ by 0.27 mV at most and 0.14 mV
   rms, about 0.06% of the residue as a common gain, so the rows fed by the
   stage bench keep their 1.5 mV and 3.9 mV bars with margin over that

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Copy the figures of the last sign-off run into runs/signoff/, one file per bench and corner."""
 import pathlib
-import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+from record_blocks import FIGURE  # noqa: E402
+
 RUNS = ROOT / "build/signoff/kombank/spec"
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
 BENCHES = ["stage", "loop", "mismatch", "powerdown", "wakeup"]
 
 
