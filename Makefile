@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kombank.toml
 CORNER ?= tt
 
-.PHONY: all build netlist rtl sequencer sequencer-bench stage test signoff block blocks clean
+.PHONY: all build netlist rtl sequencer sequencer-bench flow stage test signoff block blocks clean
 
 # STAGE AT ONE CORNER
 all: stage
@@ -55,6 +55,10 @@ sequencer-bench: rtl/kb_wakeup.sv bench/kb_wakeup_tb.sv
 	iverilog -g2012 -o build/rtl/kb_wakeup_tb.vvp rtl/kb_wakeup.sv bench/kb_wakeup_tb.sv
 	vvp -N build/rtl/kb_wakeup_tb.vvp | tee build/rtl/kb_wakeup_tb.log | grep -E '^(FAIL|checks|failures)'
 	@grep -q '^failures = ' build/rtl/kb_wakeup_tb.log
+
+# SEQUENCER THROUGH THE STOCK ORFS FLOW
+flow:
+	$(PYTHON) flow/run.py
 
 # TESTS AND SIGN-OFF
 test: build

@@ -24,7 +24,20 @@ module kb_wakeup_tb;
   endtask
 
   // UNKNOWN OUTPUTS
-  // From the first EN low on, an X or Z on an output is a failure at every clock edge.
+  // From EN low at time zero on, an X or Z on an output is a failure: when it appears between
+  // edges, and at every clock edge for an output that never left X.
+  always @(run, ready)
+    if ($time > 0 && (^{run, ready}) === 1'bx) begin
+      failures++;
+      $display("FAIL output went unknown at %0t: run=%b ready=%b", $time, run, ready);
+    end
+
+  initial
+    #1 if ((^{run, ready}) === 1'bx) begin
+      failures++;
+      $display("FAIL unknown output 1 ns after EN low: run=%b ready=%b", run, ready);
+    end
+
   always @(posedge clk)
     if ($time > 1) begin
       checks++;

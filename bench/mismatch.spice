@@ -31,9 +31,10 @@ Vinn vinn_s 0 pwl(0 0.585 8n 0.585 8.5n 0.615 108n 0.615 108.5n 0.585 208n 0.585
 .ic v(xdut.xseq.x_35_.net5)={vddd} v(xdut.xseq.x_35_.net2)=0 v(xdut.xseq.x_36_.net5)={vddd} v(xdut.xseq.x_36_.net2)=0
 .ic v(xdut.xseq.x_37_.net5)=0 v(xdut.xseq.x_37_.net2)={vddd} v(xdut.xseq.x_38_.net5)={vddd} v(xdut.xseq.x_38_.net2)=0
 .ic v(xdut.xseq.x_39_.net5)=0 v(xdut.xseq.x_39_.net2)={vddd} v(xdut.xseq.gate_enable)=0
-* kb_phases: divider with bank X processed, ready retimed twice
+* kb_phases: divider with bank X processed, ready retimed three times
 .ic v(xdut.xphases.x2.net5)={vddd} v(xdut.xphases.x2.net2)=0 v(xdut.xphases.x3.net5)={vddd} v(xdut.xphases.x3.net2)=0
 .ic v(xdut.xphases.x84.net5)={vddd} v(xdut.xphases.x84.net2)=0
+.ic v(xdut.xphases.x85.net5)={vddd} v(xdut.xphases.x85.net2)=0
 * comparators: code 0
 .ic v(xdut.xcomp1.xl)={vdd} v(xdut.xcomp1.xr)=0 v(xdut.xcomp2.xl)={vdd} v(xdut.xcomp2.xr)=0
 .ic v(xdut.xcomp3.xl)={vdd} v(xdut.xcomp3.xr)=0 v(xdut.xcomp4.xl)=0 v(xdut.xcomp4.xr)={vdd}

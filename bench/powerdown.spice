@@ -25,6 +25,7 @@ Vinn vinn_s 0 0.5
 .ic v(xdut.xseq.x_39_.net5)=0 v(xdut.xseq.x_39_.net2)={vddd} v(xdut.xseq.gate_enable)=0
 .ic v(xdut.xphases.x2.net5)={vddd} v(xdut.xphases.x2.net2)=0 v(xdut.xphases.x3.net5)={vddd} v(xdut.xphases.x3.net2)=0
 .ic v(xdut.xphases.x84.net5)={vddd} v(xdut.xphases.x84.net2)=0
+.ic v(xdut.xphases.x85.net5)={vddd} v(xdut.xphases.x85.net2)=0
 .ic v(xdut.xcomp1.xl)={vdd} v(xdut.xcomp1.xr)=0 v(xdut.xcomp2.xl)={vdd} v(xdut.xcomp2.xr)=0
 .ic v(xdut.xcomp3.xl)={vdd} v(xdut.xcomp3.xr)=0 v(xdut.xcomp4.xl)=0 v(xdut.xcomp4.xr)={vdd}
 .ic v(xdut.xcomp5.xl)=0 v(xdut.xcomp5.xr)={vdd} v(xdut.xcomp6.xl)=0 v(xdut.xcomp6.xr)={vdd}

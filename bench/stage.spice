@@ -9,76 +9,76 @@ kombank stage: wake-up from power-down, then 32 levels that cover every code
 Ven en 0 pwl(0 0 {ten} 0 {ten+100p} {vddd})
 
 * LINE
-* READY rises after the CLK rise at 700 ns, and the first conversion samples at the next one. Each
+* READY rises after the CLK rise at 750 ns, and the first conversion samples at the next one. Each
 * level is held across one CLK rise and changes 8 ns after it, once the phases of the stage (2 to
 * 2.5 ns behind CLK) have moved, so the bank that starts sampling then tracks it for the rest of
 * the period.
 Vinp vinp_s 0 pwl(
 + 0 0.84000
-+ 758n 0.84000 758.5n 0.36000
-+ 808n 0.36000 808.5n 0.82452
-+ 858n 0.82452 858.5n 0.37548
-+ 908n 0.37548 908.5n 0.43742
-+ 958n 0.43742 958.5n 0.76258
-+ 1008n 0.76258 1008.5n 0.49935
-+ 1058n 0.49935 1058.5n 0.70065
-+ 1108n 0.70065 1108.5n 0.56129
-+ 1158n 0.56129 1158.5n 0.63871
-+ 1208n 0.63871 1208.5n 0.62323
-+ 1258n 0.62323 1258.5n 0.57677
-+ 1308n 0.57677 1308.5n 0.68516
-+ 1358n 0.68516 1358.5n 0.51484
-+ 1408n 0.51484 1408.5n 0.74710
-+ 1458n 0.74710 1458.5n 0.45290
-+ 1508n 0.45290 1508.5n 0.80903
-+ 1558n 0.80903 1558.5n 0.39097
-+ 1608n 0.39097 1608.5n 0.42194
-+ 1658n 0.42194 1658.5n 0.77806
-+ 1708n 0.77806 1708.5n 0.48387
-+ 1758n 0.48387 1758.5n 0.71613
-+ 1808n 0.71613 1808.5n 0.54581
-+ 1858n 0.54581 1858.5n 0.65419
-+ 1908n 0.65419 1908.5n 0.60774
-+ 1958n 0.60774 1958.5n 0.59226
-+ 2008n 0.59226 2008.5n 0.66968
-+ 2058n 0.66968 2058.5n 0.53032
-+ 2108n 0.53032 2108.5n 0.73161
-+ 2158n 0.73161 2158.5n 0.46839
-+ 2208n 0.46839 2208.5n 0.79355
-+ 2258n 0.79355 2258.5n 0.40645)
++ 808n 0.84000 808.5n 0.36000
++ 858n 0.36000 858.5n 0.82452
++ 908n 0.82452 908.5n 0.37548
++ 958n 0.37548 958.5n 0.43742
++ 1008n 0.43742 1008.5n 0.76258
++ 1058n 0.76258 1058.5n 0.49935
++ 1108n 0.49935 1108.5n 0.70065
++ 1158n 0.70065 1158.5n 0.56129
++ 1208n 0.56129 1208.5n 0.63871
++ 1258n 0.63871 1258.5n 0.62323
++ 1308n 0.62323 1308.5n 0.57677
++ 1358n 0.57677 1358.5n 0.68516
++ 1408n 0.68516 1408.5n 0.51484
++ 1458n 0.51484 1458.5n 0.74710
++ 1508n 0.74710 1508.5n 0.45290
++ 1558n 0.45290 1558.5n 0.80903
++ 1608n 0.80903 1608.5n 0.39097
++ 1658n 0.39097 1658.5n 0.42194
++ 1708n 0.42194 1708.5n 0.77806
++ 1758n 0.77806 1758.5n 0.48387
++ 1808n 0.48387 1808.5n 0.71613
++ 1858n 0.71613 1858.5n 0.54581
++ 1908n 0.54581 1908.5n 0.65419
++ 1958n 0.65419 1958.5n 0.60774
++ 2008n 0.60774 2008.5n 0.59226
++ 2058n 0.59226 2058.5n 0.66968
++ 2108n 0.66968 2108.5n 0.53032
++ 2158n 0.53032 2158.5n 0.73161
++ 2208n 0.73161 2208.5n 0.46839
++ 2258n 0.46839 2258.5n 0.79355
++ 2308n 0.79355 2308.5n 0.40645)
 Vinn vinn_s 0 pwl(
 + 0 0.36000
-+ 758n 0.36000 758.5n 0.84000
-+ 808n 0.84000 808.5n 0.37548
-+ 858n 0.37548 858.5n 0.82452
-+ 908n 0.82452 908.5n 0.76258
-+ 958n 0.76258 958.5n 0.43742
-+ 1008n 0.43742 1008.5n 0.70065
-+ 1058n 0.70065 1058.5n 0.49935
-+ 1108n 0.49935 1108.5n 0.63871
-+ 1158n 0.63871 1158.5n 0.56129
-+ 1208n 0.56129 1208.5n 0.57677
-+ 1258n 0.57677 1258.5n 0.62323
-+ 1308n 0.62323 1308.5n 0.51484
-+ 1358n 0.51484 1358.5n 0.68516
-+ 1408n 0.68516 1408.5n 0.45290
-+ 1458n 0.45290 1458.5n 0.74710
-+ 1508n 0.74710 1508.5n 0.39097
-+ 1558n 0.39097 1558.5n 0.80903
-+ 1608n 0.80903 1608.5n 0.77806
-+ 1658n 0.77806 1658.5n 0.42194
-+ 1708n 0.42194 1708.5n 0.71613
-+ 1758n 0.71613 1758.5n 0.48387
-+ 1808n 0.48387 1808.5n 0.65419
-+ 1858n 0.65419 1858.5n 0.54581
-+ 1908n 0.54581 1908.5n 0.59226
-+ 1958n 0.59226 1958.5n 0.60774
-+ 2008n 0.60774 2008.5n 0.53032
-+ 2058n 0.53032 2058.5n 0.66968
-+ 2108n 0.66968 2108.5n 0.46839
-+ 2158n 0.46839 2158.5n 0.73161
-+ 2208n 0.73161 2208.5n 0.40645
-+ 2258n 0.40645 2258.5n 0.79355)
++ 808n 0.36000 808.5n 0.84000
++ 858n 0.84000 858.5n 0.37548
++ 908n 0.37548 908.5n 0.82452
++ 958n 0.82452 958.5n 0.76258
++ 1008n 0.76258 1008.5n 0.43742
++ 1058n 0.43742 1058.5n 0.70065
++ 1108n 0.70065 1108.5n 0.49935
++ 1158n 0.49935 1158.5n 0.63871
++ 1208n 0.63871 1208.5n 0.56129
++ 1258n 0.56129 1258.5n 0.57677
++ 1308n 0.57677 1308.5n 0.62323
++ 1358n 0.62323 1358.5n 0.51484
++ 1408n 0.51484 1408.5n 0.68516
++ 1458n 0.68516 1458.5n 0.45290
++ 1508n 0.45290 1508.5n 0.74710
++ 1558n 0.74710 1558.5n 0.39097
++ 1608n 0.39097 1608.5n 0.80903
++ 1658n 0.80903 1658.5n 0.77806
++ 1708n 0.77806 1708.5n 0.42194
++ 1758n 0.42194 1758.5n 0.71613
++ 1808n 0.71613 1808.5n 0.48387
++ 1858n 0.48387 1858.5n 0.65419
++ 1908n 0.65419 1908.5n 0.54581
++ 1958n 0.54581 1958.5n 0.59226
++ 2008n 0.59226 2008.5n 0.60774
++ 2058n 0.60774 2058.5n 0.53032
++ 2108n 0.53032 2108.5n 0.66968
++ 2158n 0.66968 2158.5n 0.46839
++ 2208n 0.46839 2208.5n 0.73161
++ 2258n 0.73161 2258.5n 0.40645
++ 2308n 0.40645 2308.5n 0.79355)
 
 * START IN POWER-DOWN
 * The run starts from a cold supply (uic), because the operating point in power-down does not
@@ -94,7 +94,7 @@ Vinn vinn_s 0 pwl(
 * TMAX saved under 10% in a trial. KLU with rshunt ran 10% faster than the default solver and
 * agreed with it within 10 uV on the residue.
 .option method=gear klu rshunt=1e12
-.tran 0.1n 2390n 0 0.5n uic
+.tran 0.1n 2440n 0 0.5n uic
 .control
 set num_threads=1
 save v(clk_s) v(en) v(pha) v(bank) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(voutp) v(voutn) v(vinp_s) v(vinn_s)

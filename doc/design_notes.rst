@@ -28,6 +28,12 @@ kb_opamp
 - Power-down drew 4.8 uA from VDD at ff_hot. NMOS mirror outputs at zero Vgs
   with the whole supply on the drain leak about 20 nA/um. Series switches in
   the stacks and two fewer pull-ups brought it to 0.44 uA.
+- In the power-down run at ff_hot VCM supplied 3.56 uA (DR19). The park
+  held the outputs at VCM, and the second-stage sinks (310 um NMOS, off)
+  leaked 1.9 uA a side from there to VSS. In power-down the outputs now go
+  to VSS through a 2 um NMOS from pd, and the transmission gate to VCM
+  closes only while the op-amp is biased and parked (park and not pd). The
+  block deck at ff_hot gives 0.013 uA from VCM.
 
 kb_banks
 --------
@@ -208,9 +214,13 @@ Stage
   run). The output left the park state at -0.30 V and rose slowly through
   the first hold to 0.62 V, 0.14 V past its target, because the park holds
   the first-stage outputs at VDD and the second stage must slew its Miller
-  capacitors out of that state. Not fixed yet: the internal park could be
-  released one cycle before the output clamp, or hold the first-stage
-  outputs at their operating level.
+  capacitors out of that state. kb_phases now raises READY itself, from
+  a fourth flop one period after the park release, so the hold that starts
+  from park belongs to a conversion before READY. In the tt stage deck
+  (run alone with tools/runblock.py, schematic) the 32 conversions after
+  READY then have no wrong code, 1.24 mV of residue error, a wake-up time
+  of 0.79 us, 3.24 mW and a hold margin of 1.75 ns. The run took 2464 s of
+  CPU.
 - After READY a residue error that alternates with the bank decays over the
   whole run: 0.6 mV at tt, 2.2 mV at ff_hot and 3 to 5 mV at ss_hot at the
   start, down to 0.1 mV at tt after 1.5 us. wake_time is therefore not
@@ -252,3 +262,36 @@ Stage
   0.021% and 0.022 mV. The same deck at 1e-4 was stopped before it
   finished, so the effect of the tolerance on these figures is not measured
   yet.
+- The CLK input buffer and the synchronizer toggled in power-down, which
+  drew 3.43 uA from VDDD at ff_hot (DR19). CLK is now gated with EN at the
+  pin (an and2 cell ahead of the clock buffer), so only that gate's input
+  sees the clock. A clock pulse cut short by EN rising reaches only the EN
+  synchronizer. The power-down deck at ff_hot (run alone) then gives
+  3.81 uA: VDD 1.64, VDDD 1.10, VCMI 1.04 and VCM 0.02 uA.
+
+Sequencer
+---------
+
+- The sequencer goes through the stock ORFS flow for ihp-sg13g2 by
+  ``make flow`` (``flow/run.py``), on a 100 um die whose 65 um core is set
+  by the TopMetal2 straps (a core of 53 um from CORE_UTILIZATION = 20 failed
+  with PDN-0185). The routed design is timed with its extracted parasitics,
+  one corner per session, with a 5% early and late derate.
+- The clock gate is a latch and an AND cell, because the kit's clock-gate
+  cell is on the platform's don't-use list. OpenSTA checks the AND as a
+  clock gate with a 0.1 ns setup and hold margin. The flow passes its SDC
+  between stages through write_sdc, which drops set_clock_gating_check, so
+  a hook restores the line before every stage that repairs timing. The
+  gating hold and the synchronizer's hold (0.13 and 0.12 ns at the fast
+  corner) are the closest margins.
+- A false path alone left EN without an input delay in check_setup. EN now
+  also has a zero input delay, and the script fails on any check_setup
+  warning.
+- The testbench's reset test sampled RUN and READY only at CLK rises, so an
+  unknown that came and went between two edges passed (found by running the
+  bench on altered copies of the RTL). It now also fails on every change of
+  an output to X or Z, and on an unknown output 1 ns after EN falls at time
+  zero.
+- The planted logic fault opens the clock gate's latch in the wrong phase
+  of CLK, so READY comes one cycle early. The testbench counts 3 failures.
+

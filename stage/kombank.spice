@@ -2,8 +2,11 @@
 + D0 D1 D2 D3 D4 D5 BANK PHA VDD VDDD VSS
 
 * INPUT BUFFERS
-Xclkbuf clki CLK VDDD VSS sg13g2_buf_4
+* CLK stops at the pin while EN is low, so that in power-down only this gate's input toggles. A
+* clock edge cut short by EN rising reaches only the EN synchronizer, which is there for it.
 Xenbuf eni EN VDDD VSS sg13g2_buf_1
+Xclkgate clkg CLK eni VDDD VSS sg13g2_and2_1
+Xclkbuf clki clkg VDDD VSS sg13g2_buf_4
 
 * WAKE-UP SEQUENCER
 * kb_wakeup is either the co-simulated RTL or its synthesized netlist, chosen by the bench.
@@ -13,9 +16,10 @@ Xrdybuf ready_core ready_raw VDDD VSS sg13g2_buf_2
 Xpdinv pd run VDDD VSS sg13g2_inv_2
 
 * PHASES
-* kb_phases releases the op-amp's park on the edge that starts the first hold.
+* kb_phases releases the op-amp's park on the edge that starts the first hold, and raises READY
+* one period later.
 Xphases clki run ready_core bank_core rstx rsty smpx smpy hldx hldy hcsx hcsy prcx prcy ampx ampy tx ty ext lat cm1 cm2 ckp
-+ park VDDD VSS kb_phases
++ park ready_pin VDDD VSS kb_phases
 
 * SUB-ADC
 Xladder VRLP VRLN pd t3 t5 t7 t9 t11 t13 VDD VSS kb_ladder
@@ -60,7 +64,7 @@ Xdbuf4 D4 q5 VDDD VSS sg13g2_buf_2
 Xdbuf5 D5 q6 VDDD VSS sg13g2_buf_2
 Xbankbuf BANK bank_core VDDD VSS sg13g2_buf_2
 Xphabuf PHA pha_core VDDD VSS sg13g2_buf_4
-Xreadybuf READY ready_core VDDD VSS sg13g2_buf_2
+Xreadybuf READY ready_pin VDDD VSS sg13g2_buf_2
 
 * WIRE LOADS BETWEEN BLOCKS
 * Estimates until the stage is drawn.
@@ -127,6 +131,7 @@ Cw_pd pd VSS 10f
 Cw_park park VSS 10f
 Cw_run run VSS 10f
 Cw_ready ready_core VSS 10f
+Cw_ready_pin ready_pin VSS 10f
 Cw_op1 op1 VSS 5f
 Cw_on1 on1 VSS 5f
 Cw_op2 op2 VSS 5f

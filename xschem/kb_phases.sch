@@ -28,8 +28,9 @@ C {opin.sym} -800 600 0 0 {name=p21 lab=cm1}
 C {opin.sym} -800 630 0 0 {name=p22 lab=cm2}
 C {opin.sym} -800 660 0 0 {name=p23 lab=ckp}
 C {opin.sym} -800 675 0 0 {name=p26 lab=park}
-C {iopin.sym} -800 690 0 0 {name=p24 lab=vddd}
-C {iopin.sym} -800 720 0 0 {name=p25 lab=vss}
+C {opin.sym} -800 705 0 0 {name=p27 lab=ready_out}
+C {iopin.sym} -800 735 0 0 {name=p24 lab=vddd}
+C {iopin.sym} -800 765 0 0 {name=p25 lab=vss}
 T {CLOCK AND DIVIDER} 0 -100 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_lgcp_1.sym} -300 0 0 0 {name=x0 VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -390 -10 0 0 {name=l26 lab=clk}
@@ -79,6 +80,16 @@ C {lab_pin.sym} 390 350 0 1 {name=l212 lab=park}
 T {READY comes about 1 ns before the delayed clock, so the first flop takes it on the edge that
 launched it. park holds the op-amp until the first hold: unparked with both banks in reset,
 its output common mode fell from 0.6 V to 0 V within 20 ns.} 260 420 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 900 200 0 0 {name=x85 VDD=vddd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 810 180 0 0 {name=l213 lab=c}
+C {lab_pin.sym} 810 200 0 0 {name=l214 lab=en}
+C {lab_pin.sym} 810 220 0 0 {name=l215 lab=run}
+C {lab_pin.sym} 990 180 0 1 {name=l216 lab=ready_out}
+C {lab_pin.sym} 990 200 0 1 {name=l217 lab=ready_outn}
+T {READY pin one period after the park
+release, so the op-amp's first hold,
+which starts from park, is never
+taken as a settled residue} 860 260 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} 600 0 0 0 {name=x4 VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 560 0 0 0 {name=l41 lab=b}
 C {lab_pin.sym} 640 0 0 1 {name=l42 lab=bank}
