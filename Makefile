@@ -11,9 +11,10 @@ STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.l
 CELLS := kb_banks kb_bootsw kb_boost kb_opamp kb_comp kb_ladder kb_phases kb_dacdrv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kombank.toml
+CONFIGS := signoff/kombank.toml signoff/kb_opamp.toml
 CORNER ?= tt
 
-.PHONY: all build netlist rtl sequencer sequencer-bench flow stage test signoff block blocks clean
+.PHONY: all build netlist rtl sequencer sequencer-bench flow layout layout-check stage test signoff block blocks clean
 
 # STAGE AT ONE CORNER
 all: stage
@@ -60,10 +61,21 @@ sequencer-bench: rtl/kb_wakeup.sv bench/kb_wakeup_tb.sv
 flow:
 	$(PYTHON) flow/run.py
 
+# LAYOUT OF THE OP-AMP
+# The .mag and the loop bench's nodesets are generated and committed; layout-check runs DRC, LVS
+# and extraction outside signoff.
+layout: build/xschem/kb_opamp.spice
+	$(PYTHON) layout/kb_opamp_layout.py
+	$(PYTHON) layout/loop_nodeset.py
+
+layout-check: build/xschem/kb_opamp.spice
+	OUT=$(CURDIR)/build/layout/check layout/check.sh
+
 # TESTS AND SIGN-OFF
 test: build
 	$(PYTHON) -m pytest -q
-	signoff run $(CONFIG); status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 signoff: build
 	signoff run $(CONFIG)

@@ -1,7 +1,7 @@
 kb_opamp loop gain in hold and amplify
 
 * VCMI is 0.60 V because at 0.65 V the input pair drops below 0.12 V of Vds at ss_hot.
-.param vcmi=0.60 vbst={vdd+0.5}
+.param vcmi=0.60 vbst=1.55
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -27,36 +27,25 @@ Vbhn hvoutn hnn dc 0 ac 0 180
 Iihp 0 hvoutp dc 0 ac 0
 Iihn 0 hvoutn dc 0 ac 0 180
 
-* hold network, p side: CF on the output, CS on VCM, rppd for 40 ohm array paths
-XCHF1P hsxp hcfp cap_cmim w=50e-6 l=50e-6 m=1
-XCHF2P hsxp hcfp cap_cmim w=50e-6 l=50e-6 m=1
-XCHF3P hsxp hcfp cap_cmim w=50e-6 l=50e-6 m=1
-XCHF4P hsxp hcfp cap_cmim w=50e-6 l=50e-6 m=1
-XRHFP hcfp hnp 0 rppd w=10e-6 l=1.27e-6 m=1 b=0
-XCHS1P hsxp hcsp cap_cmim w=50e-6 l=50e-6 m=1
-XCHS2P hsxp hcsp cap_cmim w=50e-6 l=50e-6 m=1
-XCHS3P hsxp hcsp cap_cmim w=50e-6 l=50e-6 m=1
-XCHS4P hsxp hcsp cap_cmim w=50e-6 l=50e-6 m=1
-XRHSP hcsp hvcm 0 rppd w=10e-6 l=1.27e-6 m=1 b=0
-* wire load estimates
-Chwsp hsxp 0 0.1p
+* HOLD NETWORK
+* kb_banks with bank X in hold and bank Y sampling, its switch gates held at their levels.
+Xhbanks hbxp hbxn hbyp hbyn hsxp hsxn hsyp hsyn hnp hnn hvrefp hvrefn hvcm hvcmi
++ 0 hvbst hvbst 0 0 0 vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 hvbst 0 0 hvbst vdd vdd vdd vdd vdd
++ vdd vdd vdd 0 0 0 0 0 0 hvbst hvbst hvbst hvbst 0 vdd 0 kb_banks
+Xhbootxp hvcm hbxp 0 vdd 0 kb_bootsw
+Xhbootxn hvcm hbxn 0 vdd 0 kb_bootsw
+Xhbootyp hlinep hbyp vdd vdd 0 kb_bootsw
+Xhbootyn hlinen hbyn vdd vdd 0 kb_bootsw
+Rhlinep hvcm hlinep 50
+Rhlinen hvcm hlinen 50
+Vhrefp hvrefp_s 0 0.85
+Rhrefp hvrefp_s hvrefp 10
+Vhrefn hvrefn_s 0 0.35
+Rhrefn hvrefn_s hvrefn 10
+* output route, wire load estimate
 Chwop hnp 0 0.2p
-Lhsp hsxp hdcp 1e9
-
-* hold network, n side
-XCHF1N hsxn hcfn cap_cmim w=50e-6 l=50e-6 m=1
-XCHF2N hsxn hcfn cap_cmim w=50e-6 l=50e-6 m=1
-XCHF3N hsxn hcfn cap_cmim w=50e-6 l=50e-6 m=1
-XCHF4N hsxn hcfn cap_cmim w=50e-6 l=50e-6 m=1
-XRHFN hcfn hnn 0 rppd w=10e-6 l=1.27e-6 m=1 b=0
-XCHS1N hsxn hcsn cap_cmim w=50e-6 l=50e-6 m=1
-XCHS2N hsxn hcsn cap_cmim w=50e-6 l=50e-6 m=1
-XCHS3N hsxn hcsn cap_cmim w=50e-6 l=50e-6 m=1
-XCHS4N hsxn hcsn cap_cmim w=50e-6 l=50e-6 m=1
-XRHSN hcsn hvcm 0 rppd w=10e-6 l=1.27e-6 m=1 b=0
-* wire load estimates
-Chwsn hsxn 0 0.1p
 Chwon hnn 0 0.2p
+Lhsp hsxp hdcp 1e9
 Lhsn hsxn hdcn 1e9
 
 * next stage and comparators on the hold output
@@ -67,12 +56,6 @@ XMHNN hnn hvbst hnsn 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 XCHNN hnsn 0 cap_cmim w=25.82e-6 l=25.82e-6 m=1
 Chcn hnn 0 0.1p
 Vhbst hvbst 0 {vbst}
-
-* bank Y samples: its summing nodes sit at VCMI through the reset switch
-XRHYP hsyp hvcmi 0 rppd w=1e-6 l=0.7e-6 m=1 b=0
-XCHYP hsyp hvcm cap_cmim w=141e-6 l=141e-6 m=1
-XRHYN hsyn hvcmi 0 rppd w=1e-6 l=0.7e-6 m=1 b=0
-XCHYN hsyn hvcm cap_cmim w=141e-6 l=141e-6 m=1
 
 * AMPLIFY INSTANCE
 Xa asxp asxn asyp asyn avoutp avoutn avcm avcmi aibias atx aty aext apd apark acm1 acm2 vdd 0 kb_opamp
@@ -95,46 +78,28 @@ Vban avoutn ann dc 0 ac 0 180
 Iiap 0 avoutp dc 0 ac 0
 Iian 0 avoutn dc 0 ac 0 180
 
-* amplify network, p side: CF1 in feedback, CF2 to CF4 on DAC switches, CS floating
-XCAF1P asxp acf1p cap_cmim w=50e-6 l=50e-6 m=1
-XRAF1P acf1p anp 0 rppd w=10e-6 l=1.27e-6 m=1 b=0
-XCAF2P asxp acf2p cap_cmim w=50e-6 l=50e-6 m=1
-XRAF2P acf2p avcm 0 rppd w=2e-6 l=0.885e-6 m=1 b=0
-XCAF3P asxp acf3p cap_cmim w=50e-6 l=50e-6 m=1
-XRAF3P acf3p avcm 0 rppd w=2e-6 l=0.885e-6 m=1 b=0
-XCAF4P asxp acf4p cap_cmim w=50e-6 l=50e-6 m=1
-XRAF4P acf4p avcm 0 rppd w=2e-6 l=0.885e-6 m=1 b=0
-XCAS1P asxp acsp cap_cmim w=50e-6 l=50e-6 m=1
-XCAS2P asxp acsp cap_cmim w=50e-6 l=50e-6 m=1
-XCAS3P asxp acsp cap_cmim w=50e-6 l=50e-6 m=1
-XCAS4P asxp acsp cap_cmim w=50e-6 l=50e-6 m=1
-* floating CS bottom plates: plate and open-switch junctions, wire load estimate
-* (the 1 Tohm only gives the plates a DC path)
-Cabsp acsp 0 0.5p
-Rabsp acsp avcm 1e12
-* wire load estimates
-Cawsp asxp 0 0.1p
+* AMPLIFY NETWORK
+* kb_banks with bank X amplifying at code 0 and bank Y sampling.
+Xabanks abxp abxn abyp abyn asxp asxn asyp asyn anp ann avrefp avrefn avcm avcmi
++ 0 0 avbst 0 vdd 0 vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 avbst avbst avbst avbst 0 0 avbst vdd vdd
++ vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 avbst avbst avbst 0 0 vdd 0 kb_banks
+Xabootxp avcm abxp 0 vdd 0 kb_bootsw
+Xabootxn avcm abxn 0 vdd 0 kb_bootsw
+Xabootyp alinep abyp vdd vdd 0 kb_bootsw
+Xabootyn alinen abyn vdd vdd 0 kb_bootsw
+Ralinep avcm alinep 50
+Ralinen avcm alinen 50
+* floating CS bottom plates of bank X: only a DC path
+Rabxp abxp avcm 1e12
+Rabxn abxn avcm 1e12
+Varefp avrefp_s 0 0.85
+Rarefp avrefp_s avrefp 10
+Varefn avrefn_s 0 0.35
+Rarefn avrefn_s avrefn 10
+* output route, wire load estimate
 Cawop anp 0 0.2p
-Lasp asxp adcp 1e9
-
-* amplify network, n side
-XCAF1N asxn acf1n cap_cmim w=50e-6 l=50e-6 m=1
-XRAF1N acf1n ann 0 rppd w=10e-6 l=1.27e-6 m=1 b=0
-XCAF2N asxn acf2n cap_cmim w=50e-6 l=50e-6 m=1
-XRAF2N acf2n avcm 0 rppd w=2e-6 l=0.885e-6 m=1 b=0
-XCAF3N asxn acf3n cap_cmim w=50e-6 l=50e-6 m=1
-XRAF3N acf3n avcm 0 rppd w=2e-6 l=0.885e-6 m=1 b=0
-XCAF4N asxn acf4n cap_cmim w=50e-6 l=50e-6 m=1
-XRAF4N acf4n avcm 0 rppd w=2e-6 l=0.885e-6 m=1 b=0
-XCAS1N asxn acsn cap_cmim w=50e-6 l=50e-6 m=1
-XCAS2N asxn acsn cap_cmim w=50e-6 l=50e-6 m=1
-XCAS3N asxn acsn cap_cmim w=50e-6 l=50e-6 m=1
-XCAS4N asxn acsn cap_cmim w=50e-6 l=50e-6 m=1
-Cabsn acsn 0 0.5p
-Rabsn acsn avcm 1e12
-* wire load estimates
-Cawsn asxn 0 0.1p
 Cawon ann 0 0.2p
+Lasp asxp adcp 1e9
 Lasn asxn adcn 1e9
 
 * next stage and comparators on the amplify output
@@ -145,11 +110,6 @@ XMANN ann avbst ansn 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 XCANN ansn 0 cap_cmim w=25.82e-6 l=25.82e-6 m=1
 Cacn ann 0 0.1p
 Vabst avbst 0 {vbst}
-
-XRAYP asyp avcmi 0 rppd w=1e-6 l=0.7e-6 m=1 b=0
-XCAYP asyp avcm cap_cmim w=141e-6 l=141e-6 m=1
-XRAYN asyn avcmi 0 rppd w=1e-6 l=0.7e-6 m=1 b=0
-XCAYN asyn avcm cap_cmim w=141e-6 l=141e-6 m=1
 
 * DIFFERENTIAL OPERATING POINT
 * The summing nodes float between capacitors. At DC the inductors feed them

@@ -1,4 +1,4 @@
-kombank bank matching: two levels for each bank inside code 0, from the settled state
+kombank bank matching: two levels for each bank inside code +3, from the settled state
 .include stage/kombank.spice
 .include build/seq/kb_wakeup_syn.spice
 
@@ -9,22 +9,24 @@ kombank bank matching: two levels for each bank inside code 0, from the settled 
 Ven en 0 {vddd}
 
 * LINE
-* +30 mV at clock rises 4k and 4k+3, -30 mV at 4k+1 and 4k+2, so that the last four conversions of a
-* run of 4k+2 periods give each bank both levels. Both stay 32 mV inside the code-0 thresholds, about
-* three comparator sigmas. Each level changes 8 ns after a rise, because the sampling edges trail CLK
-* by up to 4 ns.
-Vinp vinp_s 0 pwl(0 0.615 8n 0.615 8.5n 0.585 108n 0.585 108.5n 0.615 208n 0.615) r=8n
-Vinn vinn_s 0 pwl(0 0.585 8n 0.585 8.5n 0.615 108n 0.615 108.5n 0.585 208n 0.585) r=8n
+* 470 mV at clock rises 4k and 4k+3, 345 mV at 4k+1 and 4k+2, so that the last four conversions of a
+* run of 4k+2 periods give each bank both levels. Both lie in code +3, 32 mV above its threshold and
+* 30 mV below full scale. A pair 125 mV apart turns a 0.1% gain difference into 0.5 mV of residue,
+* twice what a pair inside code 0 gives. Each level changes 8 ns after a rise, because the sampling
+* edges trail CLK by up to 4 ns.
+Vinp vinp_s 0 pwl(0 0.835 8n 0.835 8.5n 0.7725 108n 0.7725 108.5n 0.835 208n 0.835) r=8n
+Vinn vinn_s 0 pwl(0 0.365 8n 0.365 8.5n 0.4275 108n 0.4275 108.5n 0.365 208n 0.365) r=8n
 
 * SETTLED STATE
 * Taken from a tt wake-up with this line, at the CLK rise 1 us after EN (about 250 ns after READY),
 * while bank X ends its amplify. The operating point holds these nodes and releases them at t=0, so
 * every flip-flop and latch that the clock does not write before its first edge gets its storage
 * nodes here, and so do the nodes that float at DC (the summing nodes and CS plates of bank X).
-* VBST never settles at tt: the booster cycles between about 1.57 and 1.77 V over about 500 ns.
-.ic v(xdut.vbst)=1.683 v(xdut.xopamp.cmsense)=0.3418 v(voutp)=0.6679 v(voutn)=0.5480
-.ic v(xdut.sxp)=0.5931 v(xdut.sxn)=0.5931 v(xdut.bcsxp)=0.5877 v(xdut.bcsxn)=0.5877
-.ic v(xdut.xboost.en)={vdd} v(xdut.xboost.enb)=0 v(xdut.xboost.n1)=1.697 v(xdut.xboost.n2)=1.129
+* VBST ripples between about 1.53 and 1.61 V.
+.ic v(xdut.vbst)=1.587 v(xdut.xopamp.cmsense)=0.3267 v(voutp)=0.4096 v(voutn)=0.7726
+.ic v(xdut.sxp)=0.5842 v(xdut.sxn)=0.6013 v(xdut.bcsxp)=0.5993 v(xdut.bcsxn)=0.5971
+.ic v(xdut.xboost.en)=0 v(xdut.xboost.enb)={vdd} v(xdut.xboost.n1)=1.602 v(xdut.xboost.n2)=1.102
+.ic v(xdut.xboost.xq_r.net5)={vdd} v(xdut.xboost.xq_r.net2)=0 v(xdut.xboost.xq_f.net5)=0 v(xdut.xboost.xq_f.net2)={vdd}
 * sequencer: RUN and READY set, count at 11, clock gate closed
 .ic v(xdut.xseq.x_40_.net5)={vddd} v(xdut.xseq.x_40_.net2)=0 v(xdut.xseq.x_41_.net5)={vddd} v(xdut.xseq.x_41_.net2)=0
 .ic v(xdut.xseq.x_34_.net5)={vddd} v(xdut.xseq.x_34_.net2)=0
@@ -35,10 +37,10 @@ Vinn vinn_s 0 pwl(0 0.585 8n 0.585 8.5n 0.615 108n 0.615 108.5n 0.585 208n 0.585
 .ic v(xdut.xphases.x2.net5)={vddd} v(xdut.xphases.x2.net2)=0 v(xdut.xphases.x3.net5)={vddd} v(xdut.xphases.x3.net2)=0
 .ic v(xdut.xphases.x84.net5)={vddd} v(xdut.xphases.x84.net2)=0
 .ic v(xdut.xphases.x85.net5)={vddd} v(xdut.xphases.x85.net2)=0
-* comparators: code 0
-.ic v(xdut.xcomp1.xl)={vdd} v(xdut.xcomp1.xr)=0 v(xdut.xcomp2.xl)={vdd} v(xdut.xcomp2.xr)=0
-.ic v(xdut.xcomp3.xl)={vdd} v(xdut.xcomp3.xr)=0 v(xdut.xcomp4.xl)=0 v(xdut.xcomp4.xr)={vdd}
-.ic v(xdut.xcomp5.xl)=0 v(xdut.xcomp5.xr)={vdd} v(xdut.xcomp6.xl)=0 v(xdut.xcomp6.xr)={vdd}
+* comparators: in reset at the CLK rise
+.ic v(xdut.xcomp1.xl)=0 v(xdut.xcomp1.xr)=0 v(xdut.xcomp2.xl)=0 v(xdut.xcomp2.xr)=0
+.ic v(xdut.xcomp3.xl)=0 v(xdut.xcomp3.xr)=0 v(xdut.xcomp4.xl)=0 v(xdut.xcomp4.xr)=0
+.ic v(xdut.xcomp5.xl)=0 v(xdut.xcomp5.xr)=0 v(xdut.xcomp6.xl)=0 v(xdut.xcomp6.xr)=0
 
 * KLU cut the CPU time of a mismatch sample by about 40% against the default solver, but finds no
 * operating point while nodes with only capacitors on them float at DC. rshunt puts 1e12 ohm from

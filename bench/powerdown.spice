@@ -15,9 +15,10 @@ Vinn vinn_s 0 0.5
 
 * SETTLED STATE
 * The preset of the mismatch bench: awake at tt, RUN and READY set, bank X ending its amplify.
-.ic v(xdut.vbst)=1.683 v(xdut.xopamp.cmsense)=0.3418 v(voutp)=0.6679 v(voutn)=0.5480
-.ic v(xdut.sxp)=0.5931 v(xdut.sxn)=0.5931 v(xdut.bcsxp)=0.5877 v(xdut.bcsxn)=0.5877
-.ic v(xdut.xboost.en)={vdd} v(xdut.xboost.enb)=0 v(xdut.xboost.n1)=1.697 v(xdut.xboost.n2)=1.129
+.ic v(xdut.vbst)=1.587 v(xdut.xopamp.cmsense)=0.3267 v(voutp)=0.4096 v(voutn)=0.7726
+.ic v(xdut.sxp)=0.5842 v(xdut.sxn)=0.6013 v(xdut.bcsxp)=0.5993 v(xdut.bcsxn)=0.5971
+.ic v(xdut.xboost.en)=0 v(xdut.xboost.enb)={vdd} v(xdut.xboost.n1)=1.602 v(xdut.xboost.n2)=1.102
+.ic v(xdut.xboost.xq_r.net5)={vdd} v(xdut.xboost.xq_r.net2)=0 v(xdut.xboost.xq_f.net5)=0 v(xdut.xboost.xq_f.net2)={vdd}
 .ic v(xdut.xseq.x_40_.net5)={vddd} v(xdut.xseq.x_40_.net2)=0 v(xdut.xseq.x_41_.net5)={vddd} v(xdut.xseq.x_41_.net2)=0
 .ic v(xdut.xseq.x_34_.net5)={vddd} v(xdut.xseq.x_34_.net2)=0
 .ic v(xdut.xseq.x_35_.net5)={vddd} v(xdut.xseq.x_35_.net2)=0 v(xdut.xseq.x_36_.net5)={vddd} v(xdut.xseq.x_36_.net2)=0
@@ -26,9 +27,10 @@ Vinn vinn_s 0 0.5
 .ic v(xdut.xphases.x2.net5)={vddd} v(xdut.xphases.x2.net2)=0 v(xdut.xphases.x3.net5)={vddd} v(xdut.xphases.x3.net2)=0
 .ic v(xdut.xphases.x84.net5)={vddd} v(xdut.xphases.x84.net2)=0
 .ic v(xdut.xphases.x85.net5)={vddd} v(xdut.xphases.x85.net2)=0
-.ic v(xdut.xcomp1.xl)={vdd} v(xdut.xcomp1.xr)=0 v(xdut.xcomp2.xl)={vdd} v(xdut.xcomp2.xr)=0
-.ic v(xdut.xcomp3.xl)={vdd} v(xdut.xcomp3.xr)=0 v(xdut.xcomp4.xl)=0 v(xdut.xcomp4.xr)={vdd}
-.ic v(xdut.xcomp5.xl)=0 v(xdut.xcomp5.xr)={vdd} v(xdut.xcomp6.xl)=0 v(xdut.xcomp6.xr)={vdd}
+* comparators: in reset at the CLK rise
+.ic v(xdut.xcomp1.xl)=0 v(xdut.xcomp1.xr)=0 v(xdut.xcomp2.xl)=0 v(xdut.xcomp2.xr)=0
+.ic v(xdut.xcomp3.xl)=0 v(xdut.xcomp3.xr)=0 v(xdut.xcomp4.xl)=0 v(xdut.xcomp4.xr)=0
+.ic v(xdut.xcomp5.xl)=0 v(xdut.xcomp5.xr)=0 v(xdut.xcomp6.xl)=0 v(xdut.xcomp6.xr)=0
 
 * KLU cut the CPU time of a mismatch sample by about 40% against the default solver, but finds no
 * operating point while nodes with only capacitors on them float at DC. rshunt puts 1e12 ohm from

@@ -88,6 +88,9 @@ Vinn vinn_s 0 pwl(
 * ss_cold (see the design notes).
 .ic v(voutp)=0 v(voutn)=0 v(xdut.xopamp.cmsense)=0
 .ic v(xdut.vbst)={vdd} v(xdut.xboost.n1)={vdd} v(xdut.xboost.n2)={vdd}
+* The internal node of each cap_cmim lies behind its series resistor, and with uic an unset
+* node starts at 0 V, which emptied the tank and the flying capacitors at the first step.
+.ic v(xdut.xboost.xct.1)={vdd} v(xdut.xboost.xcf1.1)={vdd} v(xdut.xboost.xcf2.1)={vdd}
 
 * The sequencer runs as its synthesized netlist, because d_cosim can stop a run with a time
 * reversal after ngspice rejects a step. TMAX is 0.5 ns: the busy edges set the step, and a larger

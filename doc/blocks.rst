@@ -5,8 +5,10 @@ The stage netlist (``stage/kombank.spice``) joins the leaf cells below by
 port name. Every leaf is an xschem schematic in ``xschem/`` with a symbol of
 the same name, and its subcircuit ports come in the order of the tables.
 Logic levels are 0 and VDDD. A signal with the suffix ``_b`` is a boosted
-phase that swings from 0 to VBST (about VDD + 0.5 V) and drives only NMOS
-switch gates.
+phase that swings from 0 to VBST (1.55 V, regulated against VRLP) and drives
+only NMOS switch gates. The suffix ``_n`` marks a VDD-level phase that is low
+while its PMOS switch is closed, and ``_v`` a VDD-level phase for a plain
+NMOS switch.
 
 Clocking
 --------
@@ -177,8 +179,9 @@ vddd, vss.
 kb_boost
 --------
 
-Charge pump for the boosted rail VBST and one level-shifting driver for
-each boosted phase. Each input ``NAME`` gives the output ``NAME_b``.
+Charge pump for the boosted rail VBST, regulated against VRLP, one
+level-shifting driver for each boosted phase, and the VDD-level drives of
+the PMOS and plain NMOS switches of kb_banks.
 
 ================  ===  =================================================
 Port              Dir  Use
@@ -189,7 +192,13 @@ rstx .. dzy3      in   26 bank phases: rstx hldx prcx smpx dpx1 dpx2 dpx3
                        dnx1 dnx2 dnx3 dzx1 dzx2 dzx3, then the same for y
 cm1, cm2          in   CMFB phases
 hcsx, hcsy        in   CS hold phases
-rstx_b .. hcsy_b  out  the 30 boosted phases in the same order
+vref              in   regulation reference (VRLP)
+rstx_b .. dzx3_b  out  bank X drives: rstx_b hldx_b prcx_b smpx_b,
+                       hldx_n prcx_n, dpx1_n .. dnx3_n (to the PMOS
+                       units on VREFP), dpx1_v .. dnx3_v (to the NMOS
+                       units on VREFN), dzx1_b dzx2_b dzx3_b
+rsty_b .. dzy3_b  out  the same for bank Y
+cm1_b .. hcsy_b   out  cm1_b cm2_b hcsx_b hcsy_b
 vbst              out  boosted rail, for observation
 vdd               pwr
 vss               pwr
@@ -213,7 +222,7 @@ vss    pwr
 kb_banks
 --------
 
-Both banks on both sides: 32 cap_cmim units and their boosted switches.
+Both banks on both sides: 32 cap_cmim units and their switches.
 
 =========================  ===  ========================================
 Port                       Dir  Use
@@ -222,10 +231,11 @@ bcsxp bcsxn bcsyp bcsyn    io   CS bottom plates, from kb_bootsw
 sxp sxn syp syn            io   summing nodes, to the op-amp's pairs
 voutp voutn                io   op-amp outputs
 vrefp vrefn vcm vcmi       in   references
-rstx_b .. dzx3_b           in   13 boosted phases of bank X, in the
-                                kb_boost order
+rstx_b .. dzx3_b           in   the 21 drives of bank X, in the kb_boost
+                                order
 rsty_b .. dzy3_b           in   the same for bank Y
 hcsx_b hcsy_b              in   CS to VCM of bank X and bank Y
+vdd                        pwr  n-wells of the PMOS switches
 vss                        pwr  substrate
 =========================  ===  ========================================
 

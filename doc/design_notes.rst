@@ -22,6 +22,10 @@ kb_opamp
 - A0 was 57 to 63 dB at ss_hot with VCMI at 0.65 V, because the pair had only
   60 to 80 mV of Vds. VCMI moved to 0.60 V, the cascode bias was retargeted to
   about 0.14 V of pair Vds and the cascodes were widened.
+- The loop bench now closes its loops through kb_banks and kb_bootsw
+  (DR21) instead of its own capacitors and rppd stand-ins. The hold margin
+  fell by about 2 degrees: 66.2 at tt, 69.6 at ss_cold, 70.6 at ss_hot and
+  62.6 at ff_hot (runs alone, schematic).
 - The PMOS cascode was in triode at ff_hot (0.18 V of Vsd against about
   0.24 V needed). Wider PMOS loads and cascodes and a 17 kohm instead of a
   22 kohm vpc resistor fixed it.
@@ -45,6 +49,12 @@ kb_banks
   block bench). The CS switch now has its own phase, hcs, that opens about
   0.3 ns before hld, and the error is -0.30 to +0.20 mV (-0.48 to +0.16 mV at
   ss_cold).
+- DR22: when a bank starts sampling, its CS bottom plates step from VCM to
+  the line and kick the summing node (66 mV at a -0.5 V input, ss_cold).
+  The reset switch is now 28 um (92 ohm at ss_cold with VBST at 1.5 V,
+  budget 100). In a block deck of bank X with its input switches and the
+  op-amp's idle pair, the kick has decayed to under 1 uV at the sampling
+  instant 47 ns later, over -0.5 to +0.5 V of input.
 
 kb_boost
 --------
@@ -88,6 +98,33 @@ kb_boost
   on-resistance budgets (about 44 ohm for the array path and 180 ohm for a
   DAC unit). A ratio of 1.43 would meet them but raises the gate stress of
   the drivers, which already see 1.82 V at ff_hot. Still open.
+- The preset of VBST and the flying nodes never took effect. A cap_cmim
+  instance has a 55 mohm resistor in series with its capacitor, and with
+  uic the node between them starts at 0 V, so at the first step the tank
+  and both flying capacitors pulled their nodes to 0 V. The booster then
+  started from 0 V in every uic deck, the stage bench included, which is
+  the start-up failure above. The decks now also preset the internal node
+  of each of these capacitors. From VDD the booster reaches 1.54 V in
+  450 ns after RUN at ss_cold (block deck, schematic).
+- DR16: VBST is now regulated against VRLP to 1.55 V (a tap at 0.548 of
+  VBST against VRLP), not to 1.4 times VDD, which put 1.82 V across the
+  drivers' gate oxide at ff_hot where the rating is 1.65 V. The DAC units to
+  VREFP are PMOS (48 um) and those to VREFN plain NMOS (18 um), both driven
+  from VDD-level cells in kb_boost, which took 12 of the 32 boosted drivers
+  off the pump. Each switch on the output swing has a 32 um PMOS beside its
+  boosted NMOS. At ss_cold with VBST at 1.5 V the CF array path is 27.5 ohm
+  at 0.85 V (budget 40), a DAC unit 110 ohm to VREFP and 127 ohm to VREFN
+  (budget 150). This also settles the dip below the target noted above.
+- With VBST held by a source at 1.58 V at ss_cold, the pump delivered
+  103 uA and the drivers drew 51 uA, so the pump has twice the strength the
+  load needs once it starts from VDD.
+- One comparator decision per period set both deliveries of the next period
+  (about 60 mV), and VBST rippled by 100 mV at tt. The comparator now
+  decides after each ckp edge (a pulse three delay cells long), and a flop
+  for each edge toggles the flying capacitors only while en is set, so
+  each decision sets one delivery. In the block deck the ripple is 65 mV at
+  ss_cold, 72 mV at tt and 82 mV at ff_hot, between 1.526 and 1.608 V, with
+  a peak of 1.632 V at the end of start-up at ff_hot.
 
 kb_comp
 -------
@@ -294,4 +331,43 @@ Sequencer
   zero.
 - The planted logic fault opens the clock gate's latch in the wrong phase
   of CLK, so READY comes one cycle early. The testbench counts 3 failures.
+
+Layout
+------
+
+- kb_opamp is drawn by a generator (``layout/kb_opamp_layout.py``) that
+  places the kit's Magic device generators in five rows with a routing
+  channel above each: bias and tail (with the park and power-down devices at
+  the end), the input pairs (32 units of 4 x 11 um in a common-centroid
+  order, XP XN YP YN YN YP XN XP four times, with two dummies at each end
+  and a tap ring), the cascodes and second-stage sinks mirrored about the
+  middle, the PMOS row, and the Miller capacitors and nulling resistors
+  above the second stage. The cell is 351 x 269 um.
+- Magic's ``load`` reopened the previous .mag, so each run painted over the
+  last one. The generator deletes its old output first.
+- The kit's generators draw at the origin, and the capacitor generator
+  leaves layers locked, which made ``select area`` fail. Each device is drawn,
+  the technology is reverted, and the device is moved. The capacitor
+  generator's FIXED_BBOX is cleared.
+- TopMetal1 wider than 30 um breaks the slot rule (Slt.c), so the Miller
+  capacitors and the vbc decoupling capacitor are four parallel units each
+  (1.2% more Miller capacitance from the perimeter). TopMetal1 may not cross
+  a MIM edge (MIM.e), so the top plate leaves on TopMetal2.
+- Magic writes rppd without its EXTBlock layer, and LVS lost all six
+  resistors. The generator writes the mask hint into the .mag itself,
+  because Magic's ``property`` command scales it wrongly.
+- Splitting 5 um mirror fingers into 10 um fingers moved the output common
+  mode by 21 mV, and 20 um fingers changed the mirror ratios (+21% supply
+  current, -5 dB of gain). The generator keeps the schematic's fingers
+  wherever they are 12 um or narrower.
+- The loop bench found the extracted op-amp's operating point only through
+  gmin stepping, which failed for some orderings of the netlist. The
+  configuration of the drawn op-amp (``signoff/kb_opamp.toml``) includes
+  nodesets from the schematic's operating point (``make layout``).
+- In ``signoff run signoff/kb_opamp.toml`` (run alone, extracted
+  capacitance, loop bench still on the network of the first cut) DRC was
+  clean, LVS matched 160 devices and 18 ports, and pm_hold was 66.9 degrees
+  at tt and 63.9 at ff_hot against 68.3 and 64.4 on the schematic. The hold
+  crossover fell from 89.1 to 80.7 MHz at tt, mostly from coupling between
+  signal nets.
 

@@ -20,8 +20,11 @@ has not passed yet.
        VCMI, the references or the output sit below threshold.
      - blocks the specification
      - Every such switch is an NMOS driven from a boosted phase (kb_boost,
-       about VDD + 0.5 V). On-resistance budgets at ss_cold are 40 ohm for
-       an array path, 150 ohm for a DAC unit and 250 ohm for the reset.
+       1.55 V regulated against VRLP, see DR16), with a PMOS beside it where
+       it carries the output swing. The DAC units are PMOS to VREFP and NMOS
+       to VREFN from VDD-level phases. On-resistance budgets at ss_cold with
+       VBST at 1.5 V are 40 ohm for an array path, 150 ohm for a DAC unit
+       and 100 ohm for the reset (DR22).
      - ``bench/blocks/kb_banks_ron.spice`` at ss_cold, and every ss_cold row
    * - DR2
      - The hold margin was budgeted at 60 degrees with poles left out, and
@@ -179,3 +182,38 @@ Review of the first cut
      - 30 mismatch samples in the sign-off run, with no time reversal but
        sample 19 void from a failed operating point (pending); wake-up bench
        (sequencer_cosim)
+   * - DR16
+     - kb_boost regulated VBST to 1.4 times VDD, which put 1.82 V across the
+       thin gate oxide of the drivers at ff_hot, against a rating of
+       1.65 V.
+     - blocks release
+     - VBST is regulated against VRLP to 1.55 V, and each decision of the
+       regulator sets one delivery of the pump. The DAC units to VREFP are
+       PMOS and those to VREFN plain NMOS, from VDD-level cells, and each
+       switch on the output swing has a PMOS beside its boosted NMOS.
+     - block deck kb_boost at ss_cold, tt and ff_hot, kb_banks_ron at
+       ss_cold with VBST at 1.5 V (``runs/blocks.txt``)
+   * - DR19
+     - Power-down drew 8.6 uA at ff_hot: VCM through the output parks into
+       the second-stage sinks, and a clock still running through the input
+       buffer and the synchronizer.
+     - blocks powerdown_current
+     - The outputs go to VSS in power-down and to VCM only while the
+       op-amp is biased. CLK is gated with EN at the pin.
+     - power-down bench at ff_hot (powerdown_current)
+   * - DR22
+     - The CS bottom plates kick the summing node when sampling starts, and
+       through a 250 ohm reset switch the kick would not settle at ss_cold.
+     - risks residue_error
+     - The reset switch is 28 um, 92 ohm at ss_cold with VBST at 1.5 V.
+     - block deck kb_banks_kick at ss_cold (``runs/blocks.txt``) and
+       residue_error at ss_cold
+   * - DR21
+     - The loop bench built its feedback networks from its own capacitors
+       and resistors, so the phase margins never saw the switches of
+       kb_banks.
+     - risks pm_hold once drawn
+     - The loop bench instantiates kb_banks and kb_bootsw, with the gates
+       held at their hold or amplify levels and bank Y sampling. pm_hold
+       fell by about 2 degrees (62.6 at ff_hot).
+     - loop bench at every corner (pm_hold, pm_amplify, pm_common_mode)

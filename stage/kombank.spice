@@ -36,10 +36,12 @@ Xdacdrv op1 op2 op3 op4 op5 op6 on1 on2 on3 on4 on5 on6
 + dpy1 dpy2 dpy3 dny1 dny2 dny3 dzy1 dzy2 dzy3 pha_core VDDD VSS kb_dacdrv
 
 * GATE BOOSTER
-Xboost ckp run rstx hldx prcx smpx dpx1 dpx2 dpx3 dnx1 dnx2 dnx3 dzx1 dzx2 dzx3
-+ rsty hldy prcy smpy dpy1 dpy2 dpy3 dny1 dny2 dny3 dzy1 dzy2 dzy3 cm1 cm2 hcsx hcsy
-+ rstx_b hldx_b prcx_b smpx_b dpx1_b dpx2_b dpx3_b dnx1_b dnx2_b dnx3_b dzx1_b dzx2_b dzx3_b
-+ rsty_b hldy_b prcy_b smpy_b dpy1_b dpy2_b dpy3_b dny1_b dny2_b dny3_b dzy1_b dzy2_b dzy3_b cm1_b cm2_b hcsx_b hcsy_b vbst VDD VSS kb_boost
+Xboost ckp run rstx hldx prcx smpx dpx1 dpx2 dpx3 dnx1 dnx2 dnx3 dzx1 dzx2 dzx3 rsty hldy prcy smpy
++ dpy1 dpy2 dpy3 dny1 dny2 dny3 dzy1 dzy2 dzy3 cm1 cm2 hcsx hcsy VRLP rstx_b hldx_b prcx_b smpx_b
++ hldx_n prcx_n dpx1_n dpx2_n dpx3_n dnx1_n dnx2_n dnx3_n dpx1_v dpx2_v dpx3_v dnx1_v dnx2_v dnx3_v
++ dzx1_b dzx2_b dzx3_b rsty_b hldy_b prcy_b smpy_b hldy_n prcy_n dpy1_n dpy2_n dpy3_n dny1_n dny2_n
++ dny3_n dpy1_v dpy2_v dpy3_v dny1_v dny2_v dny3_v dzy1_b dzy2_b dzy3_b cm1_b cm2_b hcsx_b hcsy_b
++ vbst VDD VSS kb_boost
 
 * INPUT SWITCHES
 Xbootxp VINP bcsxp smpx VDD VSS kb_bootsw
@@ -48,9 +50,11 @@ Xbootyp VINP bcsyp smpy VDD VSS kb_bootsw
 Xbootyn VINN bcsyn smpy VDD VSS kb_bootsw
 
 * BANKS
-Xbanks bcsxp bcsxn bcsyp bcsyn sxp sxn syp syn VOUTP VOUTN VREFP VREFN VCM VCMI
-+ rstx_b hldx_b prcx_b smpx_b dpx1_b dpx2_b dpx3_b dnx1_b dnx2_b dnx3_b dzx1_b dzx2_b dzx3_b
-+ rsty_b hldy_b prcy_b smpy_b dpy1_b dpy2_b dpy3_b dny1_b dny2_b dny3_b dzy1_b dzy2_b dzy3_b hcsx_b hcsy_b VSS kb_banks
+Xbanks bcsxp bcsxn bcsyp bcsyn sxp sxn syp syn VOUTP VOUTN VREFP VREFN VCM VCMI rstx_b hldx_b prcx_b
++ smpx_b hldx_n prcx_n dpx1_n dpx2_n dpx3_n dnx1_n dnx2_n dnx3_n dpx1_v dpx2_v dpx3_v dnx1_v dnx2_v
++ dnx3_v dzx1_b dzx2_b dzx3_b rsty_b hldy_b prcy_b smpy_b hldy_n prcy_n dpy1_n dpy2_n dpy3_n dny1_n
++ dny2_n dny3_n dpy1_v dpy2_v dpy3_v dny1_v dny2_v dny3_v dzy1_b dzy2_b dzy3_b hcsx_b hcsy_b VDD VSS
++ kb_banks
 
 * OP-AMP
 Xopamp sxp sxn syp syn VOUTP VOUTN VCM VCMI IBIAS tx ty ext pd park cm1_b cm2_b VDD VSS kb_opamp
@@ -81,26 +85,42 @@ Cw_bcsyn bcsyn VSS 30f
 Cw_rstx_b rstx_b VSS 20f
 Cw_hldx_b hldx_b VSS 20f
 Cw_prcx_b prcx_b VSS 20f
+Cw_prcx_n prcx_n VSS 20f
+Cw_hldx_n hldx_n VSS 20f
 Cw_smpx_b smpx_b VSS 20f
-Cw_dpx1_b dpx1_b VSS 20f
-Cw_dpx2_b dpx2_b VSS 20f
-Cw_dpx3_b dpx3_b VSS 20f
-Cw_dnx1_b dnx1_b VSS 20f
-Cw_dnx2_b dnx2_b VSS 20f
-Cw_dnx3_b dnx3_b VSS 20f
+Cw_dpx1_n dpx1_n VSS 20f
+Cw_dpx1_v dpx1_v VSS 20f
+Cw_dpx2_n dpx2_n VSS 20f
+Cw_dpx2_v dpx2_v VSS 20f
+Cw_dpx3_n dpx3_n VSS 20f
+Cw_dpx3_v dpx3_v VSS 20f
+Cw_dnx1_n dnx1_n VSS 20f
+Cw_dnx1_v dnx1_v VSS 20f
+Cw_dnx2_n dnx2_n VSS 20f
+Cw_dnx2_v dnx2_v VSS 20f
+Cw_dnx3_n dnx3_n VSS 20f
+Cw_dnx3_v dnx3_v VSS 20f
 Cw_dzx1_b dzx1_b VSS 20f
 Cw_dzx2_b dzx2_b VSS 20f
 Cw_dzx3_b dzx3_b VSS 20f
 Cw_rsty_b rsty_b VSS 20f
 Cw_hldy_b hldy_b VSS 20f
 Cw_prcy_b prcy_b VSS 20f
+Cw_prcy_n prcy_n VSS 20f
+Cw_hldy_n hldy_n VSS 20f
 Cw_smpy_b smpy_b VSS 20f
-Cw_dpy1_b dpy1_b VSS 20f
-Cw_dpy2_b dpy2_b VSS 20f
-Cw_dpy3_b dpy3_b VSS 20f
-Cw_dny1_b dny1_b VSS 20f
-Cw_dny2_b dny2_b VSS 20f
-Cw_dny3_b dny3_b VSS 20f
+Cw_dpy1_n dpy1_n VSS 20f
+Cw_dpy1_v dpy1_v VSS 20f
+Cw_dpy2_n dpy2_n VSS 20f
+Cw_dpy2_v dpy2_v VSS 20f
+Cw_dpy3_n dpy3_n VSS 20f
+Cw_dpy3_v dpy3_v VSS 20f
+Cw_dny1_n dny1_n VSS 20f
+Cw_dny1_v dny1_v VSS 20f
+Cw_dny2_n dny2_n VSS 20f
+Cw_dny2_v dny2_v VSS 20f
+Cw_dny3_n dny3_n VSS 20f
+Cw_dny3_v dny3_v VSS 20f
 Cw_dzy1_b dzy1_b VSS 20f
 Cw_dzy2_b dzy2_b VSS 20f
 Cw_dzy3_b dzy3_b VSS 20f

@@ -17,6 +17,7 @@ CELLS = ["kb_banks", "kb_bootsw", "kb_boost", "kb_opamp", "kb_comp", "kb_ladder"
 DECKS = {
     "kb_banks_ron": (["ss_cold", "tt"], []),
     "kb_banks_transfer": (["ss_cold", "tt"], []),
+    "kb_banks_kick": (["ss_cold"], []),
     "kb_boost": (["ss_cold", "tt", "ff_hot"], []),
     "kb_bootsw": (["ss_cold", "tt", "ff_hot"], []),
     "kb_comp": (["ss_cold", "ss_hot", "tt", "ff_hot"], []),

@@ -1,5 +1,5 @@
 kb_banks switch on-resistance at the terminal voltages
-.param vbst_level={1.4*vdd}
+.param vbst_level=1.58
 .param vcmi_level=0.70
 
 * REFERENCES AND PORTS
@@ -24,6 +24,14 @@ Voutn voutn 0 0.6
 .subckt gate g c vbst
 B1 g 0 V=V(vbst)*V(c)
 .ends
+* VDD-level phases, active high (_v) and active low (_n)
+Vdd vdd 0 {vdd}
+.subckt gate_v g c
+B1 g 0 V={vdd}*V(c)
+.ends
+.subckt gate_n g c
+B1 g 0 V={vdd}*(1-V(c))
+.ends
 Vcrstx crstx 0 0
 Vchldx chldx 0 0
 Vcprcx cprcx 0 0
@@ -39,25 +47,32 @@ Xg1 rstx_b crstx vbst gate
 Xg2 hldx_b chldx vbst gate
 Xg3 prcx_b cprcx vbst gate
 Xg4 smpx_b csmpx vbst gate
-Xg5 dpx1_b cdpx1 vbst gate
-Xg6 dnx1_b cdnx1 vbst gate
+Xg5 dpx1_n cdpx1 gate_n
+Xg5v dpx1_v cdpx1 gate_v
+Xg6 dnx1_n cdnx1 gate_n
+Xg6v dnx1_v cdnx1 gate_v
+Xg12 hldx_n chldx gate_n
+Xg13 prcx_n cprcx gate_n
+Xg14 hldy_n chldy gate_n
 Xg7 dzx1_b cdzx1 vbst gate
 Xg8 rsty_b crsty vbst gate
 Xg9 hldy_b chldy vbst gate
 Xg10 hcsx_b chcsx vbst gate
 Xg11 hcsy_b chcsy vbst gate
 Vlow low 0 0
+Vhigh high 0 {vdd}
 
 Xbanks bcsxp bcsxn bcsyp bcsyn sxp sxn syp syn voutp voutn vrefp vrefn vcm vcmi
-+ rstx_b hldx_b prcx_b smpx_b dpx1_b low low dnx1_b low low dzx1_b low low
-+ rsty_b hldy_b low low low low low low low low low low low hcsx_b hcsy_b 0 kb_banks
++ rstx_b hldx_b prcx_b smpx_b hldx_n prcx_n dpx1_n high high dnx1_n high high dpx1_v low low dnx1_v low low dzx1_b low low
++ rsty_b hldy_b low low hldy_n high high high high high high high low low low low low low low low low
++ hcsx_b hcsy_b vdd 0 kb_banks
 
 .control
 set wr_singlescale
 let vstep = 0.01
 op
-let vmin = v(vbst)/1.4 + 0.4
-set vbstmin = "$&vmin"
+* bottom of the VBST window
+set vbstmin = "1.5"
 
 * PORT-TO-PORT SWITCHES, DC
 alter vcrstx dc = 1

@@ -1,7 +1,7 @@
 kb_banks charge transfer with an ideal amplifier
 * The amplifier here is a bench stand-in for kb_opamp while the banks are
 * checked alone. It never goes into a cell.
-.param vbst_level={1.4*vdd}
+.param vbst_level=1.58
 .option method=gear reltol=1e-4
 
 * REFERENCES
@@ -10,6 +10,7 @@ Vrefn vrefn 0 0.35
 Vcm vcm 0 0.6
 Vcmi vcmi 0 0.68
 Vbst vbst 0 {vbst_level}
+Vddh vddh 0 {vdd}
 
 * INPUT THROUGH 50 OHM AND A BENCH SWITCH
 Vind vind 0 PWL(0 -0.325 80n -0.325 81n -0.2 180n -0.2 181n -0.075 280n -0.075 281n 0.05 380n 0.05 381n 0.175 480n 0.175 481n 0.3 580n 0.3 581n 0.425)
@@ -45,6 +46,12 @@ Bon voutn 0 V=0.6+0.6*tanh(V(an)/0.6)
 .subckt gate g c vbst
 B1 g 0 V=V(vbst)*V(c)
 .ends
+.subckt gate_v g c
+B1 g 0 V={vdd}*V(c)
+.ends
+.subckt gate_n g c
+B1 g 0 V={vdd}*(1-V(c))
+.ends
 Vrst crst 0 PULSE(0 1 0.5n 0.1n 0.1n 49.4n 100n)
 Vsmp csmp 0 PULSE(0 1 0.5n 0.1n 0.1n 49.7n 100n)
 Vhld chld 0 PULSE(0 1 50.8n 0.1n 0.1n 24.1n 100n)
@@ -64,12 +71,20 @@ Xg1 rstx_b crst vbst gate
 Xg2 hldx_b chld vbst gate
 Xg3 prcx_b cprc vbst gate
 Xg4 smpx_b csmp vbst gate
-Xg5 dpx1_b cdp1 vbst gate
-Xg6 dpx2_b cdp2 vbst gate
-Xg7 dpx3_b cdp3 vbst gate
-Xg8 dnx1_b cdn1 vbst gate
-Xg9 dnx2_b cdn2 vbst gate
-Xg10 dnx3_b cdn3 vbst gate
+Xgp1n dpx1_n cdp1 gate_n
+Xgp1v dpx1_v cdp1 gate_v
+Xgp2n dpx2_n cdp2 gate_n
+Xgp2v dpx2_v cdp2 gate_v
+Xgp3n dpx3_n cdp3 gate_n
+Xgp3v dpx3_v cdp3 gate_v
+Xgn1n dnx1_n cdn1 gate_n
+Xgn1v dnx1_v cdn1 gate_v
+Xgn2n dnx2_n cdn2 gate_n
+Xgn2v dnx2_v cdn2 gate_v
+Xgn3n dnx3_n cdn3 gate_n
+Xgn3v dnx3_v cdn3 gate_v
+Xghn hldx_n chld gate_n
+Xgpn prcx_n cprc gate_n
 Xg11 dzx1_b cdz1 vbst gate
 Xg12 dzx2_b cdz2 vbst gate
 Xg13 dzx3_b cdz3 vbst gate
@@ -77,8 +92,10 @@ Xg14 hcsx_b chcs vbst gate
 Vlow low 0 0
 
 Xbanks bcsxp bcsxn bcsyp bcsyn sxp sxn syp syn voutp voutn vrefp vrefn vcm vcmi
-+ rstx_b hldx_b prcx_b smpx_b dpx1_b dpx2_b dpx3_b dnx1_b dnx2_b dnx3_b dzx1_b dzx2_b dzx3_b
-+ vbst low low low low low low low low low low low low hcsx_b low 0 kb_banks
++ rstx_b hldx_b prcx_b smpx_b hldx_n prcx_n dpx1_n dpx2_n dpx3_n dnx1_n dnx2_n dnx3_n
++ dpx1_v dpx2_v dpx3_v dnx1_v dnx2_v dnx3_v dzx1_b dzx2_b dzx3_b
++ vbst low low low vddh vddh vddh vddh vddh vddh vddh vddh low low low low low low low low low
++ hcsx_b low vddh 0 kb_banks
 
 .control
 save v(voutp) v(voutn) v(vind) v(sxp) v(sxn) v(bcsxp)

@@ -6,7 +6,11 @@ kb_boost start-up, ripple and driver delays
 * pump's NMOS hold them after a long power-down.
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
+Vrlp vrlp_s 0 0.85
+Rrlp vrlp_s vrlp 10
 .ic v(vbst)={vdd} v(xboost.n1)={vdd} v(xboost.n2)={vdd}
+* also the internal node of each cap_cmim, behind its series resistor
+.ic v(xboost.xct.1)={vdd} v(xboost.xcf1.1)={vdd} v(xboost.xcf2.1)={vdd}
 
 * PHASES
 * Power-down until 50 ns, reset state with the banks parked until 600 ns,
@@ -80,48 +84,72 @@ Xbckp ckp sckp vddd 0 sg13g2_buf_1
 Xbrun run srun vddd 0 sg13g2_buf_1
 
 * BANK SWITCH GATES AND CMFB SWITCHES
-Clrstx rstx_b 0 40f
+* Boosted: reset 2 x 28u, hold CF2 to CF4 6 x 40u, prc 2 x 40u, smp and dz 2 x 10u, hcs 2 x 40u.
+* VDD level: PMOS 48u to VREFP, NMOS 18u to VREFN, and the 32u PMOS beside the output switches.
+Clrstx rstx_b 0 110f
 Clhldx hldx_b 0 450f
 Clprcx prcx_b 0 150f
 Clsmpx smpx_b 0 40f
-Cldpx1 dpx1_b 0 85f
-Cldpx2 dpx2_b 0 85f
-Cldpx3 dpx3_b 0 85f
-Cldnx1 dnx1_b 0 85f
-Cldnx2 dnx2_b 0 85f
-Cldnx3 dnx3_b 0 85f
 Cldzx1 dzx1_b 0 40f
 Cldzx2 dzx2_b 0 40f
 Cldzx3 dzx3_b 0 40f
-Clrsty rsty_b 0 40f
+Clhldxn hldx_n 0 300f
+Clprcxn prcx_n 0 100f
+Cldpx1n dpx1_n 0 85f
+Cldpx1v dpx1_v 0 35f
+Cldpx2n dpx2_n 0 85f
+Cldpx2v dpx2_v 0 35f
+Cldpx3n dpx3_n 0 85f
+Cldpx3v dpx3_v 0 35f
+Cldnx1n dnx1_n 0 85f
+Cldnx1v dnx1_v 0 35f
+Cldnx2n dnx2_n 0 85f
+Cldnx2v dnx2_v 0 35f
+Cldnx3n dnx3_n 0 85f
+Cldnx3v dnx3_v 0 35f
+Clrsty rsty_b 0 110f
 Clhldy hldy_b 0 450f
 Clprcy prcy_b 0 150f
 Clsmpy smpy_b 0 40f
-Cldpy1 dpy1_b 0 85f
-Cldpy2 dpy2_b 0 85f
-Cldpy3 dpy3_b 0 85f
-Cldny1 dny1_b 0 85f
-Cldny2 dny2_b 0 85f
-Cldny3 dny3_b 0 85f
 Cldzy1 dzy1_b 0 40f
 Cldzy2 dzy2_b 0 40f
 Cldzy3 dzy3_b 0 40f
+Clhldyn hldy_n 0 300f
+Clprcyn prcy_n 0 100f
+Cldpy1n dpy1_n 0 85f
+Cldpy1v dpy1_v 0 35f
+Cldpy2n dpy2_n 0 85f
+Cldpy2v dpy2_v 0 35f
+Cldpy3n dpy3_n 0 85f
+Cldpy3v dpy3_v 0 35f
+Cldny1n dny1_n 0 85f
+Cldny1v dny1_v 0 35f
+Cldny2n dny2_n 0 85f
+Cldny2v dny2_v 0 35f
+Cldny3n dny3_n 0 85f
+Cldny3v dny3_v 0 35f
 Clcm1 cm1_b 0 20f
 Clcm2 cm2_b 0 20f
 Clhcsx hcsx_b 0 150f
 Clhcsy hcsy_b 0 150f
 
-Xboost ckp run rstx hldx prcx smpx dpx1 dpx2 dpx3 dnx1 dnx2 dnx3 dzx1 dzx2 dzx3 rsty hldy prcy smpy dpy1 dpy2 dpy3 dny1 dny2 dny3 dzy1 dzy2 dzy3 cm1 cm2 hcsx hcsy
-+ rstx_b hldx_b prcx_b smpx_b dpx1_b dpx2_b dpx3_b dnx1_b dnx2_b dnx3_b dzx1_b dzx2_b dzx3_b rsty_b hldy_b prcy_b smpy_b dpy1_b dpy2_b dpy3_b dny1_b dny2_b dny3_b dzy1_b dzy2_b dzy3_b cm1_b cm2_b hcsx_b hcsy_b vbst vdd 0 kb_boost
+Xboost ckp run rstx hldx prcx smpx dpx1 dpx2 dpx3 dnx1 dnx2 dnx3 dzx1 dzx2 dzx3 rsty hldy prcy smpy
++ dpy1 dpy2 dpy3 dny1 dny2 dny3 dzy1 dzy2 dzy3 cm1 cm2 hcsx hcsy vrlp rstx_b hldx_b prcx_b smpx_b
++ hldx_n prcx_n dpx1_n dpx2_n dpx3_n dnx1_n dnx2_n dnx3_n dpx1_v dpx2_v dpx3_v dnx1_v dnx2_v dnx3_v
++ dzx1_b dzx2_b dzx3_b rsty_b hldy_b prcy_b smpy_b hldy_n prcy_n dpy1_n dpy2_n dpy3_n dny1_n dny2_n
++ dny3_n dpy1_v dpy2_v dpy3_v dny1_v dny2_v dny3_v dzy1_b dzy2_b dzy3_b cm1_b cm2_b hcsx_b hcsy_b
++ vbst vdd 0 kb_boost
 
 .control
-save v(vbst) v(vdd) v(vddd) i(vdd) v(rstx) v(rstx_b) v(hldx) v(hldx_b) v(prcx) v(prcx_b) v(smpx) v(smpx_b) v(dpx1) v(dpx1_b) v(dpx2) v(dpx2_b) v(dpx3) v(dpx3_b) v(dnx1) v(dnx1_b) v(dnx2) v(dnx2_b) v(dnx3) v(dnx3_b) v(dzx1) v(dzx1_b) v(dzx2) v(dzx2_b) v(dzx3) v(dzx3_b) v(rsty) v(rsty_b) v(hldy) v(hldy_b) v(prcy) v(prcy_b) v(smpy) v(smpy_b) v(dpy1) v(dpy1_b) v(dpy2) v(dpy2_b) v(dpy3) v(dpy3_b) v(dny1) v(dny1_b) v(dny2) v(dny2_b) v(dny3) v(dny3_b) v(dzy1) v(dzy1_b) v(dzy2) v(dzy2_b) v(dzy3) v(dzy3_b) v(cm1) v(cm1_b) v(cm2) v(cm2_b) v(hcsx) v(hcsx_b) v(hcsy) v(hcsy_b)
-tran 20p 1.5u uic
+save v(vbst) v(vdd) v(vddd) v(vrlp) i(vdd) v(cm1) v(cm1_b) v(cm2) v(cm2_b) v(dnx1) v(dnx1_n) v(dnx1_v) v(dnx2) v(dnx2_n) v(dnx2_v) v(dnx3) v(dnx3_n) v(dnx3_v) v(dny1) v(dny1_n) v(dny1_v) v(dny2) v(dny2_n) v(dny2_v) v(dny3) v(dny3_n) v(dny3_v) v(dpx1) v(dpx1_n) v(dpx1_v) v(dpx2) v(dpx2_n) v(dpx2_v) v(dpx3) v(dpx3_n) v(dpx3_v) v(dpy1) v(dpy1_n) v(dpy1_v) v(dpy2) v(dpy2_n) v(dpy2_v) v(dpy3) v(dpy3_n) v(dpy3_v) v(dzx1) v(dzx1_b) v(dzx2) v(dzx2_b) v(dzx3) v(dzx3_b) v(dzy1) v(dzy1_b) v(dzy2) v(dzy2_b) v(dzy3) v(dzy3_b) v(hcsx) v(hcsx_b) v(hcsy) v(hcsy_b) v(hldx) v(hldx_b) v(hldx_n) v(hldy) v(hldy_b) v(hldy_n) v(prcx) v(prcx_b) v(prcx_n) v(prcy) v(prcy_b) v(prcy_n) v(rstx) v(rstx_b) v(rsty) v(rsty_b) v(smpx) v(smpx_b) v(smpy) v(smpy_b)
+* 0.1 ns at most: the driver edges are timed from the record
+tran 20p 1.5u 0 0.1n uic
 
 let vddv = vecmax(v(vdd))
-let target = 1.4*vddv
+let target = v(vrlp)[length(v(vrlp))-1]*(258+300)/300
 let vh = 0.5*vecmax(v(vddd))
 let vb = 0.5*target
+let vv = 0.5*vddv
 
 * START-UP FROM RUN RISE
 let tgt = target - 0.01
@@ -134,20 +162,19 @@ echo "vbst_settle_ns = $&tsetns"
 meas tran vmax max v(vbst) from=0.8u to=1.1u
 meas tran vmin min v(vbst) from=0.8u to=1.1u
 meas tran vavg avg v(vbst) from=0.8u to=1.1u
+meas tran vpeak max v(vbst) from=0 to=1.1u
 let ripple = 1000*(vmax - vmin)
-let bmin = vmin - vddv
-let bmax = vmax - vddv
 echo "vbst_min = $&vmin"
 echo "vbst_max = $&vmax"
 echo "vbst_avg = $&vavg"
+echo "vbst_peak = $&vpeak"
 echo "vbst_ripple_mv = $&ripple"
-echo "boost_min_v = $&bmin"
-echo "boost_max_v = $&bmax"
 meas tran irun avg i(vdd) from=0.8u to=1.1u
 let irunua = -1e6*irun
 echo "idd_run_ua = $&irunua"
 
-* DRIVER DELAYS, INPUT AT VDDD/2 TO OUTPUT AT VBST/2
+* DRIVER DELAYS
+* Input at VDDD/2 to output at half its swing: VBST/2 for the boosted drives, VDD/2 for the others.
 let rmin = 1e6
 let rmax = 0
 let fmin = 1e6
@@ -162,8 +189,8 @@ meas tran ti2 when v(rstx)=$&vh fall=1 td=0.862u
 meas tran to2 when v(rstx_b)=$&vb fall=1 td=0.862u
 let dr = 1e12*(to1 - ti1)
 let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_rstx = $&dr"
-echo "delay_fall_ps_rstx = $&df"
+echo "delay_rise_ps_rstx_b = $&dr"
+echo "delay_fall_ps_rstx_b = $&df"
 let rmin = min(rmin, dr)
 let rmax = max(rmax, dr)
 let fmin = min(fmin, df)
@@ -178,8 +205,8 @@ meas tran ti2 when v(hldx)=$&vh fall=1 td=0.862u
 meas tran to2 when v(hldx_b)=$&vb fall=1 td=0.862u
 let dr = 1e12*(to1 - ti1)
 let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_hldx = $&dr"
-echo "delay_fall_ps_hldx = $&df"
+echo "delay_rise_ps_hldx_b = $&dr"
+echo "delay_fall_ps_hldx_b = $&df"
 let rmin = min(rmin, dr)
 let rmax = max(rmax, dr)
 let fmin = min(fmin, df)
@@ -194,8 +221,8 @@ meas tran ti2 when v(prcx)=$&vh fall=1 td=0.862u
 meas tran to2 when v(prcx_b)=$&vb fall=1 td=0.862u
 let dr = 1e12*(to1 - ti1)
 let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_prcx = $&dr"
-echo "delay_fall_ps_prcx = $&df"
+echo "delay_rise_ps_prcx_b = $&dr"
+echo "delay_fall_ps_prcx_b = $&df"
 let rmin = min(rmin, dr)
 let rmax = max(rmax, dr)
 let fmin = min(fmin, df)
@@ -210,152 +237,8 @@ meas tran ti2 when v(smpx)=$&vh fall=1 td=0.862u
 meas tran to2 when v(smpx_b)=$&vb fall=1 td=0.862u
 let dr = 1e12*(to1 - ti1)
 let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_smpx = $&dr"
-echo "delay_fall_ps_smpx = $&df"
-let rmin = min(rmin, dr)
-let rmax = max(rmax, dr)
-let fmin = min(fmin, df)
-let fmax = max(fmax, df)
-let ti1 = 0
-let to1 = -1
-let ti2 = 0
-let to2 = -1
-meas tran ti1 when v(dpx1)=$&vh rise=1 td=0.862u
-meas tran to1 when v(dpx1_b)=$&vb rise=1 td=0.862u
-meas tran ti2 when v(dpx1)=$&vh fall=1 td=0.862u
-meas tran to2 when v(dpx1_b)=$&vb fall=1 td=0.862u
-let dr = 1e12*(to1 - ti1)
-let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_dpx1 = $&dr"
-echo "delay_fall_ps_dpx1 = $&df"
-let rmin = min(rmin, dr)
-let rmax = max(rmax, dr)
-let fmin = min(fmin, df)
-let fmax = max(fmax, df)
-let ti1 = 0
-let to1 = -1
-let ti2 = 0
-let to2 = -1
-meas tran ti1 when v(dpx2)=$&vh rise=1 td=0.862u
-meas tran to1 when v(dpx2_b)=$&vb rise=1 td=0.862u
-meas tran ti2 when v(dpx2)=$&vh fall=1 td=0.862u
-meas tran to2 when v(dpx2_b)=$&vb fall=1 td=0.862u
-let dr = 1e12*(to1 - ti1)
-let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_dpx2 = $&dr"
-echo "delay_fall_ps_dpx2 = $&df"
-let rmin = min(rmin, dr)
-let rmax = max(rmax, dr)
-let fmin = min(fmin, df)
-let fmax = max(fmax, df)
-let ti1 = 0
-let to1 = -1
-let ti2 = 0
-let to2 = -1
-meas tran ti1 when v(dpx3)=$&vh rise=1 td=0.862u
-meas tran to1 when v(dpx3_b)=$&vb rise=1 td=0.862u
-meas tran ti2 when v(dpx3)=$&vh fall=1 td=0.862u
-meas tran to2 when v(dpx3_b)=$&vb fall=1 td=0.862u
-let dr = 1e12*(to1 - ti1)
-let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_dpx3 = $&dr"
-echo "delay_fall_ps_dpx3 = $&df"
-let rmin = min(rmin, dr)
-let rmax = max(rmax, dr)
-let fmin = min(fmin, df)
-let fmax = max(fmax, df)
-let ti1 = 0
-let to1 = -1
-let ti2 = 0
-let to2 = -1
-meas tran ti1 when v(dnx1)=$&vh rise=1 td=0.862u
-meas tran to1 when v(dnx1_b)=$&vb rise=1 td=0.862u
-meas tran ti2 when v(dnx1)=$&vh fall=1 td=0.862u
-meas tran to2 when v(dnx1_b)=$&vb fall=1 td=0.862u
-let dr = 1e12*(to1 - ti1)
-let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_dnx1 = $&dr"
-echo "delay_fall_ps_dnx1 = $&df"
-let rmin = min(rmin, dr)
-let rmax = max(rmax, dr)
-let fmin = min(fmin, df)
-let fmax = max(fmax, df)
-let ti1 = 0
-let to1 = -1
-let ti2 = 0
-let to2 = -1
-meas tran ti1 when v(dnx2)=$&vh rise=1 td=0.862u
-meas tran to1 when v(dnx2_b)=$&vb rise=1 td=0.862u
-meas tran ti2 when v(dnx2)=$&vh fall=1 td=0.862u
-meas tran to2 when v(dnx2_b)=$&vb fall=1 td=0.862u
-let dr = 1e12*(to1 - ti1)
-let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_dnx2 = $&dr"
-echo "delay_fall_ps_dnx2 = $&df"
-let rmin = min(rmin, dr)
-let rmax = max(rmax, dr)
-let fmin = min(fmin, df)
-let fmax = max(fmax, df)
-let ti1 = 0
-let to1 = -1
-let ti2 = 0
-let to2 = -1
-meas tran ti1 when v(dnx3)=$&vh rise=1 td=0.862u
-meas tran to1 when v(dnx3_b)=$&vb rise=1 td=0.862u
-meas tran ti2 when v(dnx3)=$&vh fall=1 td=0.862u
-meas tran to2 when v(dnx3_b)=$&vb fall=1 td=0.862u
-let dr = 1e12*(to1 - ti1)
-let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_dnx3 = $&dr"
-echo "delay_fall_ps_dnx3 = $&df"
-let rmin = min(rmin, dr)
-let rmax = max(rmax, dr)
-let fmin = min(fmin, df)
-let fmax = max(fmax, df)
-let ti1 = 0
-let to1 = -1
-let ti2 = 0
-let to2 = -1
-meas tran ti1 when v(dzx1)=$&vh rise=1 td=0.862u
-meas tran to1 when v(dzx1_b)=$&vb rise=1 td=0.862u
-meas tran ti2 when v(dzx1)=$&vh fall=1 td=0.862u
-meas tran to2 when v(dzx1_b)=$&vb fall=1 td=0.862u
-let dr = 1e12*(to1 - ti1)
-let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_dzx1 = $&dr"
-echo "delay_fall_ps_dzx1 = $&df"
-let rmin = min(rmin, dr)
-let rmax = max(rmax, dr)
-let fmin = min(fmin, df)
-let fmax = max(fmax, df)
-let ti1 = 0
-let to1 = -1
-let ti2 = 0
-let to2 = -1
-meas tran ti1 when v(dzx2)=$&vh rise=1 td=0.862u
-meas tran to1 when v(dzx2_b)=$&vb rise=1 td=0.862u
-meas tran ti2 when v(dzx2)=$&vh fall=1 td=0.862u
-meas tran to2 when v(dzx2_b)=$&vb fall=1 td=0.862u
-let dr = 1e12*(to1 - ti1)
-let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_dzx2 = $&dr"
-echo "delay_fall_ps_dzx2 = $&df"
-let rmin = min(rmin, dr)
-let rmax = max(rmax, dr)
-let fmin = min(fmin, df)
-let fmax = max(fmax, df)
-let ti1 = 0
-let to1 = -1
-let ti2 = 0
-let to2 = -1
-meas tran ti1 when v(dzx3)=$&vh rise=1 td=0.862u
-meas tran to1 when v(dzx3_b)=$&vb rise=1 td=0.862u
-meas tran ti2 when v(dzx3)=$&vh fall=1 td=0.862u
-meas tran to2 when v(dzx3_b)=$&vb fall=1 td=0.862u
-let dr = 1e12*(to1 - ti1)
-let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_dzx3 = $&dr"
-echo "delay_fall_ps_dzx3 = $&df"
+echo "delay_rise_ps_smpx_b = $&dr"
+echo "delay_fall_ps_smpx_b = $&df"
 let rmin = min(rmin, dr)
 let rmax = max(rmax, dr)
 let fmin = min(fmin, df)
@@ -370,8 +253,8 @@ meas tran ti2 when v(rsty)=$&vh fall=1 td=0.862u
 meas tran to2 when v(rsty_b)=$&vb fall=1 td=0.862u
 let dr = 1e12*(to1 - ti1)
 let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_rsty = $&dr"
-echo "delay_fall_ps_rsty = $&df"
+echo "delay_rise_ps_rsty_b = $&dr"
+echo "delay_fall_ps_rsty_b = $&df"
 let rmin = min(rmin, dr)
 let rmax = max(rmax, dr)
 let fmin = min(fmin, df)
@@ -386,8 +269,8 @@ meas tran ti2 when v(hldy)=$&vh fall=1 td=0.862u
 meas tran to2 when v(hldy_b)=$&vb fall=1 td=0.862u
 let dr = 1e12*(to1 - ti1)
 let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_hldy = $&dr"
-echo "delay_fall_ps_hldy = $&df"
+echo "delay_rise_ps_hldy_b = $&dr"
+echo "delay_fall_ps_hldy_b = $&df"
 let rmin = min(rmin, dr)
 let rmax = max(rmax, dr)
 let fmin = min(fmin, df)
@@ -402,8 +285,8 @@ meas tran ti2 when v(prcy)=$&vh fall=1 td=0.862u
 meas tran to2 when v(prcy_b)=$&vb fall=1 td=0.862u
 let dr = 1e12*(to1 - ti1)
 let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_prcy = $&dr"
-echo "delay_fall_ps_prcy = $&df"
+echo "delay_rise_ps_prcy_b = $&dr"
+echo "delay_fall_ps_prcy_b = $&df"
 let rmin = min(rmin, dr)
 let rmax = max(rmax, dr)
 let fmin = min(fmin, df)
@@ -418,8 +301,8 @@ meas tran ti2 when v(smpy)=$&vh fall=1 td=0.862u
 meas tran to2 when v(smpy_b)=$&vb fall=1 td=0.862u
 let dr = 1e12*(to1 - ti1)
 let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_smpy = $&dr"
-echo "delay_fall_ps_smpy = $&df"
+echo "delay_rise_ps_smpy_b = $&dr"
+echo "delay_fall_ps_smpy_b = $&df"
 let rmin = min(rmin, dr)
 let rmax = max(rmax, dr)
 let fmin = min(fmin, df)
@@ -428,14 +311,14 @@ let ti1 = 0
 let to1 = -1
 let ti2 = 0
 let to2 = -1
-meas tran ti1 when v(dpy1)=$&vh rise=1 td=0.862u
-meas tran to1 when v(dpy1_b)=$&vb rise=1 td=0.862u
-meas tran ti2 when v(dpy1)=$&vh fall=1 td=0.862u
-meas tran to2 when v(dpy1_b)=$&vb fall=1 td=0.862u
+meas tran ti1 when v(dzx1)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dzx1_b)=$&vb rise=1 td=0.862u
+meas tran ti2 when v(dzx1)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dzx1_b)=$&vb fall=1 td=0.862u
 let dr = 1e12*(to1 - ti1)
 let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_dpy1 = $&dr"
-echo "delay_fall_ps_dpy1 = $&df"
+echo "delay_rise_ps_dzx1_b = $&dr"
+echo "delay_fall_ps_dzx1_b = $&df"
 let rmin = min(rmin, dr)
 let rmax = max(rmax, dr)
 let fmin = min(fmin, df)
@@ -444,14 +327,14 @@ let ti1 = 0
 let to1 = -1
 let ti2 = 0
 let to2 = -1
-meas tran ti1 when v(dpy2)=$&vh rise=1 td=0.862u
-meas tran to1 when v(dpy2_b)=$&vb rise=1 td=0.862u
-meas tran ti2 when v(dpy2)=$&vh fall=1 td=0.862u
-meas tran to2 when v(dpy2_b)=$&vb fall=1 td=0.862u
+meas tran ti1 when v(dzx2)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dzx2_b)=$&vb rise=1 td=0.862u
+meas tran ti2 when v(dzx2)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dzx2_b)=$&vb fall=1 td=0.862u
 let dr = 1e12*(to1 - ti1)
 let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_dpy2 = $&dr"
-echo "delay_fall_ps_dpy2 = $&df"
+echo "delay_rise_ps_dzx2_b = $&dr"
+echo "delay_fall_ps_dzx2_b = $&df"
 let rmin = min(rmin, dr)
 let rmax = max(rmax, dr)
 let fmin = min(fmin, df)
@@ -460,62 +343,14 @@ let ti1 = 0
 let to1 = -1
 let ti2 = 0
 let to2 = -1
-meas tran ti1 when v(dpy3)=$&vh rise=1 td=0.862u
-meas tran to1 when v(dpy3_b)=$&vb rise=1 td=0.862u
-meas tran ti2 when v(dpy3)=$&vh fall=1 td=0.862u
-meas tran to2 when v(dpy3_b)=$&vb fall=1 td=0.862u
+meas tran ti1 when v(dzx3)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dzx3_b)=$&vb rise=1 td=0.862u
+meas tran ti2 when v(dzx3)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dzx3_b)=$&vb fall=1 td=0.862u
 let dr = 1e12*(to1 - ti1)
 let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_dpy3 = $&dr"
-echo "delay_fall_ps_dpy3 = $&df"
-let rmin = min(rmin, dr)
-let rmax = max(rmax, dr)
-let fmin = min(fmin, df)
-let fmax = max(fmax, df)
-let ti1 = 0
-let to1 = -1
-let ti2 = 0
-let to2 = -1
-meas tran ti1 when v(dny1)=$&vh rise=1 td=0.862u
-meas tran to1 when v(dny1_b)=$&vb rise=1 td=0.862u
-meas tran ti2 when v(dny1)=$&vh fall=1 td=0.862u
-meas tran to2 when v(dny1_b)=$&vb fall=1 td=0.862u
-let dr = 1e12*(to1 - ti1)
-let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_dny1 = $&dr"
-echo "delay_fall_ps_dny1 = $&df"
-let rmin = min(rmin, dr)
-let rmax = max(rmax, dr)
-let fmin = min(fmin, df)
-let fmax = max(fmax, df)
-let ti1 = 0
-let to1 = -1
-let ti2 = 0
-let to2 = -1
-meas tran ti1 when v(dny2)=$&vh rise=1 td=0.862u
-meas tran to1 when v(dny2_b)=$&vb rise=1 td=0.862u
-meas tran ti2 when v(dny2)=$&vh fall=1 td=0.862u
-meas tran to2 when v(dny2_b)=$&vb fall=1 td=0.862u
-let dr = 1e12*(to1 - ti1)
-let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_dny2 = $&dr"
-echo "delay_fall_ps_dny2 = $&df"
-let rmin = min(rmin, dr)
-let rmax = max(rmax, dr)
-let fmin = min(fmin, df)
-let fmax = max(fmax, df)
-let ti1 = 0
-let to1 = -1
-let ti2 = 0
-let to2 = -1
-meas tran ti1 when v(dny3)=$&vh rise=1 td=0.862u
-meas tran to1 when v(dny3_b)=$&vb rise=1 td=0.862u
-meas tran ti2 when v(dny3)=$&vh fall=1 td=0.862u
-meas tran to2 when v(dny3_b)=$&vb fall=1 td=0.862u
-let dr = 1e12*(to1 - ti1)
-let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_dny3 = $&dr"
-echo "delay_fall_ps_dny3 = $&df"
+echo "delay_rise_ps_dzx3_b = $&dr"
+echo "delay_fall_ps_dzx3_b = $&df"
 let rmin = min(rmin, dr)
 let rmax = max(rmax, dr)
 let fmin = min(fmin, df)
@@ -530,8 +365,8 @@ meas tran ti2 when v(dzy1)=$&vh fall=1 td=0.862u
 meas tran to2 when v(dzy1_b)=$&vb fall=1 td=0.862u
 let dr = 1e12*(to1 - ti1)
 let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_dzy1 = $&dr"
-echo "delay_fall_ps_dzy1 = $&df"
+echo "delay_rise_ps_dzy1_b = $&dr"
+echo "delay_fall_ps_dzy1_b = $&df"
 let rmin = min(rmin, dr)
 let rmax = max(rmax, dr)
 let fmin = min(fmin, df)
@@ -546,8 +381,8 @@ meas tran ti2 when v(dzy2)=$&vh fall=1 td=0.862u
 meas tran to2 when v(dzy2_b)=$&vb fall=1 td=0.862u
 let dr = 1e12*(to1 - ti1)
 let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_dzy2 = $&dr"
-echo "delay_fall_ps_dzy2 = $&df"
+echo "delay_rise_ps_dzy2_b = $&dr"
+echo "delay_fall_ps_dzy2_b = $&df"
 let rmin = min(rmin, dr)
 let rmax = max(rmax, dr)
 let fmin = min(fmin, df)
@@ -562,8 +397,8 @@ meas tran ti2 when v(dzy3)=$&vh fall=1 td=0.862u
 meas tran to2 when v(dzy3_b)=$&vb fall=1 td=0.862u
 let dr = 1e12*(to1 - ti1)
 let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_dzy3 = $&dr"
-echo "delay_fall_ps_dzy3 = $&df"
+echo "delay_rise_ps_dzy3_b = $&dr"
+echo "delay_fall_ps_dzy3_b = $&df"
 let rmin = min(rmin, dr)
 let rmax = max(rmax, dr)
 let fmin = min(fmin, df)
@@ -578,8 +413,8 @@ meas tran ti2 when v(cm1)=$&vh fall=1 td=0.862u
 meas tran to2 when v(cm1_b)=$&vb fall=1 td=0.862u
 let dr = 1e12*(to1 - ti1)
 let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_cm1 = $&dr"
-echo "delay_fall_ps_cm1 = $&df"
+echo "delay_rise_ps_cm1_b = $&dr"
+echo "delay_fall_ps_cm1_b = $&df"
 let rmin = min(rmin, dr)
 let rmax = max(rmax, dr)
 let fmin = min(fmin, df)
@@ -594,8 +429,8 @@ meas tran ti2 when v(cm2)=$&vh fall=1 td=0.862u
 meas tran to2 when v(cm2_b)=$&vb fall=1 td=0.862u
 let dr = 1e12*(to1 - ti1)
 let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_cm2 = $&dr"
-echo "delay_fall_ps_cm2 = $&df"
+echo "delay_rise_ps_cm2_b = $&dr"
+echo "delay_fall_ps_cm2_b = $&df"
 let rmin = min(rmin, dr)
 let rmax = max(rmax, dr)
 let fmin = min(fmin, df)
@@ -610,8 +445,8 @@ meas tran ti2 when v(hcsx)=$&vh fall=1 td=0.862u
 meas tran to2 when v(hcsx_b)=$&vb fall=1 td=0.862u
 let dr = 1e12*(to1 - ti1)
 let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_hcsx = $&dr"
-echo "delay_fall_ps_hcsx = $&df"
+echo "delay_rise_ps_hcsx_b = $&dr"
+echo "delay_fall_ps_hcsx_b = $&df"
 let rmin = min(rmin, dr)
 let rmax = max(rmax, dr)
 let fmin = min(fmin, df)
@@ -626,8 +461,456 @@ meas tran ti2 when v(hcsy)=$&vh fall=1 td=0.862u
 meas tran to2 when v(hcsy_b)=$&vb fall=1 td=0.862u
 let dr = 1e12*(to1 - ti1)
 let df = 1e12*(to2 - ti2)
-echo "delay_rise_ps_hcsy = $&dr"
-echo "delay_fall_ps_hcsy = $&df"
+echo "delay_rise_ps_hcsy_b = $&dr"
+echo "delay_fall_ps_hcsy_b = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(hldx)=$&vh rise=1 td=0.862u
+meas tran to1 when v(hldx_n)=$&vv fall=1 td=0.862u
+meas tran ti2 when v(hldx)=$&vh fall=1 td=0.862u
+meas tran to2 when v(hldx_n)=$&vv rise=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_hldx_n = $&dr"
+echo "delay_fall_ps_hldx_n = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(prcx)=$&vh rise=1 td=0.862u
+meas tran to1 when v(prcx_n)=$&vv fall=1 td=0.862u
+meas tran ti2 when v(prcx)=$&vh fall=1 td=0.862u
+meas tran to2 when v(prcx_n)=$&vv rise=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_prcx_n = $&dr"
+echo "delay_fall_ps_prcx_n = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(hldy)=$&vh rise=1 td=0.862u
+meas tran to1 when v(hldy_n)=$&vv fall=1 td=0.862u
+meas tran ti2 when v(hldy)=$&vh fall=1 td=0.862u
+meas tran to2 when v(hldy_n)=$&vv rise=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_hldy_n = $&dr"
+echo "delay_fall_ps_hldy_n = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(prcy)=$&vh rise=1 td=0.862u
+meas tran to1 when v(prcy_n)=$&vv fall=1 td=0.862u
+meas tran ti2 when v(prcy)=$&vh fall=1 td=0.862u
+meas tran to2 when v(prcy_n)=$&vv rise=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_prcy_n = $&dr"
+echo "delay_fall_ps_prcy_n = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dpx1)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dpx1_n)=$&vv fall=1 td=0.862u
+meas tran ti2 when v(dpx1)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dpx1_n)=$&vv rise=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dpx1_n = $&dr"
+echo "delay_fall_ps_dpx1_n = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dpx1)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dpx1_v)=$&vv rise=1 td=0.862u
+meas tran ti2 when v(dpx1)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dpx1_v)=$&vv fall=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dpx1_v = $&dr"
+echo "delay_fall_ps_dpx1_v = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dpx2)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dpx2_n)=$&vv fall=1 td=0.862u
+meas tran ti2 when v(dpx2)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dpx2_n)=$&vv rise=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dpx2_n = $&dr"
+echo "delay_fall_ps_dpx2_n = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dpx2)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dpx2_v)=$&vv rise=1 td=0.862u
+meas tran ti2 when v(dpx2)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dpx2_v)=$&vv fall=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dpx2_v = $&dr"
+echo "delay_fall_ps_dpx2_v = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dpx3)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dpx3_n)=$&vv fall=1 td=0.862u
+meas tran ti2 when v(dpx3)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dpx3_n)=$&vv rise=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dpx3_n = $&dr"
+echo "delay_fall_ps_dpx3_n = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dpx3)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dpx3_v)=$&vv rise=1 td=0.862u
+meas tran ti2 when v(dpx3)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dpx3_v)=$&vv fall=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dpx3_v = $&dr"
+echo "delay_fall_ps_dpx3_v = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dnx1)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dnx1_n)=$&vv fall=1 td=0.862u
+meas tran ti2 when v(dnx1)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dnx1_n)=$&vv rise=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dnx1_n = $&dr"
+echo "delay_fall_ps_dnx1_n = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dnx1)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dnx1_v)=$&vv rise=1 td=0.862u
+meas tran ti2 when v(dnx1)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dnx1_v)=$&vv fall=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dnx1_v = $&dr"
+echo "delay_fall_ps_dnx1_v = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dnx2)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dnx2_n)=$&vv fall=1 td=0.862u
+meas tran ti2 when v(dnx2)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dnx2_n)=$&vv rise=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dnx2_n = $&dr"
+echo "delay_fall_ps_dnx2_n = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dnx2)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dnx2_v)=$&vv rise=1 td=0.862u
+meas tran ti2 when v(dnx2)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dnx2_v)=$&vv fall=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dnx2_v = $&dr"
+echo "delay_fall_ps_dnx2_v = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dnx3)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dnx3_n)=$&vv fall=1 td=0.862u
+meas tran ti2 when v(dnx3)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dnx3_n)=$&vv rise=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dnx3_n = $&dr"
+echo "delay_fall_ps_dnx3_n = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dnx3)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dnx3_v)=$&vv rise=1 td=0.862u
+meas tran ti2 when v(dnx3)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dnx3_v)=$&vv fall=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dnx3_v = $&dr"
+echo "delay_fall_ps_dnx3_v = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dpy1)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dpy1_n)=$&vv fall=1 td=0.862u
+meas tran ti2 when v(dpy1)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dpy1_n)=$&vv rise=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dpy1_n = $&dr"
+echo "delay_fall_ps_dpy1_n = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dpy1)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dpy1_v)=$&vv rise=1 td=0.862u
+meas tran ti2 when v(dpy1)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dpy1_v)=$&vv fall=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dpy1_v = $&dr"
+echo "delay_fall_ps_dpy1_v = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dpy2)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dpy2_n)=$&vv fall=1 td=0.862u
+meas tran ti2 when v(dpy2)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dpy2_n)=$&vv rise=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dpy2_n = $&dr"
+echo "delay_fall_ps_dpy2_n = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dpy2)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dpy2_v)=$&vv rise=1 td=0.862u
+meas tran ti2 when v(dpy2)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dpy2_v)=$&vv fall=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dpy2_v = $&dr"
+echo "delay_fall_ps_dpy2_v = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dpy3)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dpy3_n)=$&vv fall=1 td=0.862u
+meas tran ti2 when v(dpy3)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dpy3_n)=$&vv rise=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dpy3_n = $&dr"
+echo "delay_fall_ps_dpy3_n = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dpy3)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dpy3_v)=$&vv rise=1 td=0.862u
+meas tran ti2 when v(dpy3)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dpy3_v)=$&vv fall=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dpy3_v = $&dr"
+echo "delay_fall_ps_dpy3_v = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dny1)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dny1_n)=$&vv fall=1 td=0.862u
+meas tran ti2 when v(dny1)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dny1_n)=$&vv rise=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dny1_n = $&dr"
+echo "delay_fall_ps_dny1_n = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dny1)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dny1_v)=$&vv rise=1 td=0.862u
+meas tran ti2 when v(dny1)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dny1_v)=$&vv fall=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dny1_v = $&dr"
+echo "delay_fall_ps_dny1_v = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dny2)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dny2_n)=$&vv fall=1 td=0.862u
+meas tran ti2 when v(dny2)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dny2_n)=$&vv rise=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dny2_n = $&dr"
+echo "delay_fall_ps_dny2_n = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dny2)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dny2_v)=$&vv rise=1 td=0.862u
+meas tran ti2 when v(dny2)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dny2_v)=$&vv fall=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dny2_v = $&dr"
+echo "delay_fall_ps_dny2_v = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dny3)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dny3_n)=$&vv fall=1 td=0.862u
+meas tran ti2 when v(dny3)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dny3_n)=$&vv rise=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dny3_n = $&dr"
+echo "delay_fall_ps_dny3_n = $&df"
+let rmin = min(rmin, dr)
+let rmax = max(rmax, dr)
+let fmin = min(fmin, df)
+let fmax = max(fmax, df)
+let ti1 = 0
+let to1 = -1
+let ti2 = 0
+let to2 = -1
+meas tran ti1 when v(dny3)=$&vh rise=1 td=0.862u
+meas tran to1 when v(dny3_v)=$&vv rise=1 td=0.862u
+meas tran ti2 when v(dny3)=$&vh fall=1 td=0.862u
+meas tran to2 when v(dny3_v)=$&vv fall=1 td=0.862u
+let dr = 1e12*(to1 - ti1)
+let df = 1e12*(to2 - ti2)
+echo "delay_rise_ps_dny3_v = $&dr"
+echo "delay_fall_ps_dny3_v = $&df"
 let rmin = min(rmin, dr)
 let rmax = max(rmax, dr)
 let fmin = min(fmin, df)

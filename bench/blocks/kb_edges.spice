@@ -56,36 +56,52 @@ xon4 on4 lat latd bitb25 vddd 0 sg13g2_and3_1
 xon5 on5 lat latd bitb25 vddd 0 sg13g2_and3_1
 xon6 on6 lat latd bitb6 vddd 0 sg13g2_and3_1
 
-* BOOSTED DRIVERS AS LOADS
+* BOOSTED AND VDD-LEVEL DRIVERS AS LOADS
 * Sizes as in kb_boost. The outputs are left open, because only the input load of each
 * driver matters here.
-xdrstx rstx rstx_b vbst vdd 0 kb_boost_drv
+xdrstx rstx rstx_b vbst vdd 0 kb_boost_drv wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1
 xdhldx hldx hldx_b vbst vdd 0 kb_boost_drv wna=7.5u wnb=2u wpa=3u wpb=0.6u wpo=12u wno=12u ngo=3
 xdprcx prcx prcx_b vbst vdd 0 kb_boost_drv wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1
+xvprcx prcx_n prcx vdd 0 sg13g2_inv_4
+xvhldx hldx_n hldx vdd 0 sg13g2_inv_8
 xdsmpx smpx smpx_b vbst vdd 0 kb_boost_drv
 xdhcsx hcsx hcsx_b vbst vdd 0 kb_boost_drv wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1
-xdrsty rsty rsty_b vbst vdd 0 kb_boost_drv
+xdrsty rsty rsty_b vbst vdd 0 kb_boost_drv wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1
 xdhldy hldy hldy_b vbst vdd 0 kb_boost_drv wna=7.5u wnb=2u wpa=3u wpb=0.6u wpo=12u wno=12u ngo=3
 xdprcy prcy prcy_b vbst vdd 0 kb_boost_drv wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1
+xvprcy prcy_n prcy vdd 0 sg13g2_inv_4
+xvhldy hldy_n hldy vdd 0 sg13g2_inv_8
 xdsmpy smpy smpy_b vbst vdd 0 kb_boost_drv
 xdhcsy hcsy hcsy_b vbst vdd 0 kb_boost_drv wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1
 xdcm1 cm1 cm1_b vbst vdd 0 kb_boost_drv
 xdcm2 cm2 cm2_b vbst vdd 0 kb_boost_drv
-xddpx1 dpx1 dpx1_b vbst vdd 0 kb_boost_drv wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1
-xddpx2 dpx2 dpx2_b vbst vdd 0 kb_boost_drv wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1
-xddpx3 dpx3 dpx3_b vbst vdd 0 kb_boost_drv wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1
-xddnx1 dnx1 dnx1_b vbst vdd 0 kb_boost_drv wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1
-xddnx2 dnx2 dnx2_b vbst vdd 0 kb_boost_drv wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1
-xddnx3 dnx3 dnx3_b vbst vdd 0 kb_boost_drv wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1
+xvdpx1n dpx1_n dpx1 vdd 0 sg13g2_inv_4
+xvdpx1v dpx1_v dpx1 vdd 0 sg13g2_buf_2
+xvdpx2n dpx2_n dpx2 vdd 0 sg13g2_inv_4
+xvdpx2v dpx2_v dpx2 vdd 0 sg13g2_buf_2
+xvdpx3n dpx3_n dpx3 vdd 0 sg13g2_inv_4
+xvdpx3v dpx3_v dpx3 vdd 0 sg13g2_buf_2
+xvdnx1n dnx1_n dnx1 vdd 0 sg13g2_inv_4
+xvdnx1v dnx1_v dnx1 vdd 0 sg13g2_buf_2
+xvdnx2n dnx2_n dnx2 vdd 0 sg13g2_inv_4
+xvdnx2v dnx2_v dnx2 vdd 0 sg13g2_buf_2
+xvdnx3n dnx3_n dnx3 vdd 0 sg13g2_inv_4
+xvdnx3v dnx3_v dnx3 vdd 0 sg13g2_buf_2
 xddzx1 dzx1 dzx1_b vbst vdd 0 kb_boost_drv
 xddzx2 dzx2 dzx2_b vbst vdd 0 kb_boost_drv
 xddzx3 dzx3 dzx3_b vbst vdd 0 kb_boost_drv
-xddpy1 dpy1 dpy1_b vbst vdd 0 kb_boost_drv wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1
-xddpy2 dpy2 dpy2_b vbst vdd 0 kb_boost_drv wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1
-xddpy3 dpy3 dpy3_b vbst vdd 0 kb_boost_drv wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1
-xddny1 dny1 dny1_b vbst vdd 0 kb_boost_drv wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1
-xddny2 dny2 dny2_b vbst vdd 0 kb_boost_drv wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1
-xddny3 dny3 dny3_b vbst vdd 0 kb_boost_drv wna=3u wnb=1.5u wpa=1.2u wpb=0.4u wpo=4u wno=5u ngo=1
+xvdpy1n dpy1_n dpy1 vdd 0 sg13g2_inv_4
+xvdpy1v dpy1_v dpy1 vdd 0 sg13g2_buf_2
+xvdpy2n dpy2_n dpy2 vdd 0 sg13g2_inv_4
+xvdpy2v dpy2_v dpy2 vdd 0 sg13g2_buf_2
+xvdpy3n dpy3_n dpy3 vdd 0 sg13g2_inv_4
+xvdpy3v dpy3_v dpy3 vdd 0 sg13g2_buf_2
+xvdny1n dny1_n dny1 vdd 0 sg13g2_inv_4
+xvdny1v dny1_v dny1 vdd 0 sg13g2_buf_2
+xvdny2n dny2_n dny2 vdd 0 sg13g2_inv_4
+xvdny2v dny2_v dny2 vdd 0 sg13g2_buf_2
+xvdny3n dny3_n dny3 vdd 0 sg13g2_inv_4
+xvdny3v dny3_v dny3 vdd 0 sg13g2_buf_2
 xddzy1 dzy1 dzy1_b vbst vdd 0 kb_boost_drv
 xddzy2 dzy2 dzy2_b vbst vdd 0 kb_boost_drv
 xddzy3 dzy3 dzy3_b vbst vdd 0 kb_boost_drv
