@@ -68,21 +68,76 @@ Bib 0 ib_m I = 20u/300.15*(temper+273.15)*max(0, tanh((1.0-v(ibias))/0.05))
 set num_threads=1
 let worst = 0
 let slope = 0
-foreach level -0.5 -0.25 0 0.25 0.5
-  alterparam vin = $level
-  reset
-  tran 20p 49n 0 0.1n
-  meas tran vp find v(sxp) at=47.9n
-  meas tran vn find v(sxn) at=47.9n
-  let dev = v(sxp) - v(vcmi)
-  meas tran kmax max dev from=1n to=5n
-  meas tran kmin min dev from=1n to=5n
-  let left = 1e6*(vp - vn)
-  let kmv = 1e3*(kmax + kmin)
-  echo "kick_mv_vin_$level = $&kmv"
-  echo "held_error_uv_vin_$level = $&left"
-  let worst = max(worst, abs(left))
-end
+* input levels in mV: m500 is -500 mV differential, p250 is +250 mV
+alterparam vin = -0.5
+reset
+tran 20p 49n 0 0.1n
+meas tran vp find v(sxp) at=47.9n
+meas tran vn find v(sxn) at=47.9n
+let dev = v(sxp) - v(vcmi)
+meas tran kmax max dev from=1n to=5n
+meas tran kmin min dev from=1n to=5n
+let left = 1e6*(vp - vn)
+let kmv = 1e3*(kmax + kmin)
+echo "kick_mv_vin_m500 = $&kmv"
+echo "held_error_uv_vin_m500 = $&left"
+let worst = max(worst, abs(left))
+
+alterparam vin = -0.25
+reset
+tran 20p 49n 0 0.1n
+meas tran vp find v(sxp) at=47.9n
+meas tran vn find v(sxn) at=47.9n
+let dev = v(sxp) - v(vcmi)
+meas tran kmax max dev from=1n to=5n
+meas tran kmin min dev from=1n to=5n
+let left = 1e6*(vp - vn)
+let kmv = 1e3*(kmax + kmin)
+echo "kick_mv_vin_m250 = $&kmv"
+echo "held_error_uv_vin_m250 = $&left"
+let worst = max(worst, abs(left))
+
+alterparam vin = 0
+reset
+tran 20p 49n 0 0.1n
+meas tran vp find v(sxp) at=47.9n
+meas tran vn find v(sxn) at=47.9n
+let dev = v(sxp) - v(vcmi)
+meas tran kmax max dev from=1n to=5n
+meas tran kmin min dev from=1n to=5n
+let left = 1e6*(vp - vn)
+let kmv = 1e3*(kmax + kmin)
+echo "kick_mv_vin_zero = $&kmv"
+echo "held_error_uv_vin_zero = $&left"
+let worst = max(worst, abs(left))
+
+alterparam vin = 0.25
+reset
+tran 20p 49n 0 0.1n
+meas tran vp find v(sxp) at=47.9n
+meas tran vn find v(sxn) at=47.9n
+let dev = v(sxp) - v(vcmi)
+meas tran kmax max dev from=1n to=5n
+meas tran kmin min dev from=1n to=5n
+let left = 1e6*(vp - vn)
+let kmv = 1e3*(kmax + kmin)
+echo "kick_mv_vin_p250 = $&kmv"
+echo "held_error_uv_vin_p250 = $&left"
+let worst = max(worst, abs(left))
+
+alterparam vin = 0.5
+reset
+tran 20p 49n 0 0.1n
+meas tran vp find v(sxp) at=47.9n
+meas tran vn find v(sxn) at=47.9n
+let dev = v(sxp) - v(vcmi)
+meas tran kmax max dev from=1n to=5n
+meas tran kmin min dev from=1n to=5n
+let left = 1e6*(vp - vn)
+let kmv = 1e3*(kmax + kmin)
+echo "kick_mv_vin_p500 = $&kmv"
+echo "held_error_uv_vin_p500 = $&left"
+let worst = max(worst, abs(left))
 echo "held_error_max_uv = $&worst"
 .endc
 .end

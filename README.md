@@ -7,8 +7,8 @@ kombank is the first stage of a 10-bit, 20 MS/s pipeline ADC on IHP SG13G2, buil
                        +-- bank Y (CS 4u, CF 4u per side) --+-- path Y --+-- kb_opamp --+-- VOUTP/N
  VREFP/N, VCM, VCMI ---+        kb_banks                     extra path --+              |
  VRLP/N -- kb_ladder -- 6 x kb_comp <------------------------------------------------------+
- kb_comp rails -- kb_dacdrv --> kb_boost --> bank DAC switches;  D[5:0], BANK, PHA --> back end
- CLK -- kb_phases --> kb_boost --> switch phases;  EN -- kb_wakeup --> RUN, READY
+ kb_comp rails -- kb_dacdrv --> kb_boost (VDD-level cells) --> bank DAC switches;  D[5:0], BANK, PHA --> back end
+ CLK -- kb_phases --> kb_boost (VBST against VRLP) --> switch phases;  EN -- kb_wakeup --> RUN, READY
 ```
 
 The circuit runs from 1.14 to 1.26 V over -40 to 85 C on sg13_lv devices. References, the bias current and the 20 MHz clock come from outside.
@@ -68,15 +68,20 @@ The CI run on a clean clone of 20 December 2026 (`.ci/run`, empty HOME) took 302
 
 ## Building and testing
 
-The project needs the machine's EDA tools (ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. Only a verdict of SIGNOFF PASS from `signoff run signoff/kombank.toml` is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs the machine's EDA tools (ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout and OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. Only a verdict of SIGNOFF PASS from `signoff run` on each configuration in `signoff/` is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+
+There are two configurations. `signoff/kombank.toml` (kind models) judges every row of the specification on the stage's benches. `signoff/kb_opamp.toml` (kind analog) judges the drawn op-amp: DRC with the kit's KLayout deck, LVS with Netgen, and its hold margin on the extracted netlist.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists and the sequencer, and runs the stage bench at tt, printing its figures |
-| `make test` | the test command: pytest on the measurements, then `signoff run signoff/kombank.toml`, then prints `signoff/pending` |
+| `make test` | the test command: pytest, then `signoff run` on both configurations, then prints `signoff/pending` |
 | `make block DECK=bench/blocks/X.spice NETS="cell ..." CORNER=ss_cold` | one block deck at one corner |
 | `make blocks DECKS="kb_edges kb_boost"` | block decks at their corners, recorded in `runs/blocks.txt` (all decks without DECKS) |
 | `make sequencer-bench` | the sequencer's self-checking testbench in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow for ihp-sg13g2, printing slack at the slow and fast corners, the derate and the routing violations |
+| `make layout` | regenerates `layout/kb_opamp.mag` and the loop bench's nodesets for the extracted op-amp |
+| `make layout-check` | DRC, LVS and extraction of the op-amp outside signoff, into `build/layout/check` |
 
 The files under `signoff/*.limits.toml` are the specification's locked limits and are never edited. `tools/record_signoff.py` copies the figures of the last sign-off run into `runs/signoff/`, and `tools/compare_tolerance.py` writes `runs/tolerance.txt` from two stage records.
 
@@ -89,7 +94,9 @@ The files under `signoff/*.limits.toml` are the specification's locked limits an
 | `rtl/` | the wake-up sequencer |
 | `bench/` | ngspice decks run by signoff, the sequencer testbench, and block decks in `bench/blocks/` |
 | `measure/` | the Python measurements run after each deck |
-| `tests/` | pytest tests of the measurements, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `flow/` | the sequencer's OpenROAD flow: configuration, constraints and the script that reads its reports |
+| `layout/` | the op-amp's layout generator, the generated `.mag`, and the DRC, LVS and extraction script |
+| `tests/` | pytest tests of the measurements and the flow script, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `tools/` | block-deck runner and recorder, the sequencer's synthesis script and netlist writer, run recorders |
-| `doc/` | block interfaces, the design review table and the design notes |
+| `doc/` | block interfaces, the design review table, the design notes and the datasheet |
 | `runs/` | recorded results of sweeps too long for CI |
