@@ -14,7 +14,7 @@ CONFIG := signoff/kombank.toml
 CONFIGS := signoff/kombank.toml signoff/kb_opamp.toml
 CORNER ?= tt
 
-.PHONY: all build netlist rtl sequencer sequencer-bench flow layout layout-check stage test signoff block blocks clean
+.PHONY: all build netlist rtl sequencer sequencer-bench flow layout layout-check model-params model-sndr stage test signoff block blocks clean
 
 # STAGE AT ONE CORNER
 all: stage
@@ -70,6 +70,15 @@ layout: build/xschem/kb_opamp.spice
 
 layout-check: build/xschem/kb_opamp.spice
 	OUT=$(CURDIR)/build/layout/check layout/check.sh
+
+# REAL-NUMBER MODEL
+# model-params writes model/params/CORNER.txt from block decks; model-sndr prints the model's
+# spectrum figures at each corner.
+model-params: netlist
+	$(PYTHON) -m model.corners
+
+model-sndr:
+	$(PYTHON) -m model.sndr
 
 # TESTS AND SIGN-OFF
 test: build

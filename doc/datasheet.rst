@@ -47,13 +47,13 @@ last change; ``make blocks`` runs every deck again and rewrites the record.
      - Deck, corner
      - Budget
    * - kb_opamp
-     - phase margin, hold and amplify
-     - 64.4 and 89.2 deg (worst)
+     - phase margin, hold and amplify, loops through kb_banks
+     - 62.6 and 86.6 deg (worst)
      - ``bench/loop.spice``, ff_hot
      - 60 deg
    * - kb_opamp
      - common-mode phase margin
-     - 59.3 deg (worst)
+     - 55.2 deg (worst)
      - ``bench/loop.spice``, ff_hot
      - 45 deg
    * - kb_opamp
@@ -82,10 +82,15 @@ last change; ``make blocks`` runs every deck again and rewrites the record.
      - ``kb_opamp_offset``, tt
      - 3 sigma under 3 mV after a gain of 2.2
    * - kb_banks
-     - on-resistance, reset, CS array, CF array, DAC unit
-     - 168, 27.9, 28.0, 112 ohm
+     - on-resistance with VBST at 1.5 V: reset, CF array at 0.85 V, DAC unit to VREFP and to VREFN
+     - 92, 27.5, 110, 127 ohm
      - ``kb_banks_ron``, ss_cold
-     - 250, 40, 40, 150 ohm
+     - 100, 40, 150, 150 ohm
+   * - kb_banks
+     - sampling kick left at the sampling instant, -0.5 to +0.5 V
+     - under 1 uV
+     - ``kb_banks_kick``, ss_cold
+     - part of 0.5 mV of settling
    * - kb_banks
      - residue error with an ideal bench amplifier
      - -0.30 to +0.20 mV
@@ -97,18 +102,18 @@ last change; ``make blocks`` runs every deck again and rewrites the record.
      - ``kb_bootsw``, ss_cold
      - 100 ohm
    * - kb_boost
-     - VBST, lowest and highest
-     - 1.22 and 1.38 V, unmet (target 1.596 V)
-     - ``kb_boost``, ss_cold
+     - VBST in conversion, lowest and highest over ss_cold, tt and ff_hot
+     - 1.526 and 1.608 V (1.632 V at the end of start-up, ff_hot)
+     - ``kb_boost``
      - 1.5 to 1.65 V
    * - kb_boost
      - settling after RUN
-     - 826 ns (tt), 478 ns (ff_hot), none at ss_cold
+     - 484 ns (ss_cold), 330 ns (tt), 251 ns (ff_hot) to within 10 mV
      - ``kb_boost``
      - inside the wake-up
    * - kb_phases, kb_dacdrv
      - next stage's switch open to first phase at CLK rise
-     - 1.38 ns
+     - 1.39 ns
      - ``kb_edges``, ff_hot
      - about 1 ns
    * - kb_comp

@@ -299,6 +299,27 @@ Stage
   0.021% and 0.022 mV. The same deck at 1e-4 was stopped before it
   finished, so the effect of the tolerance on these figures is not measured
   yet.
+- With the booster reworked (DR16) the stage decks of the schematic, run
+  alone, gave at tt no wrong level, 1.28 mV of residue error and a wake-up
+  time of 0.79 us; at ff_hot no wrong level and 1.91 mV; at ss_cold one
+  wrong level and 4.76 mV, where the second and third conversions after
+  READY are 4.8 and 3.1 mV off and the rest stay within 1.35 mV; at ss_hot
+  five wrong levels and 6.48 mV. At ss_hot the residue error alternates
+  with the bank, starting near +-4 mV after READY and decaying to about
+  +-0.5 mV over 1.5 us; at ff_hot it starts at +-1.9 mV. The booster's
+  ripple is therefore not its cause. Not fixed yet. A trace of the bias and
+  CMFB nodes, the tank and the idle pair's nodes at ss_hot is the next step
+  (a first attempt lost its record, because the deck wrote the extra
+  vectors after ``linearize`` had dropped them).
+- The mismatch bench now takes its two levels per bank inside code +3 (345
+  and 470 mV) instead of code 0 (DR20), so a 0.1% gain difference moves the
+  residue by 0.5 mV instead of 0.24 mV. In the sign-off run sample 7 decided
+  the 345 mV level of one bank as code +2: comparator 6 was more than
+  32.5 mV off its tap, and its levels fell in two codes, so the sample has
+  no figure. The block deck of the comparator gives an offset sigma of
+  8 mV with a worst of 27 mV over 20 seeds, so 32 mV is too little margin
+  for 60 draws. The lower level should move to about 360 mV (5.8 sigma).
+  Not rerun yet.
 - The CLK input buffer and the synchronizer toggled in power-down, which
   drew 3.43 uA from VDDD at ff_hot (DR19). CLK is now gated with EN at the
   pin (an and2 cell ahead of the clock buffer), so only that gate's input
@@ -370,4 +391,46 @@ Layout
   at tt and 63.9 at ff_hot against 68.3 and 64.4 on the schematic. The hold
   crossover fell from 89.1 to 80.7 MHz at tt, mostly from coupling between
   signal nets.
+
+Sign-off run time
+-----------------
+
+- The stage deck takes about 50 CPU-minutes at a corner (3040 s at tt and
+  ff_hot, 2975 s at ss_hot and 3262 s at ss_cold, with other runs beside
+  it). The trapezoidal method stopped a mismatch sample at its first busy
+  edges ('timestep too small'), and abstol 1e-11 with vntol 1e-5 took 413 s
+  of CPU against 380 s for the same sample (seed 1, tt), so neither shortens
+  the runs. About two thirds of the stage's 2000 transistors are logic.
+- The first sign-off run after the booster rework ran beside the model's
+  and the layout's work, about 15 simulations on eight cores, and the four
+  stage decks reached the bench's 60-minute limit before they finished. The
+  limit is now 100 minutes: the CPU time of a deck grows by half when every
+  core is busy.
+
+Model
+-----
+
+- The real-number model (``model/kb_stage.sv``) takes one parameter file a
+  corner from block decks in ``bench/blocks_model/`` (``make model-params``):
+  the loop gain and crossovers in hold and amplify, the unit capacitors by
+  their ac current, the six thresholds on the ladder and the phase windows.
+  Its bench (``python3 -m model.bench``) compares it with a stage sweep of
+  one level a code, started awake from the mismatch bench's preset.
+- Twelve sweep levels over 680 ns took 13 CPU-minutes for the sweep alone;
+  one level a code over 430 ns brings the whole bench to about 12.
+- The thresholds depend strongly on the common mode of the signal: at
+  ss_hot 19 mV more moved comparator 5 from 187 to 160 mV. The threshold
+  deck runs at the output common mode that the loop deck finds.
+- The threshold read from the first decision moved by 3.5 mV with the ramp
+  span, because decisions alternate over several mV. It is read from the
+  share of decisions below, the mean of the output latch. With the latch
+  clock every 5 ns tap kickback biased the thresholds by 3 to 11 mV; it runs
+  every 50 ns as in the stage.
+- A measure named t3 shadowed the node v(t3), and the ladder read 751 mV.
+- With the CMFB plates floating at DC the model's loop deck found no
+  operating point at ss_hot once VBST was 1.55 V. rshunt gives them a path.
+- Against the value the next stage holds the model missed by 0.53 mV rms at
+  tt, because the held value is about 0.3% of the residue smaller than the
+  output when the switch opens. The bench compares at the output when the
+  next stage samples.
 

@@ -2,8 +2,11 @@ import sys
 
 import numpy as np
 
+from model import params as model_params
+from model import sndr
+
 from . import conversion
-from .wave import MeasureError, column, post
+from .wave import MeasureError, column, post, run_folder
 
 USED = 4   # the last conversions: two levels in each bank
 
@@ -48,9 +51,26 @@ def awake(data):
     return data
 
 
+def spectral(figures, folder, typical=sndr.TYPICAL):
+    """SNDR and SFDR of the model with this sample's bank gain and offset differences on the typical
+    parameter set."""
+    params = model_params.with_banks(model_params.read(typical), figures["gain_diff_pct"], figures["offset_diff_mv"])
+    result = sndr.sine_figures(params, folder)
+    return {"sndr_db": result["sndr_db"], "sfdr_dbc": result["sfdr_dbc"]}
+
+
 def main(argv):
     figures = post(argv, "mismatch.txt", lambda data: measure(conversion.extract(awake(data))), "mismatch")
-    return 1 if figures is None else 0
+    if figures is None:
+        return 1
+    try:
+        model = spectral(figures, run_folder(argv) / "model")
+    except MeasureError as error:
+        print(f"mismatch model run failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in model.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -32,39 +32,38 @@ The circuit runs from 1.14 to 1.26 V over -40 to 85 C on sg13_lv devices. Refere
 
 ## Results
 
-Every figure below comes from the schematic: the xschem leaf cells with estimated wire loads, inside the hand-written stage netlist. Nothing is drawn yet, so no figure comes from an extracted layout, and the model is not built. `signoff` names the sign-off run in the working tree of 20 December 2026, whose figures `tools/record_signoff.py` copied to `runs/signoff/`. A block deck names its file in `bench/blocks/` and its record in `runs/blocks.txt`.
+Every figure below comes from the schematic (the xschem leaf cells with estimated wire loads, inside the hand-written stage netlist), except the drawn op-amp's own row, which comes from its extracted layout. The stage figures come from the stage deck run alone at each corner with `tools/runblock.py` on the design of this landing (runs of 20 December 2026). The other figures come from the sign-off run of the same design in a clean clone that day, whose stage decks reached the bench's time limit, since raised. A block deck names its file in `bench/blocks/` and its record in `runs/blocks.txt`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_tt | 0 levels wrong at tt | 32 of 32, unmet: the first conversion after READY is 263 mV off, and conversions 2 to 32 lie within 1.06 mV of their common offset | signoff, stage bench at tt |
-| function | 0 levels wrong, every corner | 0 at ff_hot, 23 at ss_hot, 32 at tt, 31 at ss_cold with the pump not started (24 and 32 at ss_hot and ss_cold in the clean-clone CI run, which presets VBST) | signoff, stage bench |
-| residue_error | 1.5 mV after a common offset | 2.2 mV at ff_hot, 254 mV at tt (1.06 mV without the first conversion), unmet | signoff, stage bench |
-| wake_time | 2 us | not measured, because the residue still moves after READY | signoff, stage bench |
-| active_power | 5 mW at tt | 3.21 mW (4.28 mW at ff_hot, no limit there) | signoff, stage bench |
-| hold margin (printed, no row) | about 1 ns | 1.75 ns at tt, 1.58 ns at ff_hot, 2.23 ns at ss_hot | signoff, stage bench |
-| edge order at CLK rise (no row) | about 1 ns | 1.38 ns at ff_hot, 1.53 ns at tt, 1.75 ns at ss_cold from the next stage's switch opening to the first phase | block deck `kb_edges` |
-| pm_hold | at least 60 deg | 64.4 deg worst (ff_hot), 68.3 at tt; the planted Miller-cap fault is caught | signoff, loop bench |
-| pm_amplify | at least 60 deg | 89.2 deg worst (ff_hot) | signoff, loop bench |
-| pm_common_mode | at least 45 deg | 59.3 deg worst (ff_hot) | signoff, loop bench |
-| A0 in amplify (printed, no row) | 80 dB in the budget | 77.0 dB worst (ss_hot) | signoff, loop bench |
-| gain_match | 0.1% (mean and 3 sigma, 30 samples) | 29 samples: mean and 3 sigma +0.093% and -0.071%; sample 19 void (operating point failed), so unmet | signoff, mismatch bench at tt |
-| offset_match | 4 mV (mean and 3 sigma, 30 samples) | 29 samples: mean and 3 sigma +2.54 and -2.69 mV; sample 19 void, so unmet | signoff, mismatch bench at tt |
-| powerdown_current | 5 uA at ff_hot | 8.90 uA (VDDD 3.65, VCM 3.56, VDD 1.61), unmet | signoff, power-down bench at ff_hot |
-| sequencer_cosim (own row) | 0 cycles | 0 at ss_cold (signoff sim), 0 at tt, ss_hot and ff_hot | wake-up bench, block runs |
-| model_agreement | 0.5 mV rms | not built | none |
-| sndr, sfdr (stretch) | 58 dB, 64 dBc | not built | none |
-| sequencer_bench | 0 failures | 0 of 93 checks failed | sequencer bench in Icarus |
-| flow rows | slack and derate | not built | none |
+| function_tt | 0 levels wrong at tt | 0 | stage deck at tt |
+| function | 0 levels wrong, every corner | 0 at tt and ff_hot, 1 at ss_cold, 5 at ss_hot (unmet) | stage deck |
+| residue_error | 1.5 mV after a common offset | 1.28 mV at tt, 1.91 at ff_hot, 4.76 at ss_cold, 6.48 at ss_hot (unmet) | stage deck |
+| wake_time | 2 us | 0.79 us at tt; not measured at the other corners (unmet) | stage deck |
+| active_power | 5 mW at tt | 3.24 mW (4.31 mW at ff_hot, no limit there) | stage deck |
+| hold margin (printed, no row) | about 1 ns | 1.75 ns at tt, 1.55 at ff_hot, 1.97 at ss_hot, 2.00 at ss_cold | stage deck |
+| pm_hold | at least 60 deg | 62.6 deg worst (ff_hot), with the loops closed through kb_banks | sign-off, loop bench |
+| pm_amplify | at least 60 deg | 86.6 deg worst (ff_hot) | sign-off, loop bench |
+| pm_common_mode | at least 45 deg | 55.2 deg worst (ff_hot) | sign-off, loop bench |
+| opamp_pm_hold (own row, extracted op-amp) | at least 60 deg | 63.3 deg worst; DRC clean, LVS match | `signoff/kb_opamp.toml` |
+| gain_match | 0.1% (mean and 3 sigma, 30 samples) | sample 7 void (its low level fell in code +2); the other 29 give +0.076% and -0.050% (unmet) | sign-off, mismatch bench at tt |
+| offset_match | 4 mV (mean and 3 sigma, 30 samples) | sample 7 void; the other 29 give +2.64 and -2.39 mV (unmet) | sign-off, mismatch bench at tt |
+| powerdown_current | 5 uA at ff_hot | 3.89 uA | sign-off, power-down bench |
+| sequencer_cosim (own row) | 0 cycles | 0 at every corner | sign-off, wake-up bench |
+| sequencer_bench | 0 failures | 0 | sign-off, sequencer bench in Icarus |
+| flow rows | slack at least 0, derate at least 5% | setup 24.15 and 24.58 ns, hold 0.289 and 0.122 ns (slow, fast), 5% derate, 0 routing violations | sign-off, flow bench |
+| model_agreement | 0.5 mV rms | the model bench is not in the sign-off run yet (unmet) | none |
+| sndr, sfdr (stretch) | 58 dB, 64 dBc | printed by the mismatch bench from the model with each sample's bank figures | sign-off, mismatch bench |
 
-At CLK rise PHA now falls one gate after the clock, and every phase of the stage runs about 1.7 ns behind it, so the back end holds the residue before anything in the stage moves. The residue gain error of the first cut (2.3% at tt) is gone: at tt the conversions after the first keep every code and lie within 1.06 mV of their common offset. Two faults of the wake-up remain. The first conversion after READY is wrong, because the op-amp slews out of its park state through its first hold, and a residue error that alternates with the bank decays over the whole run (0.6 mV at tt, 2.2 mV at ff_hot, 3 to 5 mV at ss_hot after READY). Every row that is not met stands in `signoff/pending` with its figure.
+The booster now regulates VBST against VRLP to 1.55 V, between 1.53 and 1.61 V in the block deck at every corner (1.632 V at the end of start-up at ff_hot), below the 1.65 V rating of the thin gate oxide. The stage converts at tt and ff_hot. Two faults of the wake-up remain. At ss_hot a residue error that alternates with the bank starts near 4 mV after READY and decays over 1.5 us (1.9 mV at ff_hot), and at ss_cold the second and third conversions after READY are off by up to 4.8 mV. Every row that is not met stands in `signoff/pending` with its figure.
 
-The residue transfer and its error after the common offset at tt, made by `tools/plot_stage.py` from the stage record of the sign-off run:
+The residue transfer and its error after the common offset at tt, made by `tools/plot_stage.py` from the tt stage record of this landing:
 
 ![Residue at tt](doc/residue_tt.png)
 
 ## Sign-off run time
 
-The CI run on a clean clone of 20 December 2026 (`.ci/run`, empty HOME) took 3028 s, about 50 minutes, on the eight cores of this machine and ended SIGNOFF OPEN. The sign-off run in the working tree the same day took 61 minutes with two other simulations beside it. The stage deck takes about 40 CPU-minutes at each corner with a 0.5 ns maximum step, so it sets the floor, and the 30 mismatch samples take about 4 CPU-minutes each. The aim is 45 minutes with no deck over about 25 CPU-minutes, so `ci_time` stays in `signoff/pending`.
+The stage deck takes about 50 CPU-minutes at each corner with a 0.5 ns maximum step and sets the floor of the run, and the 30 mismatch samples take about 6 CPU-minutes each. The clean-clone CI run of the previous landing took 3028 s (50 minutes) on the eight cores of this machine. The first sign-off run of this landing ran beside other simulations and its stage decks hit the 60-minute limit of the bench. The aim is 45 minutes with no deck over about 25 CPU-minutes, so `ci_time` stays in `signoff/pending`.
 
 ## Building and testing
 
