@@ -63,7 +63,7 @@ The residue transfer and its error after the common offset at tt, made by `tools
 
 ## Sign-off run time
 
-The stage deck takes about 50 CPU-minutes at each corner with a 0.5 ns maximum step and sets the floor of the run, and the 30 mismatch samples take about 6 CPU-minutes each. The clean-clone CI run of the previous landing took 3028 s (50 minutes) on the eight cores of this machine. The first sign-off run of this landing ran beside other simulations and its stage decks hit the 60-minute limit of the bench. The aim is 45 minutes with no deck over about 25 CPU-minutes, so `ci_time` stays in `signoff/pending`.
+The stage deck takes about 50 CPU-minutes at each corner with a 0.5 ns maximum step and sets the floor of the run, and the 30 mismatch samples take about 6 CPU-minutes each. The clean-clone CI run of this landing (`.ci/run`, empty HOME, 20 December 2026) took 4181 s, about 70 minutes, on the eight cores of this machine and ended SIGNOFF OPEN for `kombank` and SIGNOFF PASS for `kb_opamp`; one other stage simulation ran beside it for its first 40 minutes. The previous landing's run took 3028 s. The first sign-off run of this landing ran beside about seven other simulations, and its stage decks hit the bench's former 60-minute limit. The aim is 45 minutes with no deck over about 25 CPU-minutes, so `ci_time` stays in `signoff/pending`.
 
 ## Building and testing
 
