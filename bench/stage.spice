@@ -84,8 +84,8 @@ Vinn vinn_s 0 pwl(
 * The run starts from a cold supply (uic), because the operating point in power-down does not
 * converge at ss_cold. Outputs and the CMFB sense node are preset to a rail, as after a long
 * power-down with leakage. VBST and the pump's flying nodes are preset to VDD, where the park PMOS
-* and the pump's NMOS hold them after a long power-down. From 0 V the doubler does not start at
-* ss_cold (see the design notes).
+* and the pump's NMOS hold them after a long power-down. From 0 V the booster does not reach its
+* target within the wake-up count at ss_cold (see the design notes).
 .ic v(voutp)=0 v(voutn)=0 v(xdut.xopamp.cmsense)=0
 .ic v(xdut.vbst)={vdd} v(xdut.xboost.n1)={vdd} v(xdut.xboost.n2)={vdd}
 * The internal node of each cap_cmim lies behind its series resistor, and with uic an unset
