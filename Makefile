@@ -11,10 +11,10 @@ STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.l
 CELLS := kb_banks kb_bootsw kb_boost kb_opamp kb_comp kb_ladder kb_phases kb_dacdrv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kombank.toml
-CONFIGS := signoff/kombank.toml signoff/kb_opamp.toml
+CONFIGS := signoff/kombank.toml signoff/kb_opamp.toml signoff/kb_banks.toml
 CORNER ?= tt
 
-.PHONY: all build netlist rtl sequencer sequencer-bench flow layout layout-check model-params model-sndr stage test signoff block blocks clean
+.PHONY: all build netlist rtl sequencer sequencer-bench flow layout layout-check layout-plots model-params model-sndr stage test signoff block blocks clean
 
 # STAGE AT ONE CORNER
 all: stage
@@ -22,7 +22,7 @@ all: stage
 stage: build
 	signoff sim $(CONFIG) stage --corner $(CORNER)
 
-build: netlist rtl sequencer
+build: netlist rtl sequencer build/layout/kb_banks_lvs.spice
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -61,15 +61,25 @@ sequencer-bench: rtl/kb_wakeup.sv bench/kb_wakeup_tb.sv
 flow:
 	$(PYTHON) flow/run.py
 
-# LAYOUT OF THE OP-AMP
-# The .mag and the loop bench's nodesets are generated and committed; layout-check runs DRC, LVS
-# and extraction outside signoff.
-layout: build/xschem/kb_opamp.spice
+# LAYOUT OF THE OP-AMP AND THE BANKS
+# The .mag files and the loop bench's nodesets are generated and committed; layout-check runs DRC,
+# LVS and extraction outside signoff. The banks are compared with their schematic less the
+# wire-load estimates, which the extracted wiring replaces.
+layout: build/xschem/kb_opamp.spice build/xschem/kb_banks.spice
 	$(PYTHON) layout/kb_opamp_layout.py
 	$(PYTHON) layout/loop_nodeset.py
+	$(PYTHON) layout/kb_banks_layout.py
 
-layout-check: build/xschem/kb_opamp.spice
+build/layout/kb_banks_lvs.spice: build/xschem/kb_banks.spice layout/kb_banks_lvs_netlist.py
+	$(PYTHON) layout/kb_banks_lvs_netlist.py
+
+layout-check: build/xschem/kb_opamp.spice build/layout/kb_banks_lvs.spice
 	OUT=$(CURDIR)/build/layout/check layout/check.sh
+	CELL=kb_banks SCHEMATIC=$(CURDIR)/build/layout/kb_banks_lvs.spice OUT=$(CURDIR)/build/layout/check_banks layout/check.sh
+
+layout-plots:
+	$${PYTHON_EXE:-python3} tools/plot_layout.py kb_opamp
+	$${PYTHON_EXE:-python3} tools/plot_layout.py kb_banks
 
 # REAL-NUMBER MODEL
 # model-params writes model/params/CORNER.txt from block decks; model-sndr prints the model's

@@ -36,8 +36,10 @@ Vinn vinn_s 0 0.5
 * operating point while nodes with only capacitors on them float at DC. rshunt puts 1e12 ohm from
 * every node to ground (about 1 pA each), which moved idd_ua at ff_hot by 0.007 uA.
 .option method=gear klu rshunt=1e12
-* TMAX is 0.5 ns as in the stage bench: the busy edges set the step.
-.tran 0.1n {tstop} 0 0.5n
+* TMAX is 2 ns, because after EN falls only the gate at the CLK pin moves, and a 0.5 ns TMAX set
+* most of the time points. The deck at ff_hot then took 28% less CPU time, and idd_ua moved by
+* 0.0005 uA.
+.tran 0.1n {tstop} 0 2n
 .control
 set num_threads=1
 save v(en) v(ready) i(vvdd) i(vvddd) i(vrefp) i(vrefn) i(vrlp) i(vrln) i(vcm) i(vcmi) i(vibias)

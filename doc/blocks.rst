@@ -222,7 +222,8 @@ vss    pwr
 kb_banks
 --------
 
-Both banks on both sides: 32 cap_cmim units and their switches.
+Both banks on both sides: 32 cap_cmim units and their switches, and four
+dummy units with both plates on VSS at the ends of the two drawn rows.
 
 =========================  ===  ========================================
 Port                       Dir  Use

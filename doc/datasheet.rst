@@ -2,12 +2,44 @@ kombank datasheet
 =================
 
 kombank is the 2.5-bit first stage of a 10-bit, 20 MS/s pipeline ADC on IHP
-SG13G2 with sg13_lv devices. Two capacitor banks share one op-amp and take
-turns: one samples the line for a whole clock period while the op-amp holds
-and then amplifies the other's sample. All figures below come from the
-schematic (xschem leaf cells with estimated wire loads and the hand-written
-stage netlist). No block is drawn yet, so no figure comes from an extracted
-layout.
+SG13G2 with sg13_lv devices, delivered as an analog hard macro. The
+sample-and-hold and the first MDAC are merged: two capacitor banks take turns,
+one sampling the line for a whole clock period on bootstrapped switches while
+the shared op-amp holds and then amplifies the other bank's sample by four.
+Six comparators resolve 2.5 bits while the held value is on the output. Each
+bank runs at 10 MS/s and there is no separate reset phase. The main figure is
+the gain matching between the two banks.
+
+Figures come from the schematic (xschem leaf cells with estimated wire loads
+inside the hand-written stage netlist) unless a row says otherwise. The
+op-amp and the capacitor banks are drawn and extracted, and their own rows
+are judged on the extracted netlists; the stage rows still simulate the
+schematics.
+
+Pins
+----
+
+=================  =====  =====================================================
+Pin                Dir    Use
+=================  =====  =====================================================
+VINP, VINN         in     line input, +-0.5 V differential around 0.6 V
+VOUTP, VOUTN       out    hold and residue output, to the back end
+VREFP, VREFN       in     0.85 and 0.35 V, charge for the DAC units only
+VRLP, VRLN         in     the same voltages for the threshold ladder and the
+                          booster's reference
+VCM                in     0.6 V, output and bottom-plate common mode
+VCMI               in     0.6 V, summing-node reset and op-amp input common
+                          mode
+IBIAS              in     20 uA at 27 C, PTAT, sunk by the macro, opened in
+                          power-down
+CLK                in     20 MHz, 50% duty
+EN                 in     enable, asynchronous, low is power-down
+READY              out    the wake-up count is done and the residue is valid
+D[5:0]             out    thermometer code of the six comparators
+BANK               out    the bank whose code and residue are out (1 for X)
+PHA                out    the back end's sampling phase
+VDD, VDDD, VSS     power  analog supply, logic supply, common ground
+=================  =====  =====================================================
 
 Operating conditions
 --------------------
@@ -15,19 +47,233 @@ Operating conditions
 =========================  ==============================================
 Supply (VDD, VDDD)         1.14 to 1.26 V
 Temperature                -40 to 85 C
+Corners judged             tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C),
+                           ss_hot (1.14 V, 85 C), ff_hot (1.26 V, 85 C),
+                           with the kit's worst and best resistor and
+                           capacitor corners at ss and ff
 Clock                      20 MHz, each bank at 10 MS/s
 Input                      +-0.5 V differential around 0.6 V
 References                 VREFP, VRLP 0.85 V, VREFN, VRLN 0.35 V,
                            VCM and VCMI 0.6 V, each through 10 ohm
 Bias                       20 uA at 27 C into IBIAS, PTAT
-Next stage                 1 pF behind a boosted switch, plus 0.1 pF
+Next stage                 1 pF a side sampled on its bottom plates behind a
+                           boosted switch, plus 0.1 pF of comparators
 =========================  ==============================================
 
-Stage figures
+Specification
 -------------
 
-The stage figures are filled from ``signoff run`` as they are measured. See
-the results table of the README, which names the run of each figure.
+Each row gives the specification's limit and the figure at each corner at
+which it is judged. "stage" is the stage bench (``bench/stage.spice``, 32
+levels over every code after READY), "loop" the ac loop bench with its loops
+closed through kb_banks (``bench/loop.spice``), "mismatch" 30 fixed-seed
+samples at tt from the settled state (``bench/mismatch.spice``). Stage and
+loop figures are from the clean-clone sign-off run of 20 December 2026 on the
+design before the drawn banks' dummy units, which carry no signal; the rows
+marked unmet stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 12 12 12 12 20
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Source
+   * - function
+     - 0 levels wrong
+     - 0
+     - 1 (unmet)
+     - 5 (unmet)
+     - 0
+     - stage, schematic
+   * - residue_error
+     - 1.5 mV
+     - 1.28 mV
+     - 4.76 mV (unmet)
+     - 6.48 mV (unmet)
+     - 1.91 mV (unmet)
+     - stage, schematic
+   * - wake_time
+     - 2 us
+     - 0.79 us
+     - not measured
+     - not measured
+     - not measured
+     - stage, schematic
+   * - active_power
+     - 5 mW at tt
+     - 3.24 mW
+     - 
+     - 
+     - 4.31 mW
+     - stage, schematic
+   * - pm_hold
+     - 60 deg
+     - 66.2 deg
+     - 69.6 deg
+     - 70.6 deg
+     - 62.6 deg
+     - loop, schematic
+   * - pm_hold, extracted op-amp
+     - 60 deg
+     - 
+     - 
+     - 
+     - 63.3 deg (worst)
+     - ``signoff/kb_opamp.toml``, extracted
+   * - pm_hold, extracted banks
+     - 60 deg
+     - 65.8 deg
+     - 69.2 deg
+     - 70.2 deg
+     - 62.2 deg
+     - ``signoff/kb_banks.toml``, extracted
+   * - pm_amplify
+     - 60 deg
+     - 89.6 deg
+     - 92.1 deg
+     - 92.7 deg
+     - 86.6 deg
+     - loop, schematic
+   * - pm_common_mode
+     - 45 deg
+     - 57.0 deg
+     - 59.1 deg
+     - 60.8 deg
+     - 55.2 deg
+     - loop, schematic
+   * - gain_match
+     - 0.1%, mean and 3 sigma
+     - +0.079%, -0.070%
+     - 
+     - 
+     - 
+     - mismatch, schematic
+   * - offset_match
+     - 4 mV, mean and 3 sigma
+     - +2.05 mV, -1.74 mV
+     - 
+     - 
+     - 
+     - mismatch, schematic
+   * - powerdown_current
+     - 5 uA at ff_hot
+     - 
+     - 
+     - 
+     - 3.89 uA
+     - ``bench/powerdown.spice``, schematic
+   * - model_agreement
+     - 0.5 mV rms
+     - not in the sign-off run (unmet)
+     - 
+     - 
+     - 
+     - model bench
+   * - sndr, sfdr (stretch)
+     - 58 dB, 64 dBc
+     - 60.5 dB, 70.8 dBc (worst sample)
+     - 
+     - 
+     - 
+     - model, with each mismatch sample's bank figures
+   * - sequencer bench
+     - 0 failures
+     - 0
+     - 
+     - 
+     - 
+     - Icarus, RTL
+   * - sequencer flow
+     - slack at least 0, 5% derate, 0 violations
+     - setup 24.15 and 24.58 ns, hold 0.289 and 0.122 ns (slow and fast
+       Liberty corners), 0 violations
+     - 
+     - 
+     - 
+     - OpenROAD flow, routed
+
+The residue error has one cause at every corner where it is unmet: the
+amplify output is still moving when the back end samples it (settling time
+constant 4.15 ns at ss_hot against 2.7 ns at tt). The design notes give the
+trace and the first attempt at a fix.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise is an estimate from ``.noise`` of the circuit held in
+each phase (``bench/blocks/kb_stage_noise.spice``, schematic, recorded in
+``runs/blocks.txt``). The sampled kT/C noise, the hold noise left on CS when it
+floats and the amplify noise divided by four are added as independent.
+
+=========================  ===========  ===========
+Input-referred, uV rms     tt           ss_hot
+=========================  ===========  ===========
+sampling (kT/C)            35.4         36.4
+hold, left on CS           63.7         67.7
+amplify / 4                47.3         51.0
+whole stage                86.8         92.2
+=========================  ===========  ===========
+
+This is above the plan's 80 uV and costs about 0.5 dB of SNR against 10-bit
+quantization (282 uV). The PMOS loads of the first stage give about 40% of
+it, the input pairs 18% and kT/C 16%.
+
+Power-down and wake-up
+----------------------
+
+With EN low the bias is cut, IBIAS is opened, every latch and flip-flop is
+reset, CLK is stopped at the pin and the outputs are pulled to VSS. The
+supply current is 3.89 uA at ff_hot (VDD 1.64, VDDD 1.10, VCMI 1.04, VCM
+0.02 uA). When EN rises the sequencer raises RUN after two cycles: the bias,
+the booster and the CMFB settle with both banks in reset and the op-amp
+parked at VCM. The park is released on the edge that starts the first hold,
+and READY rises one period later, so the first conversion after READY starts
+from a working op-amp. wake_time, from EN to the first conversion after which
+every residue stays within 1.5 mV, is 0.79 us at tt.
+
+Interface timing
+----------------
+
+The back end samples the residue when PHA falls. PHA falls one gate after the
+buffered CLK rise, and nothing else in the stage moves until kb_phases' own
+delayed clock arrives, so the output holds still for at least 1 ns after the
+back end's switch has opened (hold margin 1.75 ns at tt, 1.55 ns at ff_hot in
+the stage bench). D[5:0] and BANK are valid while PHA is high; PHA rises only
+once every comparator has decided and the code has passed the DAC decode.
+
+Layout
+------
+
+The op-amp (about 94,600 um2) and the banks (about 262,000 um2, 1036 x
+253 um) are drawn by ``layout/kb_opamp_layout.py`` and
+``layout/kb_banks_layout.py`` with the kit's device generators. The banks put
+the X and Y units of each side in one row of 18, interleaved and mirrored
+about the middle so that each group has its centroid there, with a dummy unit
+on VSS at each end. DRC with the kit's KLayout decks is clean and LVS matches
+for both.
+
+.. image:: kb_opamp_layout.png
+   :width: 100%
+
+.. image:: kb_banks_layout.png
+   :width: 100%
+
+Model
+-----
+
+``model/kb_stage.sv`` is a real-number model of the stage for Icarus
+(``iverilog -g2012``), with the ports ``clk``, ``en``, real ``vin`` and
+``vout`` (differential volts), ``d[5:0]``, ``bank``, ``pha`` and ``ready``. It
+reads one parameter file at time zero, named by ``+params=FILE``; the files of
+the four corners are in ``model/params/`` and are written by
+``make model-params`` from block decks. ``model/README.md`` gives its
+equations and ``model/kb_stage_tb.sv`` is an example testbench.
 
 Block figures
 -------------

@@ -38,6 +38,38 @@ kb_opamp
   to VSS through a 2 um NMOS from pd, and the transmission gate to VCM
   closes only while the op-amp is biased and parked (park and not pd). The
   block deck at ff_hot gives 0.013 uA from VCM.
+- Amplify settles too slowly at ss_hot. In a six-period trace from the
+  settled state (the mismatch deck with more vectors saved, run alone with
+  tools/runblock.py) the amplify time constant was 4.0 ns, against 2.7 ns
+  from the loop bench. The cascode gates of the paths are switched between
+  vbc and VSS, so every bank change draws about 2 pF of gate charge from
+  vbc, about 40 uA on average against 38 uA of bias, and vbc sat 70 to
+  150 mV under its 0.83 V with the pair at 0.06 to 0.1 V of Vds. A 2 nF
+  trial capacitor on vbc gave 3.44 ns. Not fixed yet; the attempt below
+  did not land.
+- Attempt 1 at the amplify settling: cascode gates kept on vbc, the idle
+  path cut by its tail switch alone (its sources and drains float up behind
+  it, charged only from the first-stage outputs), and the extra path's
+  tail share raised from 240 to 540 um so that amplify has 1.5 times the
+  current while hold keeps its 360 uA, with loads, cascodes, MPD, MFIX and
+  MCM scaled to match. The trace gave 2.51 ns at ss_hot and the loop bench
+  met every margin (pm_hold 62.1 deg at ff_hot, pm_amplify at least 82.6,
+  pm_cm at least 48.6). The stage deck failed: 2 wrong levels and 2.36 mV
+  at tt, 6 and 2.68 mV at ss_hot, 6 and 4.25 mV at ff_hot, and at ss_cold
+  the run stopped at 1.58 us with 'timestep too small' after wrong codes.
+  At each hold start the new path's pair source (0.44 V idle at ss_cold
+  against 0.25 V active) and the extra path's source discharge into the
+  tail instead of drawing from the first-stage outputs, whose common mode
+  then rises to 0.82 V and leaves the loads without headroom, and the
+  output overshoots by up to 150 mV in hold at ss_cold. The op-amp stays as
+  it was. A keeper of 2 uA from nbias on each path's source, tried in the
+  same trace, left the idle source at 0.425 V at ss_cold and the hold
+  overshoot as it was (649 mV peak for a 472 mV hold), because at 1 uA a
+  side the wide pair sits deep in weak inversion. It did give the loop
+  bench an operating point without nodesets. Next: hold the idle source
+  and drains near their working values with a switched replica, or keep
+  the switched cascode gates and give vbc a driver that supplies the gate
+  charge, then the trace at ss_cold before the stage deck.
 
 kb_banks
 --------
@@ -55,6 +87,25 @@ kb_banks
   budget 100). In a block deck of bank X with its input switches and the
   op-amp's idle pair, the kick has decayed to under 1 uV at the sampling
   instant 47 ns later, over -0.5 to +0.5 V of input.
+
+- The first drawing extended every port track to the left edge of the
+  banks, so the summing nodes ran beside the outputs and the DAC gate lines
+  for about 1 mm. The extracted netlist showed 51 fF from syp to voutp, a
+  stray feedback capacitance of bank Y alone of about 0.3% of CF, 88 fF from
+  sxp to syp and 95 fF between the two banks' CS bottom plates. The summing
+  nodes are now labelled on their TopMetal buses and enter the channel only
+  at their reset switches, with the X bus 9.5 um beyond the Y bus
+  (syp-voutp 3 fF, sxp-syp 31 fF), and the CS bottom-plate tracks keep 2 um
+  from their neighbours (bcsxp-bcsyp 21 fF).
+- The schematic's wire-load estimates are ideal capacitors, which the kit's
+  LVS refuses, so LVS compares the drawing with the netlist less its Cw
+  lines (``layout/kb_banks_lvs_netlist.py``). The extracted wiring is heavier
+  than the estimates (about 190 fF against 50 fF on a summing node) and
+  costs about 0.4 deg of hold margin at every corner (62.2 deg at ff_hot,
+  extracted banks with the schematic op-amp of the time, ``signoff/kb_banks.toml``).
+- A dummy unit whose top plate is not brought down to its bottom-plate tab
+  floats. DRC passes, and LVS sees four extra MIMs from VSS to open nets.
+  The slip is kept as the planted layout fault ``banks_dummy_top_floating``.
 
 kb_boost
 --------
@@ -292,6 +343,32 @@ Stage
   to 1 whenever XSPICE devices are present (here the co-simulated sequencer
   and its bridges), which nearly doubled the time points. The benches set
   xtrtol=7, which halved the run time of the first 400 ns.
+- A mismatch sample at tt took 428 s of CPU: 50 s for the operating point
+  and, in the transient, 91% in device evaluation and 5% in the KLU solve,
+  so the solver, the saved vectors and interpolation can move at most
+  about 5%. 86% of the 2583 time points fall in the 8 to 9 ns of logic
+  edges after each CLK edge (the delay cells of kb_phases and of the
+  booster's regulation clock), at 10 to 80 ps steps. A 1 ns TMAX saved 3%.
+  trtol 15 cut the points by 31% and the CPU time by 29% with 0.002% of
+  figure movement, but three of 30 samples at tt stopped with 'timestep
+  too small' at vrefp, and one of them ran to its end at 7, so the benches
+  keep 7. On a copy of the stage deck at tt trtol 15 saved 14% and moved
+  the residues by 0.29 mV rms, so the stage deck is not changed. The
+  power-down deck steps up to 2 ns after EN falls, because only the gate
+  at the CLK pin moves then, which took 28% off at ff_hot for a 0.0005 uA
+  change in idd_ua. The rest of the cost sits in the stdcell delay chains,
+  which is a matter of the design.
+- The mismatch bench's low level moved from 345 to 360 mV (DR20). In a
+  30-sample tt run with trtol 15 sample 7 gave -0.024% and -1.09 mV, and
+  no sample fell in two codes. The preset holds bank X's sample of the
+  470 mV level and was kept. Its output value does not match the summing
+  nodes, and the output jumps by about 0.3 V at release; only the last
+  four conversions are read.
+- At trtol 7 with the 360 mV level and the banks' dummy units all 30
+  samples ran (``signoff sim``, tt, schematic): gain difference +0.079% and
+  -0.070% and offset difference +2.05 and -1.74 mV (mean and 3 sigma), so
+  gain_match and offset_match are met; the model gives 60.5 dB of SNDR and
+  70.8 dBc of SFDR at the worst sample.
 - With reltol at 1e-4 the stage bench needed about 110 CPU-minutes at tt
   and a mismatch sample about 20, which put the whole sign-off run near two
   hours on eight cores. The benches run at ngspice's default reltol of 1e-3.
@@ -311,6 +388,15 @@ Stage
   CMFB nodes, the tank and the idle pair's nodes at ss_hot is the next step
   (a first attempt lost its record, because the deck wrote the extra
   vectors after ``linearize`` had dropped them).
+- The trace of the first stage at ss_hot was misread: the bank-alternating
+  error is not a state of the idle path but unfinished amplify settling. Its
+  sign follows the residue, which the test line alternates with the bank,
+  and the output still moves by up to 2 mV/ns at the end of amplify. Fitted
+  over the last 10 ns of each amplify in the sign-off records, the settling
+  time constant was 2.7 ns at tt, 3.3 at ss_cold, 4.15 at ss_hot and
+  2.3 at ff_hot, against about 2.7 ns that the loop bench's ss_hot crossover
+  (58.7 MHz) promises. The kb_opamp notes give the cause and the first
+  attempt at a fix.
 - The mismatch bench now takes its two levels per bank inside code +3 (345
   and 470 mV) instead of code 0 (DR20), so a 0.1% gain difference moves the
   residue by 0.5 mV instead of 0.24 mV. In the sign-off run sample 7 decided
@@ -326,6 +412,34 @@ Stage
   sees the clock. A clock pulse cut short by EN rising reaches only the EN
   synchronizer. The power-down deck at ff_hot (run alone) then gives
   3.81 uA: VDD 1.64, VDDD 1.10, VCMI 1.04 and VCM 0.02 uA.
+
+Noise
+-----
+
+- Read at the op-amp pins, the output noise of ``.noise`` did not converge:
+  the thermal noise of the feedback switches and of the next stage's
+  capacitor resistor sits on the output up to tens of GHz, and 14% of the
+  hold noise lay above 10 GHz. The deck (``bench/blocks/kb_stage_noise.spice``)
+  reads the output at the next stage's capacitor and subtracts that stage's
+  own switch and resistor, which are its own kT/C; the last decade then holds
+  under 0.1%.
+- In ngspice the per-device totals of OSDI devices in the noise summary are
+  wrong (one noise mechanism times 1e10), so only the per-mechanism vectors
+  are used. A noise analysis whose input source had no AC value stopped with
+  'Too many iterations without convergence'; with an AC-driven input it ran,
+  but the cause was not isolated.
+- The hold phase reaches the residue through the voltage that CS keeps when
+  it floats at the end of hold, not through the hold output, so the deck
+  measures the noise across CS (64 uV at tt, about half of the hold output
+  noise). The sampled charge is read from the current in the VCMI pin of
+  kb_banks, which carries both sides; a netlist copy with that pin split per
+  side agreed within 2% rms.
+- rppd and rhigh resistors are noisy in ngspice with this kit (1.000 times
+  4kTR in the deck). The estimate is 86.8 uV rms input-referred at tt and
+  92.2 uV at ss_hot (schematic, ``runs/blocks.txt``), over the plan's
+  80 uV, which costs about 0.5 dB of SNR against 10-bit quantization. The
+  PMOS loads give about 40% of it, the input pairs 18% and kT/C 16%. With
+  the op-amp of attempt 1 (kb_opamp notes) it rose to 92.7 and 98.6 uV.
 
 Sequencer
 ---------

@@ -217,3 +217,26 @@ Review of the first cut
        held at their hold or amplify levels and bank Y sampling. pm_hold
        fell by about 2 degrees (62.6 at ff_hot).
      - loop bench at every corner (pm_hold, pm_amplify, pm_common_mode)
+   * - DR20
+     - The mismatch levels inside code 0 turn a 0.1% bank gain difference
+       into 0.24 mV of residue, the size of a run's settling and tolerance
+       errors.
+     - risks gain_match
+     - Two levels for each bank inside code +3, 360 and 470 mV, so 0.1%
+       gives 0.44 mV. The low level sits 47.5 mV (about six comparator
+       sigmas) above its threshold, after one of 30 samples decided 345 mV
+       as code +2. The run of one sample at both tolerances is not made
+       yet.
+     - mismatch bench at tt (gain_match, offset_match)
+   * - DR23
+     - In power-down the pump is off and VBST sits at VDD, so at ss_cold
+       boosted parks of the outputs and summing nodes have no overdrive and
+       RUN starts from wherever leakage left them.
+     - risks wake_time at ss_cold
+     - The outputs are parked by a VDD-level transmission gate to VCM while
+       the op-amp is biased and by an NMOS to VSS in power-down (DR19). The
+       summing nodes stay on their boosted reset switches through the
+       wake-up, which act once the pump has raised VBST, and READY comes
+       after the wake-up count, which covers the booster's settling.
+     - stage bench at ss_cold, which starts from outputs and the CMFB node
+       preset to a rail (function, residue_error, wake_time)

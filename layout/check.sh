@@ -7,7 +7,8 @@ MAGICRC=$KIT/libs.tech/magic/ihp-sg13g2.magicrc
 DECKS=$KIT/libs.tech/klayout/tech/drc
 STDCELLS=$KIT/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 OUT=${OUT:-$ROOT/build/work/layout/check}
-CELL=kb_opamp
+CELL=${CELL:-kb_opamp}
+SCHEMATIC=${SCHEMATIC:-$ROOT/build/xschem/$CELL.spice}
 
 rm -rf "$OUT"
 mkdir -p "$OUT/extract"
@@ -64,7 +65,7 @@ drc_errors=$(cat drc_main.lyrdb drc_extra.lyrdb | grep -c "<item>" || true)
 # LVS WITH NETGEN
 # Dummies (gate, drain and source on one net) are dropped from the layout netlist first.
 awk '!(/^X/ && $2 == $3 && $3 == $4 && $6 ~ /^sg13_lv_/)' ${CELL}_lvs.spice > ${CELL}_lvs_nodummy.spice
-cat "$STDCELLS" "$ROOT/build/xschem/$CELL.spice" > schematic.spice
+cat "$STDCELLS" "$SCHEMATIC" > schematic.spice
 netgen -batch lvs "${CELL}_lvs_nodummy.spice $CELL" "schematic.spice $CELL" \
   "$KIT/libs.tech/netgen/ihp-sg13g2_setup.tcl" lvs.report > lvs.log 2>&1 || true
 if grep -q "^Final result: Circuits match uniquely" lvs.report; then

@@ -29,6 +29,7 @@ DECKS = {
     "kb_opamp_noise": (["ss_hot", "tt", "ff_hot"], []),
     "kb_opamp_offset": (["tt"], list(range(1, 11))),
     "kb_phases": (["ss_cold", "tt", "ff_hot"], []),
+    "kb_stage_noise": (["ss_hot", "tt"], []),
     "kb_subadc": (["tt"], []),
     "kb_wakeup_syn": (["ff_hot"], []),
 }

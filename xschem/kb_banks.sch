@@ -694,3 +694,17 @@ T {wire load estimate, output route across both banks} 6430 55 0 0 0.2 0.2 {}
 C {capa.sym} 6400 300 0 0 {name=Cwon m=1 value=100f}
 C {lab_pin.sym} 6400 270 0 0 {name=l371 lab=voutn}
 C {lab_pin.sym} 6400 330 0 0 {name=l372 lab=vss}
+T {DUMMY UNITS} 6700 -100 0 0 0.4 0.4 {}
+T {One at each end of the p row and of the n row, both plates on VSS.} 6700 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6700 0 0 0 {name=CDUM1p model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6700 -30 0 0 {name=l9301 lab=vss}
+C {lab_pin.sym} 6700 30 0 0 {name=l9302 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 6900 0 0 0 {name=CDUM2p model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6900 -30 0 0 {name=l9303 lab=vss}
+C {lab_pin.sym} 6900 30 0 0 {name=l9304 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 6700 150 0 0 {name=CDUM1n model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6700 120 0 0 {name=l9305 lab=vss}
+C {lab_pin.sym} 6700 180 0 0 {name=l9306 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 6900 150 0 0 {name=CDUM2n model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6900 120 0 0 {name=l9307 lab=vss}
+C {lab_pin.sym} 6900 180 0 0 {name=l9308 lab=vss}
