@@ -67,10 +67,9 @@ Each row gives the specification's limit and the figure at each corner at
 which it is judged. "stage" is the stage bench (``bench/stage.spice``, 32
 levels over every code after READY), "loop" the ac loop bench with its loops
 closed through kb_banks (``bench/loop.spice``), "mismatch" 30 fixed-seed
-samples at tt from the settled state (``bench/mismatch.spice``). Stage and
-loop figures are from the clean-clone sign-off run of 20 December 2026 on the
-design before the drawn banks' dummy units, which carry no signal; the rows
-marked unmet stand in ``signoff/pending``.
+samples at tt from the settled state (``bench/mismatch.spice``). The
+figures are from the clean-clone sign-off run of 20 December 2026, recorded
+in ``runs/signoff/``; the rows marked unmet stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

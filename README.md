@@ -32,29 +32,29 @@ The circuit runs from 1.14 to 1.26 V over -40 to 85 C on sg13_lv devices. Refere
 
 ## Results
 
-Every figure below comes from the schematic (the xschem leaf cells with estimated wire loads, inside the hand-written stage netlist), except the rows of the drawn op-amp and banks, which come from their extracted layouts with the other block as its schematic. The stage figures come from the stage deck run alone at each corner with `tools/runblock.py` (20 December 2026, before the banks gained their dummy units, which carry no signal). The loop, power-down and flow figures come from the clean-clone sign-off run of that day; the mismatch figures from the mismatch bench run through `signoff sim` on this landing. A block deck names its file in `bench/blocks/` and its record in `runs/blocks.txt`.
+Every figure below comes from the schematic (the xschem leaf cells with estimated wire loads, inside the hand-written stage netlist), except the rows of the drawn op-amp and banks, which come from their extracted layouts with the other block as its schematic. The stage, loop, mismatch, power-down, sequencer and flow figures come from the clean-clone sign-off run of this landing (20 December 2026), recorded in `runs/signoff/` by `tools/record_signoff.py`. A block deck names its file in `bench/blocks/` and its record in `runs/blocks.txt`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_tt | 0 levels wrong at tt | 0 | stage deck at tt |
-| function | 0 levels wrong, every corner | 0 at tt and ff_hot, 1 at ss_cold, 5 at ss_hot (unmet) | stage deck |
-| residue_error | 1.5 mV after a common offset | 1.28 mV at tt, 1.91 at ff_hot, 4.76 at ss_cold, 6.48 at ss_hot (unmet) | stage deck |
-| wake_time | 2 us | 0.79 us at tt; not measured at the other corners (unmet) | stage deck |
-| active_power | 5 mW at tt | 3.24 mW (4.31 mW at ff_hot, no limit there) | stage deck |
-| hold margin (printed, no row) | about 1 ns | 1.75 ns at tt, 1.55 at ff_hot, 1.97 at ss_hot, 2.00 at ss_cold | stage deck |
+| function_tt | 0 levels wrong at tt | 0 | sign-off, stage deck at tt |
+| function | 0 levels wrong, every corner | 0 at tt and ff_hot, 1 at ss_cold, 5 at ss_hot (unmet) | sign-off, stage deck |
+| residue_error | 1.5 mV after a common offset | 1.28 mV at tt, 1.91 at ff_hot, 4.76 at ss_cold, 6.48 at ss_hot (unmet) | sign-off, stage deck |
+| wake_time | 2 us | 0.79 us at tt; not measured at the other corners (unmet) | sign-off, stage deck |
+| active_power | 5 mW at tt | 3.24 mW (4.31 mW at ff_hot, no limit there) | sign-off, stage deck |
+| hold margin (printed, no row) | about 1 ns | 1.75 ns at tt, 1.55 at ff_hot, 1.97 at ss_hot, 2.00 at ss_cold | sign-off, stage deck |
 | pm_hold | at least 60 deg | 62.6 deg worst (ff_hot), with the loops closed through kb_banks | sign-off, loop bench |
 | pm_amplify | at least 60 deg | 86.6 deg worst (ff_hot) | sign-off, loop bench |
 | pm_common_mode | at least 45 deg | 55.2 deg worst (ff_hot) | sign-off, loop bench |
 | opamp_pm_hold (own row, extracted op-amp) | at least 60 deg | 63.3 deg worst; DRC clean, LVS match | `signoff/kb_opamp.toml` |
 | banks_pm_hold (own row, extracted banks) | at least 60 deg | 62.2 deg worst (ff_hot); DRC clean, LVS match, layout fault caught | `signoff/kb_banks.toml` |
-| gain_match | 0.1% (mean and 3 sigma, 30 samples) | +0.079% and -0.070% (mean and 3 sigma), all 30 samples | mismatch bench at tt |
-| offset_match | 4 mV (mean and 3 sigma, 30 samples) | +2.05 and -1.74 mV, all 30 samples | mismatch bench at tt |
+| gain_match | 0.1% (mean and 3 sigma, 30 samples) | +0.079% and -0.070% (mean and 3 sigma), all 30 samples | sign-off, mismatch bench at tt |
+| offset_match | 4 mV (mean and 3 sigma, 30 samples) | +2.05 and -1.74 mV, all 30 samples | sign-off, mismatch bench at tt |
 | powerdown_current | 5 uA at ff_hot | 3.89 uA | sign-off, power-down bench |
 | sequencer_cosim (own row) | 0 cycles | 0 at every corner | sign-off, wake-up bench |
 | sequencer_bench | 0 failures | 0 | sign-off, sequencer bench in Icarus |
 | flow rows | slack at least 0, derate at least 5% | setup 24.15 and 24.58 ns, hold 0.289 and 0.122 ns (slow, fast), 5% derate, 0 routing violations | sign-off, flow bench |
 | model_agreement | 0.5 mV rms | the model bench is not in the sign-off run yet (unmet) | none |
-| sndr, sfdr (stretch) | 58 dB, 64 dBc | 60.5 dB and 70.8 dBc worst (sample 8) | mismatch bench, model with each sample's bank figures |
+| sndr, sfdr (stretch) | 58 dB, 64 dBc | 60.5 dB and 70.8 dBc worst (sample 8) | sign-off, mismatch bench, model with each sample's bank figures |
 | noise (estimate, no row) | about 80 uV in the plan | 86.8 uV rms input-referred at tt, 92.2 at ss_hot | `kb_stage_noise` block deck, `.noise` |
 
 The stage converts at tt and ff_hot. At ss_cold and ss_hot, and at ff_hot by its residue error, the amplify output is still moving when the back end samples it: fitted over the end of each amplify in the sign-off records, its settling time constant is 2.7 ns at tt, 3.3 at ss_cold, 4.15 at ss_hot and 2.3 at ff_hot, and the test line alternates the residue's sign with the bank, which made it look like a bank-alternating error. The cascode gates of the op-amp's paths are switched at every bank change and draw more charge from their bias than it supplies. A first attempt at a fix (gates kept on their bias, 1.5 times the amplify current) settled in 2.5 ns at ss_hot but overshot at each hold start and converted worse, so it did not land (see `doc/design_notes.rst`). Every row that is not met stands in `signoff/pending` with its figure. `doc/datasheet.rst` gives the figures by corner.
@@ -65,7 +65,7 @@ The residue transfer and its error after the common offset at tt, made by `tools
 
 ## Sign-off run time
 
-The stage deck takes about 50 CPU-minutes at each corner with a 0.5 ns maximum step and sets the floor of the run, and the 30 mismatch samples take about 7 CPU-minutes each. Device evaluation in the logic edges after each CLK edge takes about 90% of that time (see the design notes). The clean-clone CI run of the previous landing (`.ci/run`, empty HOME, 20 December 2026) took 4181 s, about 70 minutes, on the eight cores of this machine. The time of this landing's clean-clone run is recorded here after it. The aim is 45 minutes with no deck over about 25 CPU-minutes, so `ci_time` stays in `signoff/pending`.
+The stage deck takes about 50 CPU-minutes at each corner with a 0.5 ns maximum step and sets the floor of the run, and the 30 mismatch samples take about 7 CPU-minutes each. Device evaluation in the logic edges after each CLK edge takes about 90% of that time (see the design notes). The clean-clone CI run of this landing (`.ci/run`, empty HOME, 20 December 2026) took 3348 s, about 56 minutes, on the eight cores of this machine with nothing else running, and ended SIGNOFF OPEN for `kombank` and SIGNOFF PASS for `kb_opamp` and `kb_banks`. The previous landing's run took 4181 s with one other simulation beside it. The aim is 45 minutes with no deck over about 25 CPU-minutes, so `ci_time` stays in `signoff/pending`.
 
 ## Building and testing
 
