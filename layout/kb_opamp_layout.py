@@ -574,6 +574,25 @@ def script(draw, cell):
                       'puts "LAYOUT SAVED"', "quit -noprompt", ""])
 
 
+def save_cell(draw, cell, work, timeout):
+    """Run the drawing through Magic in work and return the saved .mag text."""
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    for stale in work.glob(f"{cell}.*"):
+        stale.unlink()
+    tcl = work / f"{cell}.tcl"
+    tcl.write_text(script(draw, cell))
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl)],
+                            cwd=work, capture_output=True, text=True, timeout=timeout)
+    (work / "magic.log").write_text(result.stdout + result.stderr)
+    if "LAYOUT SAVED" not in result.stdout:
+        sys.exit(f"magic stopped early; see {work / 'magic.log'}")
+    text = (work / f"{cell}.mag").read_text()
+    if "magscale 1 2" not in text or not text.endswith("<< end >>\n"):
+        sys.exit("the saved cell is not in 5 nm units or has no end")
+    return text
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--netlist", default=str(ROOT / "build/xschem/kb_opamp.spice"))
@@ -582,21 +601,8 @@ def main():
     args = parser.parse_args()
     ports, devices = read_devices(args.netlist, "kb_opamp")
     draw, bands = build(ports, devices)
-    work = Path(args.work)
-    work.mkdir(parents=True, exist_ok=True)
-    for stale in work.glob("kb_opamp.*"):
-        stale.unlink()
-    tcl = work / "kb_opamp.tcl"
-    tcl.write_text(script(draw, "kb_opamp"))
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl)],
-                            cwd=work, capture_output=True, text=True, timeout=1800)
-    (work / "magic.log").write_text(result.stdout + result.stderr)
-    if "LAYOUT SAVED" not in result.stdout:
-        sys.exit(f"magic stopped early; see {work / 'magic.log'}")
+    text = save_cell(draw, "kb_opamp", Path(args.work), timeout=1800)
     # Magic's property command scales mask hints wrongly, so they go into the saved file in its own units.
-    text = (work / "kb_opamp.mag").read_text()
-    if "magscale 1 2" not in text or not text.endswith("<< end >>\n"):
-        sys.exit("the saved cell is not in 5 nm units or has no end")
     hints = "".join(f"string MASKHINTS_{layer} {' '.join(map(str, values))}\n" for layer, values in draw.hints.items())
     if "<< properties >>\n" not in text:
         text = text.replace("<< end >>\n", "<< properties >>\n<< end >>\n")

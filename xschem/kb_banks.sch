@@ -708,3 +708,7 @@ C {lab_pin.sym} 6700 180 0 0 {name=l9306 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 6900 150 0 0 {name=CDUM2n model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6900 120 0 0 {name=l9307 lab=vss}
 C {lab_pin.sym} 6900 180 0 0 {name=l9308 lab=vss}
+T {50u x 50u: as a unit, so the outer units see a neighbour} 6740 -20 0 0 0.2 0.2 {}
+T {50u x 50u: as a unit, so the outer units see a neighbour} 6940 -20 0 0 0.2 0.2 {}
+T {50u x 50u: as a unit, so the outer units see a neighbour} 6740 130 0 0 0.2 0.2 {}
+T {50u x 50u: as a unit, so the outer units see a neighbour} 6940 130 0 0 0.2 0.2 {}
