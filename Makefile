@@ -14,7 +14,7 @@ CONFIG := signoff/kombank.toml
 CONFIGS := signoff/kombank.toml signoff/kb_opamp.toml signoff/kb_banks.toml
 CORNER ?= tt
 
-.PHONY: all build netlist rtl sequencer sequencer-bench flow layout layout-check layout-plots model-params model-sndr stage test signoff block blocks clean
+.PHONY: all build netlist rtl sequencer sequencer-bench flow layout layout-check layout-plots model-params model-sndr stage test signoff block blocks crossed clean
 
 # STAGE AT ONE CORNER
 all: stage
@@ -109,3 +109,8 @@ clean:
 # BLOCK DECKS AT THEIR CORNERS, RECORDED IN runs/blocks.txt
 blocks: netlist sequencer
 	$(PYTHON) tools/record_blocks.py --run $(if $(DECKS),--decks $(DECKS))
+
+# BLOCK DECKS AT THE CROSSED CORNERS, RECORDED IN runs/crossed.txt
+# The corners come from bench/crossed_corners.toml and are not signed off. Two decks run at a time.
+crossed: netlist sequencer
+	$(PYTHON) tools/record_crossed.py $(if $(DECKS),--decks $(DECKS))

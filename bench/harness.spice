@@ -8,7 +8,7 @@ Vrefn vrefn_s 0 0.35
 Vrlp vrlp_s 0 0.85
 Vrln vrln_s 0 0.35
 Vcm vcm_s 0 0.6
-Vcmi vcmi_s 0 0.6
+Vcmi vcmi_s 0 0.5
 Rrefp vrefp_s vrefp 10
 Rrefn vrefn_s vrefn 10
 Rrlp vrlp_s vrlp 10

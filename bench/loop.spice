@@ -1,7 +1,8 @@
 kb_opamp loop gain in hold and amplify
 
-* VCMI is 0.60 V because at 0.65 V the input pair drops below 0.12 V of Vds at ss_hot.
-.param vcmi=0.60 vbst=1.55
+* VCMI is 0.50 V, the level that the DC sweep of bench/opamp_dc.spice sets: the input pair keeps
+* 0.2 V of Vds at ss_hot and every tail 0.15 V at ss_cold.
+.param vcmi=0.50 vbst=1.55
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -49,10 +50,11 @@ Lhsp hsxp hdcp 1e9
 Lhsn hsxn hdcn 1e9
 
 * next stage and comparators on the hold output
-XMHNP hnp hvbst hnsp 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
+* The next stage's switch is open in hold, because PHA falls at CLK rise before the hold starts.
+XMHNP hnp 0 hnsp 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 XCHNP hnsp 0 cap_cmim w=25.82e-6 l=25.82e-6 m=1
 Chcp hnp 0 0.1p
-XMHNN hnn hvbst hnsn 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
+XMHNN hnn 0 hnsn 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 XCHNN hnsn 0 cap_cmim w=25.82e-6 l=25.82e-6 m=1
 Chcn hnn 0 0.1p
 Vhbst hvbst 0 {vbst}
@@ -142,6 +144,8 @@ Facm xa.cmsense xa.cmctl Vrepm 1
 Ihcm 0 xh.cmsense dc 0 ac 0
 Iacm 0 xa.cmsense dc 0 ac 0
 
+* Nodes between switched-off devices (the idle pair, the Y plates) have no DC path at -40 C.
+.option rshunt=1e12
 .nodeset v(hvoutp)=0.6 v(hvoutn)=0.6 v(avoutp)=0.6 v(avoutn)=0.6
 .nodeset v(hsxp)={vcmi} v(hsxn)={vcmi} v(asxp)={vcmi} v(asxn)={vcmi}
 

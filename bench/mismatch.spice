@@ -28,7 +28,7 @@ Vinn vinn_s 0 pwl(0 0.365 8n 0.365 8.5n 0.42 108n 0.42 108.5n 0.365 208n 0.365) 
 * The output and the summing nodes of bank X disagree here, and the output jumps from -0.36 V to
 * about -0.06 V within 0.3 ns of the release. The post uses only the last four conversions.
 .ic v(xdut.vbst)=1.587 v(xdut.xopamp.cmsense)=0.3267 v(voutp)=0.4096 v(voutn)=0.7726
-.ic v(xdut.sxp)=0.5842 v(xdut.sxn)=0.6013 v(xdut.bcsxp)=0.5993 v(xdut.bcsxn)=0.5971
+.ic v(xdut.sxp)=0.4842 v(xdut.sxn)=0.5013 v(xdut.bcsxp)=0.5993 v(xdut.bcsxn)=0.5971
 .ic v(xdut.xboost.en)=0 v(xdut.xboost.enb)={vdd} v(xdut.xboost.n1)=1.602 v(xdut.xboost.n2)=1.102
 .ic v(xdut.xboost.xq_r.net5)={vdd} v(xdut.xboost.xq_r.net2)=0 v(xdut.xboost.xq_f.net5)=0 v(xdut.xboost.xq_f.net2)={vdd}
 * sequencer: RUN and READY set, count at 11, clock gate closed
@@ -57,7 +57,7 @@ Vinn vinn_s 0 pwl(0 0.365 8n 0.365 8.5n 0.42 108n 0.42 108.5n 0.365 208n 0.365) 
 .control
 set num_threads=1
 save v(clk_s) v(en) v(pha) v(bank) v(ready) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(voutp) v(voutn)
-+ v(vinp_s) v(vinn_s) v(nextp) v(nextn) v(nexttp) v(nexttn)
++ v(vinp_s) v(vinn_s) v(nextp) v(nextn) v(nexttp) v(nexttn) v(gnext)
 run
 let clk = v(clk_s)
 let en = v(en)
@@ -73,9 +73,10 @@ let d5 = v(d5)
 let vin = v(vinp_s) - v(vinn_s)
 let vout = v(voutp) - v(voutn)
 let vnext = v(nextp) - v(nexttp) - v(nextn) + v(nexttn)
-linearize clk en pha bank ready d0 d1 d2 d3 d4 d5 vin vout vnext
+let gnext = v(gnext)
+linearize clk en pha bank ready d0 d1 d2 d3 d4 d5 vin vout vnext gnext
 set wr_singlescale
 set wr_vecnames
-wrdata mismatch.txt clk en pha bank ready d0 d1 d2 d3 d4 d5 vin vout vnext
+wrdata mismatch.txt clk en pha bank ready d0 d1 d2 d3 d4 d5 vin vout vnext gnext
 .endc
 .end

@@ -36,7 +36,7 @@ Vinn vinn_s 0 pwl(
 * mismatch bench starts from the same state). At other corners the first
 * conversion pulls the state to that corner, so the model is compared from the second on.
 .ic v(xdut.vbst)=1.587 v(xdut.xopamp.cmsense)=0.3267 v(voutp)=0.4096 v(voutn)=0.7726
-.ic v(xdut.sxp)=0.5842 v(xdut.sxn)=0.6013 v(xdut.bcsxp)=0.5993 v(xdut.bcsxn)=0.5971
+.ic v(xdut.sxp)=0.4842 v(xdut.sxn)=0.5013 v(xdut.bcsxp)=0.5993 v(xdut.bcsxn)=0.5971
 .ic v(xdut.xboost.en)=0 v(xdut.xboost.enb)={vdd} v(xdut.xboost.n1)=1.602 v(xdut.xboost.n2)=1.102
 .ic v(xdut.xboost.xq_r.net5)={vdd} v(xdut.xboost.xq_r.net2)=0 v(xdut.xboost.xq_f.net5)=0 v(xdut.xboost.xq_f.net2)={vdd}
 * sequencer: RUN and READY set, count at 11, clock gate closed

@@ -16,7 +16,7 @@ Vinn vinn_s 0 0.5
 * SETTLED STATE
 * The preset of the mismatch bench: awake at tt, RUN and READY set, bank X ending its amplify.
 .ic v(xdut.vbst)=1.587 v(xdut.xopamp.cmsense)=0.3267 v(voutp)=0.4096 v(voutn)=0.7726
-.ic v(xdut.sxp)=0.5842 v(xdut.sxn)=0.6013 v(xdut.bcsxp)=0.5993 v(xdut.bcsxn)=0.5971
+.ic v(xdut.sxp)=0.4842 v(xdut.sxn)=0.5013 v(xdut.bcsxp)=0.5993 v(xdut.bcsxn)=0.5971
 .ic v(xdut.xboost.en)=0 v(xdut.xboost.enb)={vdd} v(xdut.xboost.n1)=1.602 v(xdut.xboost.n2)=1.102
 .ic v(xdut.xboost.xq_r.net5)={vdd} v(xdut.xboost.xq_r.net2)=0 v(xdut.xboost.xq_f.net5)=0 v(xdut.xboost.xq_f.net2)={vdd}
 .ic v(xdut.xseq.x_40_.net5)={vddd} v(xdut.xseq.x_40_.net2)=0 v(xdut.xseq.x_41_.net5)={vddd} v(xdut.xseq.x_41_.net2)=0

@@ -13,72 +13,78 @@ Ven en 0 pwl(0 0 {ten} 0 {ten+100p} {vddd})
 * level is held across one CLK rise and changes 8 ns after it, once the phases of the stage (2 to
 * 2.5 ns behind CLK) have moved, so the bank that starts sampling then tracks it for the rest of
 * the period.
+* The 32 levels reach +-0.49 V and take every code at least four times. In each code they are
+* spread evenly from 17.5 mV inside its thresholds (to 0.49 V in the end codes), so a code moves
+* only with a comparator offset above two sigma (8 mV). The sign changes every two levels, so each
+* bank sees both signs. A mirror pair (+v, -v) straddles each sign change, in order of falling
+* residue from +-0.46 V, and the pair of the smallest residue is split over the first and last
+* level. The PWL is written by tools/stage_levels.py.
 Vinp vinp_s 0 pwl(
-+ 0 0.84000
-+ 808n 0.84000 808.5n 0.36000
-+ 858n 0.36000 858.5n 0.82452
-+ 908n 0.82452 908.5n 0.37548
-+ 958n 0.37548 958.5n 0.43742
-+ 1008n 0.43742 1008.5n 0.76258
-+ 1058n 0.76258 1058.5n 0.49935
-+ 1108n 0.49935 1108.5n 0.70065
-+ 1158n 0.70065 1158.5n 0.56129
-+ 1208n 0.56129 1208.5n 0.63871
-+ 1258n 0.63871 1258.5n 0.62323
-+ 1308n 0.62323 1308.5n 0.57677
-+ 1358n 0.57677 1358.5n 0.68516
-+ 1408n 0.68516 1408.5n 0.51484
-+ 1458n 0.51484 1458.5n 0.74710
-+ 1508n 0.74710 1508.5n 0.45290
-+ 1558n 0.45290 1558.5n 0.80903
-+ 1608n 0.80903 1608.5n 0.39097
-+ 1658n 0.39097 1658.5n 0.42194
-+ 1708n 0.42194 1708.5n 0.77806
-+ 1758n 0.77806 1758.5n 0.48387
-+ 1808n 0.48387 1808.5n 0.71613
-+ 1858n 0.71613 1858.5n 0.54581
-+ 1908n 0.54581 1908.5n 0.65419
-+ 1958n 0.65419 1958.5n 0.60774
-+ 2008n 0.60774 2008.5n 0.59226
-+ 2058n 0.59226 2058.5n 0.66968
-+ 2108n 0.66968 2108.5n 0.53032
-+ 2158n 0.53032 2158.5n 0.73161
-+ 2208n 0.73161 2208.5n 0.46839
-+ 2258n 0.46839 2258.5n 0.79355
-+ 2308n 0.79355 2308.5n 0.40645)
++ 0 0.78100
++ 808n 0.78100 808.5n 0.84500
++ 858n 0.84500 858.5n 0.35500
++ 908n 0.35500 908.5n 0.37100
++ 958n 0.37100 958.5n 0.82900
++ 1008n 0.82900 1008.5n 0.81300
++ 1058n 0.81300 1058.5n 0.38700
++ 1108n 0.38700 1108.5n 0.43500
++ 1158n 0.43500 1158.5n 0.76500
++ 1208n 0.76500 1208.5n 0.74750
++ 1258n 0.74750 1258.5n 0.45250
++ 1308n 0.45250 1308.5n 0.49750
++ 1358n 0.49750 1358.5n 0.70250
++ 1408n 0.70250 1408.5n 0.68500
++ 1458n 0.68500 1458.5n 0.51500
++ 1508n 0.51500 1508.5n 0.56000
++ 1558n 0.56000 1558.5n 0.64000
++ 1608n 0.64000 1608.5n 0.62250
++ 1658n 0.62250 1658.5n 0.57750
++ 1708n 0.57750 1708.5n 0.40300
++ 1758n 0.40300 1758.5n 0.79700
++ 1808n 0.79700 1808.5n 0.73250
++ 1858n 0.73250 1858.5n 0.46750
++ 1908n 0.46750 1908.5n 0.48250
++ 1958n 0.48250 1958.5n 0.71750
++ 2008n 0.71750 2008.5n 0.67000
++ 2058n 0.67000 2058.5n 0.53000
++ 2108n 0.53000 2108.5n 0.54500
++ 2158n 0.54500 2158.5n 0.65500
++ 2208n 0.65500 2208.5n 0.60750
++ 2258n 0.60750 2258.5n 0.59250
++ 2308n 0.59250 2308.5n 0.41900)
 Vinn vinn_s 0 pwl(
-+ 0 0.36000
-+ 808n 0.36000 808.5n 0.84000
-+ 858n 0.84000 858.5n 0.37548
-+ 908n 0.37548 908.5n 0.82452
-+ 958n 0.82452 958.5n 0.76258
-+ 1008n 0.76258 1008.5n 0.43742
-+ 1058n 0.43742 1058.5n 0.70065
-+ 1108n 0.70065 1108.5n 0.49935
-+ 1158n 0.49935 1158.5n 0.63871
-+ 1208n 0.63871 1208.5n 0.56129
-+ 1258n 0.56129 1258.5n 0.57677
-+ 1308n 0.57677 1308.5n 0.62323
-+ 1358n 0.62323 1358.5n 0.51484
-+ 1408n 0.51484 1408.5n 0.68516
-+ 1458n 0.68516 1458.5n 0.45290
-+ 1508n 0.45290 1508.5n 0.74710
-+ 1558n 0.74710 1558.5n 0.39097
-+ 1608n 0.39097 1608.5n 0.80903
-+ 1658n 0.80903 1658.5n 0.77806
-+ 1708n 0.77806 1708.5n 0.42194
-+ 1758n 0.42194 1758.5n 0.71613
-+ 1808n 0.71613 1808.5n 0.48387
-+ 1858n 0.48387 1858.5n 0.65419
-+ 1908n 0.65419 1908.5n 0.54581
-+ 1958n 0.54581 1958.5n 0.59226
-+ 2008n 0.59226 2008.5n 0.60774
-+ 2058n 0.60774 2058.5n 0.53032
-+ 2108n 0.53032 2108.5n 0.66968
-+ 2158n 0.66968 2158.5n 0.46839
-+ 2208n 0.46839 2208.5n 0.73161
-+ 2258n 0.73161 2258.5n 0.40645
-+ 2308n 0.40645 2308.5n 0.79355)
++ 0 0.41900
++ 808n 0.41900 808.5n 0.35500
++ 858n 0.35500 858.5n 0.84500
++ 908n 0.84500 908.5n 0.82900
++ 958n 0.82900 958.5n 0.37100
++ 1008n 0.37100 1008.5n 0.38700
++ 1058n 0.38700 1058.5n 0.81300
++ 1108n 0.81300 1108.5n 0.76500
++ 1158n 0.76500 1158.5n 0.43500
++ 1208n 0.43500 1208.5n 0.45250
++ 1258n 0.45250 1258.5n 0.74750
++ 1308n 0.74750 1308.5n 0.70250
++ 1358n 0.70250 1358.5n 0.49750
++ 1408n 0.49750 1408.5n 0.51500
++ 1458n 0.51500 1458.5n 0.68500
++ 1508n 0.68500 1508.5n 0.64000
++ 1558n 0.64000 1558.5n 0.56000
++ 1608n 0.56000 1608.5n 0.57750
++ 1658n 0.57750 1658.5n 0.62250
++ 1708n 0.62250 1708.5n 0.79700
++ 1758n 0.79700 1758.5n 0.40300
++ 1808n 0.40300 1808.5n 0.46750
++ 1858n 0.46750 1858.5n 0.73250
++ 1908n 0.73250 1908.5n 0.71750
++ 1958n 0.71750 1958.5n 0.48250
++ 2008n 0.48250 2008.5n 0.53000
++ 2058n 0.53000 2058.5n 0.67000
++ 2108n 0.67000 2108.5n 0.65500
++ 2158n 0.65500 2158.5n 0.54500
++ 2208n 0.54500 2208.5n 0.59250
++ 2258n 0.59250 2258.5n 0.60750
++ 2308n 0.60750 2308.5n 0.78100)
 
 * START IN POWER-DOWN
 * The run starts from a cold supply (uic), because the operating point in power-down does not
@@ -101,7 +107,7 @@ Vinn vinn_s 0 pwl(
 .control
 set num_threads=1
 save v(clk_s) v(en) v(pha) v(bank) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(voutp) v(voutn) v(vinp_s) v(vinn_s)
-+ v(nextp) v(nextn) v(nexttp) v(nexttn) v(gnext)
++ v(nextp) v(nextn) v(nexttp) v(nexttn) v(gnext) v(xdut.vbst)
 + v(vdd) v(vddd) v(vrefp) v(vrefn) v(vrlp) v(vrln) v(vcm) v(vcmi) v(ibias)
 + i(vvdd) i(vvddd) i(vrefp) i(vrefn) i(vrlp) i(vrln) i(vcm) i(vcmi) i(vibias)
 run
@@ -119,12 +125,13 @@ let vin = v(vinp_s) - v(vinn_s)
 let vout = v(voutp) - v(voutn)
 let vnext = v(nextp) - v(nexttp) - v(nextn) + v(nexttn)
 let gnext = v(gnext)
+let vbst = v(xdut.vbst)
 let power = -v(vdd)*i(vvdd) - v(vddd)*i(vvddd) - v(vrefp)*i(vrefp) - v(vrefn)*i(vrefn) - v(vrlp)*i(vrlp)
 + - v(vrln)*i(vrln) - v(vcm)*i(vcm) - v(vcmi)*i(vcmi) + v(ibias)*i(vibias)
 let energy = integ(power)
-linearize clk en pha bank d0 d1 d2 d3 d4 d5 vin vout vnext gnext energy
+linearize clk en pha bank d0 d1 d2 d3 d4 d5 vin vout vnext gnext vbst energy
 set wr_singlescale
 set wr_vecnames
-wrdata stage.txt clk en pha bank d0 d1 d2 d3 d4 d5 vin vout vnext gnext energy
+wrdata stage.txt clk en pha bank d0 d1 d2 d3 d4 d5 vin vout vnext gnext vbst energy
 .endc
 .end

@@ -66,35 +66,47 @@ kb_phases
 
 Phase generator from sg13g2_stdcell gates, supplied from VDDD.
 
-=====  ===  ============================================================
-Port   Dir  Use
-=====  ===  ============================================================
-clk    in   buffered CLK
-run    in   from the sequencer; low stops and resets everything
-ready  in   from the sequencer; low holds both banks in reset
-bank   out  divider output, 1 while bank X is processed
-rstx   out  summing-node reset of bank X (sample phase, opens first)
-rsty   out  same for bank Y
-smpx   out  input switch and CF to VCM of bank X (sample phase)
-smpy   out  same for bank Y
-hldx   out  hold of bank X: CF2 to CF4 to the output
-hldy   out  same for bank Y
-hcsx   out  hold of bank X: CS to VCM, opens before ``hldx``
-hcsy   out  same for bank Y
-prcx   out  CF1 of bank X on the output (hold and amplify)
-prcy   out  same for bank Y
-ampx   out  amplify window of bank X, to kb_dacdrv
-ampy   out  same for bank Y
-tx     out  tail to path X (0.5 ns overlap with ty)
-ty     out  tail to path Y
-ext    out  extra path on (hold)
-lat    out  comparator evaluate (high) and reset (low)
-cm1    out  CMFB phase while CLK is high
-cm2    out  CMFB phase while CLK is low
-ckp    out  gated clock for the booster's charge pump
-vddd   pwr
-vss    pwr
-=====  ===  ============================================================
+=========  ===  ========================================================
+Port       Dir  Use
+=========  ===  ========================================================
+clk        in   buffered CLK
+run        in   from the sequencer; low stops and resets everything
+ready      in   from the sequencer; low holds both banks in reset
+bank       out  divider output, 1 while bank X is processed
+rstx       out  summing-node reset of bank X (sample phase, opens first)
+rsty       out  same for bank Y
+smpx       out  input switch and CF to VCM of bank X (sample phase)
+smpy       out  same for bank Y
+hldx       out  hold of bank X: CF2 to CF4 to the output
+hldy       out  same for bank Y
+hcsx       out  hold of bank X: CS to VCM, opens before ``hldx``
+hcsy       out  same for bank Y
+prcx       out  CF1 of bank X on the output (hold and amplify)
+prcy       out  same for bank Y
+ampx       out  amplify window of bank X, to kb_dacdrv
+ampy       out  same for bank Y
+tx         out  tail to path X (0.5 ns overlap with ty)
+ty         out  tail to path Y
+ext        out  extra path on (hold)
+lat        out  comparator evaluate (high) and reset (low)
+cm1        out  CMFB phase while CLK is high
+cm2        out  CMFB phase while CLK is low
+ckp        out  gated clock for the booster's charge pump
+strobe     out  evaluate window of the booster's regulation comparator
+park       out  holds the op-amp parked until the edge that starts the
+                first hold
+ready_out  out  READY pin, one period after the park release
+vddd       pwr
+vss        pwr
+=========  ===  ========================================================
+
+``strobe`` is the exclusive OR of the clock gate output and the second tap
+of the four-cell guard chain. It is high for two delay cells (0.63 to
+0.74 ns over the corners) after each edge of the gated clock and falls at
+least 0.7 ns before ``ckp`` moves at the same edge. Like ``ckp`` it runs in
+reset. The clock gate still passes the first CLK fall after RUN falls, so
+one more pulse follows the fall of RUN, and kb_boost gates its comparator
+with ``run`` to ignore it.
 
 kb_comp
 -------
@@ -187,6 +199,8 @@ the PMOS and plain NMOS switches of kb_banks.
 Port              Dir  Use
 ================  ===  =================================================
 ckp               in   pump clock
+strobe            in   regulation comparator evaluates while high, from
+                       kb_phases
 run               in   pump on; low lets VBST fall to VDD
 rstx .. dzy3      in   26 bank phases: rstx hldx prcx smpx dpx1 dpx2 dpx3
                        dnx1 dnx2 dnx3 dzx1 dzx2 dzx3, then the same for y
@@ -203,6 +217,14 @@ vbst              out  boosted rail, for observation
 vdd               pwr
 vss               pwr
 ================  ===  =================================================
+
+The regulation comparator compares 0.548 VBST with VRLP while ``strobe``
+and ``run`` are both high. Its decision sets whether the pump delivers at
+the ``ckp`` edge that follows, through one flop for the rising and one
+for the falling edge of ``ckp``. The decision must be made before that
+edge. The comparator samples VBST about 20 ns after the last delivery and
+the last phase edge, because ``strobe`` comes from the guard chain of
+kb_phases, ahead of every phase of the current edge.
 
 kb_bootsw
 ---------
@@ -244,7 +266,11 @@ kb_opamp
 --------
 
 Three-path telescopic first stage, Miller-compensated common-source second
-stage, switched-capacitor CMFB and power-down.
+stage, switched-capacitor CMFB and power-down. The cascode bias vbc of the
+three paths comes from kb_vbcreg, a child cell: an error amplifier and a
+PMOS pass device hold vbc on the supply-tracking reference vbr, and about
+100 pF of NMOS decoupling carries the gate charge that the switched cascode
+gates draw at each hold start. The input common mode is VCMI, 0.50 V.
 
 =====================  ===  ============================================
 Port                   Dir  Use

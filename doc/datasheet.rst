@@ -28,7 +28,7 @@ VREFP, VREFN       in     0.85 and 0.35 V, charge for the DAC units only
 VRLP, VRLN         in     the same voltages for the threshold ladder and the
                           booster's reference
 VCM                in     0.6 V, output and bottom-plate common mode
-VCMI               in     0.6 V, summing-node reset and op-amp input common
+VCMI               in     0.5 V, summing-node reset and op-amp input common
                           mode
 IBIAS              in     20 uA at 27 C, PTAT, sunk by the macro, opened in
                           power-down
@@ -54,7 +54,7 @@ Corners judged             tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C),
 Clock                      20 MHz, each bank at 10 MS/s
 Input                      +-0.5 V differential around 0.6 V
 References                 VREFP, VRLP 0.85 V, VREFN, VRLN 0.35 V,
-                           VCM and VCMI 0.6 V, each through 10 ohm
+                           VCM 0.6 V, VCMI 0.5 V, each through 10 ohm
 Bias                       20 uA at 27 C into IBIAS, PTAT
 Next stage                 1 pF a side sampled on its bottom plates behind a
                            boosted switch, plus 0.1 pF of comparators
@@ -65,11 +65,14 @@ Specification
 
 Each row gives the specification's limit and the figure at each corner at
 which it is judged. "stage" is the stage bench (``bench/stage.spice``, 32
-levels over every code after READY), "loop" the ac loop bench with its loops
-closed through kb_banks (``bench/loop.spice``), "mismatch" 30 fixed-seed
-samples at tt from the settled state (``bench/mismatch.spice``). The
-figures are from the clean-clone sign-off run of 20 December 2026, recorded
-in ``runs/signoff/``; the rows marked unmet stand in ``signoff/pending``.
+levels over every code after READY, reaching +-0.49 V), "loop" the ac loop
+bench with its loops closed through kb_banks (``bench/loop.spice``),
+"mismatch" 30 fixed-seed samples at tt from the settled state
+(``bench/mismatch.spice``). The stage figures come from stage decks run
+alone on the netlists of 21 December 2026 (tt, ss_hot and ff_hot before the
+reference decoupling was added, ss_cold after it); the loop figures from
+the loop bench on the same netlists. The rows marked unmet stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -85,76 +88,69 @@ in ``runs/signoff/``; the rows marked unmet stand in ``signoff/pending``.
    * - function
      - 0 levels wrong
      - 0
-     - 1 (unmet)
-     - 5 (unmet)
+     - 0
+     - 0
      - 0
      - stage, schematic
    * - residue_error
      - 1.5 mV
-     - 1.28 mV
-     - 4.76 mV (unmet)
-     - 6.48 mV (unmet)
-     - 1.91 mV (unmet)
+     - 0.49 mV
+     - 0.64 mV
+     - 0.74 mV
+     - 0.73 mV
      - stage, schematic
    * - wake_time
      - 2 us
      - 0.79 us
-     - not measured
-     - not measured
-     - not measured
+     - 0.79 us
+     - 0.79 us
+     - 0.74 us
      - stage, schematic
    * - active_power
      - 5 mW at tt
-     - 3.24 mW
+     - 4.20 mW
      - 
      - 
-     - 4.31 mW
+     - 5.62 mW
      - stage, schematic
    * - pm_hold
      - 60 deg
-     - 66.2 deg
-     - 69.6 deg
-     - 70.6 deg
-     - 62.6 deg
+     - 69.2 deg
+     - 73.0 deg
+     - 73.5 deg
+     - 65.2 deg
      - loop, schematic
    * - pm_hold, extracted op-amp
      - 60 deg
+     - 68.9 deg
      - 
-     - 
-     - 
-     - 63.3 deg (worst)
+     - 72.3 deg
+     - 65.7 deg
      - ``signoff/kb_opamp.toml``, extracted
-   * - pm_hold, extracted banks
-     - 60 deg
-     - 65.8 deg
-     - 69.2 deg
-     - 70.2 deg
-     - 62.2 deg
-     - ``signoff/kb_banks.toml``, extracted
    * - pm_amplify
      - 60 deg
-     - 89.6 deg
-     - 92.1 deg
-     - 92.7 deg
-     - 86.6 deg
+     - 88.5 deg
+     - 91.0 deg
+     - 91.5 deg
+     - 85.6 deg
      - loop, schematic
    * - pm_common_mode
      - 45 deg
-     - 57.0 deg
-     - 59.1 deg
-     - 60.8 deg
-     - 55.2 deg
+     - 59.7 deg
+     - 62.2 deg
+     - 62.6 deg
+     - 57.5 deg
      - loop, schematic
    * - gain_match
      - 0.1%, mean and 3 sigma
-     - +0.079%, -0.070%
+     - +0.86%, -0.56% (29 samples, unmet)
      - 
      - 
      - 
      - mismatch, schematic
    * - offset_match
      - 4 mV, mean and 3 sigma
-     - +2.05 mV, -1.74 mV
+     - +2.98 mV, -4.80 mV (29 samples, unmet)
      - 
      - 
      - 
@@ -164,7 +160,7 @@ in ``runs/signoff/``; the rows marked unmet stand in ``signoff/pending``.
      - 
      - 
      - 
-     - 3.89 uA
+     - 4.31 uA
      - ``bench/powerdown.spice``, schematic
    * - model_agreement
      - 0.5 mV rms
@@ -175,7 +171,7 @@ in ``runs/signoff/``; the rows marked unmet stand in ``signoff/pending``.
      - model bench
    * - sndr, sfdr (stretch)
      - 58 dB, 64 dBc
-     - 60.5 dB, 70.8 dBc (worst sample)
+     - 47.6 dB, 47.8 dBc (worst sample)
      - 
      - 
      - 
@@ -196,10 +192,9 @@ in ``runs/signoff/``; the rows marked unmet stand in ``signoff/pending``.
      - 
      - OpenROAD flow, routed
 
-The residue error has one cause at every corner where it is unmet: the
-amplify output is still moving when the back end samples it (settling time
-constant 4.15 ns at ss_hot against 2.7 ns at tt). The design notes give the
-trace and the first attempt at a fix.
+The op-amp's DC gain over +-0.5 V of output is 72.7 dB at ss_hot and ff_hot
+and 81.1 dB at ss_cold (``bench/opamp_dc.spice``), under the 80 dB that the
+residue budget assumed. The residue error above includes it.
 
 Noise
 -----
@@ -213,14 +208,15 @@ floats and the amplify noise divided by four are added as independent.
 =========================  ===========  ===========
 Input-referred, uV rms     tt           ss_hot
 =========================  ===========  ===========
-sampling (kT/C)            35.4         36.4
-hold, left on CS           63.7         67.7
-amplify / 4                47.3         51.0
-whole stage                86.8         92.2
+sampling (kT/C)            35.5         36.4
+hold, left on CS           68.5         72.4
+amplify / 4                49.7         53.2
+whole stage                91.7         96.9
 =========================  ===========  ===========
 
 This is above the plan's 80 uV and costs about 0.5 dB of SNR against 10-bit
-quantization (282 uV). The PMOS loads of the first stage give about 40% of
+quantization (282 uV). It rose by about 5 uV with the op-amp of 21 December
+2026. The PMOS loads of the first stage give about 40% of
 it, the input pairs 18% and kT/C 16%.
 
 Power-down and wake-up
@@ -228,13 +224,15 @@ Power-down and wake-up
 
 With EN low the bias is cut, IBIAS is opened, every latch and flip-flop is
 reset, CLK is stopped at the pin and the outputs are pulled to VSS. The
-supply current is 3.89 uA at ff_hot (VDD 1.64, VDDD 1.10, VCMI 1.04, VCM
-0.02 uA). When EN rises the sequencer raises RUN after two cycles: the bias,
+supply current is 4.31 uA at ff_hot (VDD 2.15, VDDD 1.10, VCMI 1.02, VCM
+0.02 uA; power-down deck of 21 December 2026, schematic). The vbc
+regulator's pass device is stacked off in power-down. When EN rises the sequencer raises RUN after two cycles: the bias,
 the booster and the CMFB settle with both banks in reset and the op-amp
 parked at VCM. The park is released on the edge that starts the first hold,
 and READY rises one period later, so the first conversion after READY starts
 from a working op-amp. wake_time, from EN to the first conversion after which
-every residue stays within 1.5 mV, is 0.79 us at tt.
+every residue stays within 1.5 mV, is 0.79 us at tt, ss_cold and ss_hot and
+0.74 us at ff_hot.
 
 Interface timing
 ----------------
@@ -242,7 +240,7 @@ Interface timing
 The back end samples the residue when PHA falls. PHA falls one gate after the
 buffered CLK rise, and nothing else in the stage moves until kb_phases' own
 delayed clock arrives, so the output holds still for at least 1 ns after the
-back end's switch has opened (hold margin 1.75 ns at tt, 1.55 ns at ff_hot in
+back end's switch has opened (hold margin 1.75 ns at tt, 1.65 ns at ff_hot in
 the stage bench). D[5:0] and BANK are valid while PHA is high; PHA rises only
 once every comparator has decided and the code has passed the DAC decode.
 

@@ -70,6 +70,87 @@ kb_opamp
   and drains near their working values with a switched replica, or keep
   the switched cascode gates and give vbc a driver that supplies the gate
   charge, then the trace at ss_cold before the stage deck.
+- We built a switched block deck of the op-amp
+  (``bench/blocks/kb_opamp_switched.spice``): kb_opamp with kb_banks and
+  kb_bootsw, every phase a bench source at the edges that kb_edges gives at
+  tt, and full-scale residues of both signs. On the old op-amp with VCMI at
+  0.60 V it reproduced the stage's corner failure: 4.86 mV of residue error
+  at ss_hot and 9.59 mV at ss_cold, vbc 82 mV under its unloaded value at
+  each hold start and the pair at 65 mV of Vds at ss_hot. The deck runs in
+  about 90 s.
+- DR24 and DR30: vbc now comes from a regulator, kb_vbcreg, inside
+  kb_opamp. The old diode stack only sets its reference, vbr. An NMOS pair
+  at 20 uA with a 48 kohm load drives a 40 um PMOS pass device, a 20 uA
+  bleed sets the lowest pass current and a 2500 x 4 um NMOS capacitor
+  (about 100 pF) carries the gate charge at each hold start. The gate
+  switches are a 16 um PMOS to vbc and the 1 um NMOS to VSS; the NMOS to
+  vbc, which had no overdrive, is gone. In the switched deck the hold-start
+  step is 5.8 to 6.4 mV at every corner (10 mV budget) and the pair keeps
+  215 mV of Vds at ss_hot in operation. The regulator's unity-gain
+  frequency is 2.4 to 7 MHz, so the step has recovered by only about
+  1 mV 5 ns into hold, against the 2 mV that the plan asked for. The step
+  is common to both sides of every cascode and the residues in the same
+  deck stay within 0.71 mV, so we kept the slow loop with its 81 to 89
+  degrees of margin (``bench/vbcreg.spice``).
+- The regulator's load resistor sets the pass gate by its drop, which rises
+  with the PTAT bias while the pass device's Vsg falls when hot. vbc
+  therefore sits 37 mV under vbr at ss_cold and 27 mV over it at ff_hot.
+  RC1 grew from 4.0 to 5.5 kohm, which moves vbr down by about 30 mV to
+  give the NMOS cascode more Vds at the hot corners.
+- Started from power-down, vbc took 495 ns at ss_cold to come within 5 mV
+  of its final value, because the 5 pF on vbr settled through the 8 kohm
+  of the old diode stack. vbr needs only a filter against the error
+  amplifier's kick, so the capacitor is now 1 pF and vbc settles in 275 to
+  329 ns. A pass device of twice the width gained only 20 ns and moved vbc
+  up by 10 mV, so it stays at 40 um.
+- DR25 and DR31: VCMI is 0.50 V. The DC sweep of ``bench/opamp_dc.spice``
+  gives the pair 224 mV of Vds at ss_hot and the tails 186 mV (main) and
+  162 mV (extra path) at ss_cold. At 0.52 V the extra path's tail had only
+  96 mV at ss_cold, because its pair ran at about ten times the main pair's
+  current density, so the extra pair grew from 44 to 176 um.
+- In the switched deck the new vbc alone did not settle ss_cold: the hold
+  that follows a full-scale residue of the other sign starts with about
+  0.47 V across the summing nodes, the op-amp slewed for 13 ns and the hold
+  ended 1.3 mV high (1.67 mV of residue error). The falling output was
+  limited by the second stage's fixed sink current into the hold load.
+  More first-stage current (1.3 times) made it worse (7.5 mV): the
+  first-stage output rose to 0.97 V and the output overshot. A smaller
+  Miller capacitor (0.8 times) gave 4.6 mV, and moving the extra path's
+  turn-on 8 ns later broke the hold altogether. A second stage of 1.5 times
+  the current (1.2 mA a side) gives 0.59 mV at ss_cold, 0.62 at ss_hot,
+  0.44 at tt and 0.71 at ff_hot with hold errors under 0.13 mV, and the
+  hold margin rose to 69.7 degrees at ff_hot. Twice the current rang again
+  (1.25 mV). The op-amp now draws about 3.3 mA at tt.
+- The stage decks at ss_hot and ss_cold with this op-amp (and the booster
+  and phases of the previous landing) converted every level, but the
+  residue error was 2.45 mV at ss_hot and 2.08 mV at ss_cold, with the
+  output still moving by up to 6.6 mV over the last 5 ns of amplify. The
+  largest errors followed the largest amplify steps (a hold of -0.33 V
+  ending at a residue of +0.18 V), which the switched deck had not made,
+  because its residues lay next to its hold values. Over the end of such an
+  amplify the output settled with a time constant of 3.9 ns at ss_hot,
+  against 2.6 ns that the loop crossover promises: the loop gain falls at
+  only about 15 dB a decade between 20 and 100 MHz, because the nulling
+  resistor's zero sits near the amplify crossover and leaves a slow
+  pole-zero pair. The switched deck now makes that step in bank X (1.62 mV
+  of error at ss_hot before the fix). A larger Rz moved the zero down and
+  made it worse (1.13 mV at 800 ohm with 0.8 times Cc). Cc of 2.45 pF
+  instead of 2.7 pF with Rz of 400 ohm instead of 503 ohm gives 0.40 mV at
+  ss_hot and 0.44 mV at ss_cold in that case, and keeps 65.2 degrees of
+  hold margin at ff_hot. 0.8 times Cc, or 0.9 times with 300 ohm, settled
+  better but left 62 degrees, too little for the extracted core.
+- A0 over +-0.5 V of output stays under the 80 dB that the residue budget
+  assumed at the hot corners: 72.7 dB in hold and 77.8 dB in amplify at
+  ss_hot and ff_hot, against 81.1 and 84.8 dB at ss_cold. The hold is
+  lower because the extra path's cascode also loads the first-stage
+  outputs. Three attempts are recorded. (1) vbr 30 mV lower and the extra
+  pair wider: hold 72.9 dB at ff_hot. (2) NMOS cascodes of 280 x 0.7 um
+  instead of 200 x 0.5 um: their Vgs rose and took the Vds, 73.2 dB. (3)
+  Second-stage PMOS of 0.45 um (75.5 dB, but the hold margin fell to 58.3
+  degrees) or PMOS loads and cascodes of 0.5 um (74.2 dB, common-mode
+  margin 45.5 degrees). The row ``opamp_a0`` stays unmet; the residue
+  error, which it protects, is met in the switched deck with the finite
+  gain included.
 
 kb_banks
 --------
@@ -176,6 +257,66 @@ kb_boost
   each decision sets one delivery. In the block deck the ripple is 65 mV at
   ss_cold, 72 mV at tt and 82 mV at ff_hot, between 1.526 and 1.608 V, with
   a peak of 1.632 V at the end of start-up at ff_hot.
+
+- The regulation comparator is now strobed by kb_phases: strobe is the
+  exclusive OR of the clock gate output (cg) and the second guard-chain tap
+  (cg2), high for two delay cells after each edge of the gated clock. It
+  falls 0.96, 0.82 and 0.72 ns before ckp moves at ss_cold, tt and ff_hot
+  (kb_phases block deck), so the comparator decides on a VBST that has
+  been quiet since the last delivery and the last phase edge, about 20 ns
+  earlier, and its decision sets the delivery of the ckp edge that follows.
+  The ten delay cells, the pulse XOR and the 3 ns wait after each ckp edge
+  are gone. The comparator decides 1.36, 1.26 and 1.18 ns ahead of the ckp
+  edge at the worst of 24 strobes (kb_boost block deck, ss_cold, tt,
+  ff_hot).
+- The first kb_phases run with the strobe failed pd_clocks_stopped at tt:
+  strobe pulsed once at 485 ns, after RUN had fallen at 461 ns. The clock
+  gate passes the CLK fall that follows the fall of RUN, and strobe follows
+  the gate output while ckp, cm1 and cm2 are gated with run again. The AND
+  with run ahead of the comparator (xi_clkc) was kept, so the booster never
+  evaluates with run low, and the kb_phases deck checks strobe from 490 ns,
+  after that last gated edge.
+- The XOR's inputs load the guard chain (5.7 and 5.1 fF against 1.5 fF for a
+  delay cell), and every phase moved later: clk_to_sample_x went from 2.190
+  to 2.278 ns at ss_cold, 1.861 to 1.925 ns at tt and 1.636 to 1.691 ns at
+  ff_hot. The tap pairs (cg2, cg), (cg, cg1) and (cg1, cg3) moved it by 63
+  to 67 ps at tt as well, so the gate sets the shift and not the choice of
+  taps. (cg, cg2) was kept, for the widest strobe and the earliest decision.
+  The hold margin of kb_edges grows by the same amount (1.838, 1.599 and
+  1.438 ns against 1.760, 1.536 and 1.389 ns), pha_rise_margin stays within
+  1 ps, and the edge order is unchanged. The amplify window of the model's
+  windows deck shrinks from 21.852 to 21.808 ns at tt and the hold window by
+  about 25 ps, so the model parameters want a new make model-params.
+- The kb_boost deck now takes ckp and strobe from kb_phases, driven by CLK
+  2 ns ahead of the phase sources. The first gated edge then comes one
+  period after RUN, as in the stage, so the start-up figures are not
+  comparable with the earlier deck, whose ckp source started at RUN. In
+  the new deck VBST reaches its target less 10 mV 510 ns after RUN at
+  ss_cold (535 ns with the old booster and old kb_phases in the same deck),
+  355 ns at tt (380 ns) and 275 ns at ff_hot, inside the 600 ns of the
+  12-cycle wake-up count. The first delivery now comes at the first ckp
+  edge, one half period earlier than with the delayed strobe.
+- In conversion (0.8 to 1.1 us) VBST stays between 1.537 and 1.602 V at
+  ss_cold (65 mV), 1.530 and 1.598 V at tt (68 mV) and 1.540 and 1.614 V
+  at ff_hot (75 mV). The start-up peak is 1.602, 1.604 and 1.618 V, against
+  1.632 V at ff_hot before.
+- idd_run_ua fell from 160 to 92 uA at tt, but it does not measure a power
+  change. The regulator delivers in bursts of three or four deliveries 200
+  to 250 ns apart, so the 300 ns window holds three deliveries with the new
+  strobe and six with the old, and VBST ends 48 mV lower and 33 mV higher
+  than it started.
+  With the tank's charge change taken out (twice Ct times the change, for
+  the doubler) the VDD current is about 124 uA against 133 to 137 uA. The
+  removed chain alone draws 9 uA at tt (8 at ss_cold, 11 at ff_hot) in a
+  deck of its own.
+- The stage deck over its first 700 ns at tt, the old and new netlists run
+  side by side with four to seven other simulations on the eight cores,
+  took 549 s of analysis time and 5807 time points (4426 accepted, 1381
+  rejected, 25982 iterations) with the old booster, and 381 s and 4436 time
+  points (3554 accepted, 882 rejected, 19093 iterations) with the new one.
+  That is 31% less CPU time and 20% fewer accepted time points. In the same
+  runs VBST reached its target less 10 mV 388 and 362 ns after RUN, with a
+  peak of 1.625 and 1.600 V.
 
 kb_comp
 -------
@@ -412,6 +553,32 @@ Stage
   sees the clock. A clock pulse cut short by EN rising reaches only the EN
   synchronizer. The power-down deck at ff_hot (run alone) then gives
   3.81 uA: VDD 1.64, VDDD 1.10, VCMI 1.04 and VCM 0.02 uA.
+- With the booster strobed from kb_phases and the new op-amp, the stage deck
+  at ss_cold stopped at 329 ns with 'timestep too small' at vrefp, 4 ns
+  after a CLK fall in the wake-up. The same deck ran on at reltol 5e-4, and
+  with the booster of the previous landing. vrefp sat behind the bench's
+  10 ohm with only the DAC switches' junctions on it, a node time constant
+  of about 10 ps that every DAC edge hit. The macro now decouples VREFP and
+  VREFN with 10 pF of cap_cmim each to VSS, which also carries the DAC
+  units' charge at each amplify start. The same deck then ran through.
+- The mismatch bench on the final netlists of 21 December 2026 (``signoff
+  sim signoff/kombank.toml mismatch``) gave +0.86% and -0.56% of bank gain
+  difference and +2.98 and -4.80 mV of offset difference (mean and 3 sigma,
+  29 samples), against +0.079% and -0.070% in the previous landing. Bank Y's
+  gain stays within 0.03% over the samples, and in 19 samples both banks'
+  error lines have the same slope. In the other ten, bank X's conversion
+  that it samples at the fourth CLK rise of the six-period run (ending at
+  200 ns) carries 0.5 to 3.1 mV more residue than its first one, which
+  reads as a gain error of bank X. The run starts from a preset taken on
+  the op-amp of the previous landing with VCMI at 0.6 V (only the summing
+  nodes were moved by the 0.1 V), so the op-amp, the CMFB and the regulator
+  start far from their switched operating point; a fresh preset from a
+  wake-up of this design is the next step, and the cause is not confirmed.
+  The same run on the booster of the previous landing, without the
+  reference decoupling, showed the same pattern (+0.54% and -0.36%).
+  Sample 11 found no operating point once the reference decoupling was in
+  (timestep too small at vrefp in the transient operating point), so 29 of
+  30 samples have figures.
 
 Noise
 -----
@@ -505,6 +672,59 @@ Layout
   at tt and 63.9 at ff_hot against 68.3 and 64.4 on the schematic. The hold
   crossover fell from 89.1 to 80.7 MHz at tt, mostly from coupling between
   signal nets.
+
+
+- The generator opens child cells of the schematic in place, as it did for
+  the standard cells: XREG becomes XREG_XMT, XREG_XMDC and so on, with its
+  inner nets named xreg_pg, xreg_ps and xreg_tail, as in the flat extracted
+  netlist. Netgen flattens the unmatched subcell kb_vbcreg by itself, so
+  LVS needed no change in layout/check.sh or signoff/kb_opamp.toml.
+- The regulator's PMOS (MP and MX) sits beside the cascode-gate switches
+  MGX2, MGY2 and MGE2 in the PMOS row. Two NMOS rows are placed directly
+  above it: the error amplifier, its tail and the bleed (MA, MB, MT, MBL)
+  with one half of MDC, then the other half. vbc runs on 2 um tracks, and
+  the gate bar of each MDC half is tapped every 20 um (14 drops a half).
+- MDC (2500 x 4 um, 125 fingers) would be 548 um long in one piece. It is
+  drawn as two parallel halves of 63 and 62 fingers with the schematic's
+  20 um finger width.
+- RL (0.5 x 91 um) is turned to lie along the top passive row, so that row
+  stays as low as its capacitors. It is one device with the schematic's
+  length (90.99999 um extracted).
+- The cell is 350.9 x 343.3 um (351 x 269 um before). LVS matches 137
+  devices and 81 nets after parallel merging. The KLayout decks report no
+  errors.
+- Magic crashed in extraction (extOutputDevices, substrate node "error").
+  Each device was moved with a selection box of +-40 um around the origin,
+  so the outer fingers of the 277 um wide MDC halves stayed behind at the
+  origin. The box now reaches half the device's span plus 5 um, and the
+  generator stops if any paint is left near the origin.
+- layout/loop_nodeset.py took the nets of the last .subckt in the netlist,
+  which is now kb_vbcreg. It reads kb_opamp alone and adds the regulator's
+  inner nets under their extracted names.
+- The schematic's operating point in the loop bench failed at tt (gmin
+  stepping, source stepping and transient op). With .option rshunt=1e12,
+  as in bench/opamp_dc.spice, it converges in 6 s, so loop_nodeset.py adds
+  that option to its own operating-point deck.
+- The schematic changed while the layout was being drawn (RZP and RZN
+  3.6 to 2.863 um, CCP and CCN 42.43 to 40.25 um square). The layout was
+  regenerated from the netlist with these values.
+- In the first sign-off run of the redrawn op-amp (``signoff run -j 2
+  signoff/kb_opamp.toml``) DRC, LVS and extraction passed and
+  opamp_pm_hold was 68.9 deg at tt, 72.3 at ss_hot and 65.7 at ff_hot,
+  but ss_cold gave no value: gmin and source stepping failed and the
+  transient operating point did not end within 30 minutes. The schematic
+  failed in the same way there. Comparing solutions with rshunt at 1e12
+  and 1e9 ohm showed the nodes without a real DC path: the extra pair's
+  source and drains in the amplify instance, the Y pair in both instances,
+  the Y bank plates and the Y bootstrap switches' inner nodes, whose
+  off devices leak too little at -40 C to set them. ``bench/loop.spice``
+  now has ``.option rshunt=1e12`` as the op-amp's DC and regulator benches
+  do; with it a copy of the signoff deck converged at ss_cold and gave
+  78.4 deg.
+- In the extracted netlist vbr is 18 mV above the schematic's at ss_cold
+  (0.894 against 0.876 V). MR3 (23.2 um, one finger) is drawn as two
+  11.6 um fingers under the 12 um finger rule, which is the likely cause;
+  it was not checked.
 
 Sign-off run time
 -----------------

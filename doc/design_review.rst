@@ -240,3 +240,114 @@ Review of the first cut
        after the wake-up count, which covers the booster's settling.
      - stage bench at ss_cold, which starts from outputs and the CMFB node
        preset to a rail (function, residue_error, wake_time)
+
+Review of the whole stage with its drawn core
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR24
+     - vbc came from a diode stack with about 8 kohm of DC source
+       resistance, and the switched cascode gates drew 0.73 pC from it a
+       period. It sagged by about 120 mV at ss_hot and left the pair at
+       56 mV of Vds.
+     - blocks function and residue_error at ss_hot
+     - kb_vbcreg regulates vbc against the old stack, now the reference
+       vbr, with a 40 um PMOS pass device, a 20 uA bleed and about 100 pF
+       of NMOS decoupling. The gate switches are a 16 um PMOS and a 1 um
+       NMOS to VSS. The regulator's margin and start-up are rows of the
+       stage's configuration.
+     - ``bench/vbcreg.spice`` (vbcreg_pm_low, vbcreg_pm_high,
+       vbcreg_startup) and the switched deck (vbc_dip, pair_headroom) at
+       every corner; stage bench
+   * - DR25
+     - With VCMI at 0.60 V the pair had 152 mV of Vds at ss_hot and A0 was
+       72 to 77 dB over the swing.
+     - risks residue_error
+     - VCMI is 0.50 V, set from the DC sweep, and vbr sits 30 mV lower. A0
+       over +-0.5 V still misses 80 dB at the hot corners (72.7 dB in hold)
+       after three attempts, recorded in the design notes.
+     - ``bench/opamp_dc.spice`` (opamp_a0, pending at ss_hot and ff_hot)
+   * - DR26
+     - The loop bench loaded hold with the next stage's switch closed,
+       while PHA has opened it before the hold starts.
+     - risks pm_hold once extracted
+     - The hold instance's next-stage switch is open. The hold margin rose
+       by about 2 degrees (71.8 at ff_hot).
+     - loop bench at every corner; the extracted core follows with the
+       stage rows on the extracted layout
+   * - DR27
+     - The benches and the model took the op-amp at a static operating
+       point with vbc unloaded.
+     - risks model_agreement
+     - With vbc regulated the switched deck holds the pair at 215 mV or
+       more at ss_hot in operation. The model's settling from the switched
+       op-amp is not built yet.
+     - pending: model_agreement, with the model bench in the sign-off run
+   * - DR28
+     - The 32 levels stopped at 0.48 V and gave each bank one sign of each
+       pair.
+     - hides residue_error
+     - 16 magnitudes, each with both signs, reach +-0.49 V, cover every
+       code at least four times, and change sign every two conversions
+       (``tools/stage_levels.py``).
+     - stage bench at every corner
+   * - DR29
+     - The booster's own delay chain for its regulation strobe took 13 to
+       16% of a period's time points.
+     - blocks the extracted rows in CI
+     - The strobe comes from taps of kb_phases' guard chain.
+     - CPU time of the stage deck, recorded in the README
+   * - DR30
+     - No regulator answers the 0.73 pC drawn in about 0.4 ns at each hold
+       start.
+     - risks residue_error at ss_hot and ss_cold
+     - About 100 pF of decoupling on vbc. The step is 5.8 to 6.4 mV at
+       every corner. The slow regulator recovers only about 1 mV of it
+       5 ns into hold, which the plan's 2 mV did not allow. The step is
+       common to both sides, and the deck's residue errors stay within
+       0.71 mV.
+     - switched deck (vbc_dip, vbc_5ns_mv printed) at every corner
+   * - DR31
+     - VCMI of 0.55 to 0.60 V left the pair under 0.2 V at ss_hot, and the
+       extra pair ran at several times the main pair's density.
+     - risks residue_error at ss_hot
+     - VCMI 0.50 V and an extra pair of 176 um. The tails keep 186 mV
+       (main) and 162 mV (extra path) at ss_cold.
+     - ``bench/opamp_dc.spice`` (tail and pair Vds printed)
+   * - DR32
+     - Merging separate instances in an extracted netlist merges their
+       mismatch draws.
+     - risks gain_match
+     - Not built yet: the stage's rows still simulate the schematics.
+     - pending: extracted_runs, with the instance count printed by the
+       mismatch bench
+   * - DR33
+     - The stage bench read the residue across the next stage's
+       capacitors after its bottom-plate switch had added its own charge.
+     - makes residue_error too harsh
+     - The residue is the output when the next stage's top plates open.
+       The value across the capacitors is printed as held_gain_pct.
+     - stage bench at every corner, tests of both readings
+   * - DR34
+     - The stage bench did not print the boosted rail's highest value.
+     - hides the oxide rating
+     - vbst_max over the whole run, held by the row boost_max.
+     - stage bench at every corner (boost_max)
+   * - DR35
+     - The bank gain difference reached 0.116% at 3 sigma on a second
+       draw, because unfinished settling spread each bank's gain.
+     - blocks gain_match on another draw
+     - The output's movement over the last 5 ns of amplify is printed by
+       the stage and mismatch posts (amp_drift_mv), with each bank's gain.
+       It is at most 0.59 mV in the mismatch samples. gain_match is not
+       met on the new op-amp (+0.86% and -0.56%): one conversion of bank X
+       carries extra residue in ten samples, see the design notes.
+     - pending: mismatch bench at tt (gain_match, offset_match)

@@ -21,6 +21,11 @@ SUPPLY_SPINE = 4.0
 RAIL = 4.0         # height of a row's tap rail, metal1 and metal2
 CUT = 0.26         # via1 and via2 areas
 ORIGIN = 1000.0    # the generators draw at (0, 0), which must stay empty
+ROW_SPAN = 300.0   # longest transistor in one piece
+LYING = 40.0       # longest resistor drawn upright
+
+# The cascode gates are charged from vbc at every hold start, so vbc runs on tracks as wide as a supply's.
+HEAVY = ("vbc",)
 
 # MOS FOOTPRINT, FROM THE RAIL'S TOP EDGE
 STRAP_A = (0.5, 0.88)
@@ -83,29 +88,38 @@ def element(name, words, nets):
 
 
 def read_devices(netlist, top):
-    cells = subcircuits(netlist)
-    kit = subcircuits(STDCELLS)
+    cells = {**subcircuits(STDCELLS), **subcircuits(netlist)}
     ports, lines = cells[top]
-    devices = []
-    for words in lines:
-        name = words[0]
-        if name[0] in "xX" and words[-1] in kit:
-            inner_ports, inner = kit[words[-1]]
-            outer = dict(zip(inner_ports, words[1:-1]))
-            for sub in inner:
-                def nets(n, outer=outer, name=name):
-                    return outer.get(n, f"{name}_{n}")
-                devices.append(element(f"{name}_{sub[0]}", sub[1:], nets))
-        else:
-            devices.append(element(name, words[1:], lambda n: n))
+    devices = flatten(lines, cells, lambda n: n, "")
     return ports, [unit for device in devices for unit in split(device)]
 
 
+def flatten(lines, cells, nets, prefix):
+    """Devices of a subcircuit with child cells opened in place: x1 with its net a becomes x1_a."""
+    devices = []
+    for words in lines:
+        name = prefix + words[0]
+        if name[0] in "xX" and words[-1] in cells:
+            inner_ports, inner = cells[words[-1]]
+            outer = dict(zip(inner_ports, (nets(n) for n in words[1:-1])))
+            devices += flatten(inner, cells, lambda n, outer=outer, name=name: outer.get(n, f"{name}_{n}"), f"{name}_")
+        else:
+            devices.append(element(name, words[1:], nets))
+    return devices
+
+
 def split(device):
-    """TopMetal1 wider than 30 um needs slots (Slt.c), so a larger MIM becomes four equal ones in parallel."""
-    if device.kind != "cap" or max(device.w, device.l) <= 30:
-        return [device]
-    return [Device(f"{device.name}_{k}", "cap", device.nets, q(device.w / 2), q(device.l / 2)) for k in range(1, 5)]
+    """TopMetal1 wider than 30 um needs slots (Slt.c), so a larger MIM becomes four equal ones in parallel.
+    A transistor longer than a row is drawn as two parallel halves with the schematic's fingers."""
+    if device.kind == "cap" and max(device.w, device.l) > 30:
+        return [Device(f"{device.name}_{k}", "cap", device.nets, q(device.w / 2), q(device.l / 2))
+                for k in range(1, 5)]
+    if device.kind in ("nmos", "pmos") and device.ng * (device.l + 0.38) > ROW_SPAN:
+        each = device.w / device.ng
+        halves = (device.ng - device.ng // 2, device.ng // 2)
+        return [Device(f"{device.name}_{k}", device.kind, device.nets, q(each * ng), device.l, ng)
+                for k, ng in enumerate(halves, 1)]
+    return [device]
 
 
 # GEOMETRY
@@ -129,7 +143,7 @@ class Drawing:
     def square(self, layer, x, y, half):
         self.paint(layer, x - half, y - half, x + half, y + half)
 
-    def generate(self, generator, defaults, params, x, y, reach=40):
+    def generate(self, generator, defaults, params, x, y, reach=40, turn=False):
         # A generator draws at the origin and may leave layers locked, which makes "select area" fail.
         text = " ".join(f"{key} {value}" for key, value in params.items())
         self.lines += ["box values 0 0 0 0",
@@ -137,6 +151,7 @@ class Drawing:
                        "tech revert",
                        f"box values -{reach}um -{reach}um {reach}um {reach}um",
                        "select area",
+                       *(["clockwise 90 -origin"] if turn else []),
                        f"move e {q(x)}um",
                        f"move n {q(y)}um",
                        "select clear"]
@@ -181,6 +196,9 @@ def mos(draw, device, left, base, rail, target):
     d, g, s = device.nets
     even, odd = (s, d) if s == rail and nf % 2 == 0 else (d, s)
     drops = [(net, role) for net, role in ((even, "even"), (odd, "odd")) if net != rail] + [(g, "gate")]
+    if d == s == rail != g:
+        # A decoupling transistor's gate bar is tapped every 20 um, so the far fingers reach the channel quickly.
+        drops = [(g, "gate")] * max(1, round(span / 20))
     width = q(max(span + 2 * MARGIN, len(drops) * 0.8 + 0.6))
     center = q(left + width / 2)
     diff_left = center - span / 2
@@ -189,7 +207,7 @@ def mos(draw, device, left, base, rail, target):
     draw.generate(f"{generator}_draw", f"{generator}_defaults",
                   {"w": wf, "l": device.l, "nf": nf, "guard": 0, "topc": 1, "botc": 0, "conn_gates": 1,
                    "viasrc": 0, "viadrn": 0, "viagate": 0, "full_metal": 0, "doports": 0},
-                  center, base + DIFF_BOTTOM + wf / 2 + 0.095)
+                  center, base + DIFF_BOTTOM + wf / 2 + 0.095, reach=q(max(40, span / 2 + 5)))
 
     # SOURCE AND DRAIN STRIPS
     inner_left, inner_right = left + 0.3, left + width - 0.3
@@ -264,6 +282,19 @@ def stack(draw, x, y):
 
 def res(draw, device, left, base):
     w, length = device.w, device.l
+    a, b = device.nets
+    if length > LYING:
+        # A long resistor is turned to lie along its row, which keeps the band as low as its capacitors.
+        width = q(length + 3.0)
+        cx, cy = q(left + width / 2), q(base + 1.2)
+        draw.generate("rppd_draw", "rppd_defaults", {"w": w, "l": length, "guard": 0, "doports": 0, "bar": 0},
+                      cx, cy, reach=q(length / 2 + 5), turn=True)
+        draw.hint("EXTBLOCK", cx - length / 2 - 0.61, cy - w / 2 - 0.18, cx + length / 2 + 0.61, cy + w / 2 + 0.18)
+        xa, xb = q(cx - length / 2 - 1.025), q(cx + length / 2 + 1.025)
+        draw.paint("metal2", xa - 0.19, cy - WIRE / 2, cx - length / 2 - 0.055, cy + WIRE / 2)
+        draw.paint("metal2", cx + length / 2 + 0.055, cy - WIRE / 2, xb + 0.19, cy + WIRE / 2)
+        return Placed(device, width, q(cy + 1.2 - base), [Terminal(a, xa, cy), Terminal(b, xb, cy)])
+
     width = q(w + 3.0)
     cx, cy = q(left + width / 2), q(base + 0.6 + length / 2 + 0.45)
     draw.generate("rppd_draw", "rppd_defaults", {"w": w, "l": length, "guard": 0, "doports": 0, "bar": 0}, cx, cy)
@@ -274,7 +305,6 @@ def res(draw, device, left, base):
     xa, xb = q(left + 0.6), q(left + width - 0.6)
     draw.paint("metal2", xa - 0.19, low[0], cx, low[1])
     draw.paint("metal2", cx, high[0], xb + 0.19, high[1])
-    a, b = device.nets
     return Placed(device, width, q(high[1] + 0.1 - base),
                   [Terminal(a, xa, q(sum(low) / 2)), Terminal(b, xb, q(sum(high) / 2))])
 
@@ -315,7 +345,7 @@ def floorplan(devices):
         Band("nmos", "vss", [
             ["XMTB", "XMTA", "XMSBT", "XMSX", "XMSY", "XMSBE"],
             ["XMNB", "XMNP", "XMFIX", "XMCM", "XMNM", "XMR4", "XMR3", "XMNPC", "XMSVC", "XMSRC", "XMSRB", "XMIB"],
-            ["XMGX1", "XMGX3", "XMGY1", "XMGY3", "XMGE1", "XMGE3", "XMST_vpl", "XMST_vpb", "XMST_vpc", "XMST_r2",
+            ["XMGX3", "XMGY3", "XMGE3", "XMST_vpl", "XMST_vpb", "XMST_vpc", "XMST_r2",
              "XMPDN_nbias", "XMPDN_vcs2", "XMPDN_vnom"],
             ["XMFAP1", "XMFAP2", "XMFAP3", "XMFAP4", "XMFAN1", "XMFAN2", "XMFAN3", "XMFAN4",
              "XMFBP1", "XMFBP2", "XMFBP3", "XMFBP4", "XMFBN1", "XMFBN2", "XMFBN3", "XMFBN4"],
@@ -328,11 +358,14 @@ def floorplan(devices):
         Band("pmos", "vdd", [
             ["DUMMY_P1", "XM2P", "XMPCP", "XMPLP", "XMPD", "XMPLN", "XMPCN", "XM2N", "DUMMY_P2"],
             ["XMPB", "XMPR1", "XMPR2", "XMPR3", "XMPR4", "XMPCR", "XMR1", "XMGX2", "XMGY2", "XMGE2",
-             "XMPDP_vpb", "XMPDP_vpl", "XMPDP_vpc", "x1_XP0", "x2_XP0", "x3_XP0", "x4_XP0"],
+             "XREG_XMP", "XREG_XMX", "XMPDP_vpb", "XMPDP_vpl", "XMPDP_vpc", "x1_XP0", "x2_XP0", "x3_XP0", "x4_XP0"],
         ], target=10.0, gap=4.0, ring=True),
+        Band("nmos", "vss", [["XREG_XMT", "XREG_XMA", "XREG_XMB", "XREG_XMBL"], ["XREG_XMDC_1"]],
+             target=20.0, gap=4.0),
+        Band("nmos", "vss", [["XREG_XMDC_2"]], target=20.0),
         Band("passive", "", [["XRZP", "XCCP", "XCCN", "XRZN"],
                              ["XCSEP", "XCSEN", "XCFAP", "XCFAN", "XCFBP", "XCFBN", "XRG"]], gap=4.0),
-        Band("passive", "", [["XCDBC", "XCDNB", "XCDCS", "XCDPC"], ["XRSV", "XRPC", "XRC1"]], gap=4.0),
+        Band("passive", "", [["XCDBC", "XCDNB", "XCDCS", "XCDPC"], ["XRSV", "XRPC", "XRC1", "XREG_XRL"]], gap=4.0),
     ]
     # The park and power-down group is still changing, so it goes last in its rows with room around it.
     for band in bands:
@@ -436,7 +469,7 @@ def channel(draw, band, spine_x, spans, reach):
     order.sort(key=lambda net: not wide_net(net))
     y, previous = band.top + 1.2, None
     for net in order:
-        width = SUPPLY_TRACK if wide_net(net) else WIRE
+        width = SUPPLY_TRACK if wide_net(net) or net in HEAVY else WIRE
         if previous is not None:
             y += previous / 2 + (0.6 if wide_net(net) or previous > WIRE else SPACE) + width / 2
         band.tracks[net] = (q(y), width)
@@ -602,6 +635,15 @@ def main():
     ports, devices = read_devices(args.netlist, "kb_opamp")
     draw, bands = build(ports, devices)
     text = save_cell(draw, "kb_opamp", Path(args.work), timeout=1800)
+    # A device wider than the selection box of its move would leave a piece behind at the origin.
+    corners, layer = [], ""
+    for line in text.splitlines():
+        if line.startswith("<< "):
+            layer = line.split()[1]
+        elif line.startswith("rect ") and layer != "checkpaint":
+            corners += [int(word) for word in line.split()[1:3]]
+    if min(corners) < (ORIGIN - 100) / GRID:
+        sys.exit("part of a device was left at the origin")
     # Magic's property command scales mask hints wrongly, so they go into the saved file in its own units.
     hints = "".join(f"string MASKHINTS_{layer} {' '.join(map(str, values))}\n" for layer, values in draw.hints.items())
     if "<< properties >>\n" not in text:

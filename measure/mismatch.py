@@ -38,6 +38,7 @@ def measure(conv):
         "offset_diff_mv": 1e3 * (offset_x - offset_y),
         "gain_x": slope_x / conversion.GAIN,
         "gain_y": slope_y / conversion.GAIN,
+        "amp_drift_mv": 1e3 * last["drift"].max(),
     }
 
 

@@ -46,6 +46,9 @@ def measure(data):
         "residue_error_mv": 1e3 * deviation[last].max(),
         "offset_mv": 1e3 * offset / conversion.GAIN,
         "hold_margin_ns": 1e9 * hold_margin(data, conv["time"][last]),
+        "amp_drift_mv": 1e3 * conv["drift"][last].max(),
+        "held_gain_pct": 100 * conversion.held_gain(conv["residue"][last], conv["held"][last]),
+        "vbst_max": column(data, "vbst").max(),
     }
 
     time = column(data, "time")

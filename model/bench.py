@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from measure import conversion
-from measure.wave import MeasureError, at, column, crossings, load
+from measure.wave import MeasureError, column, load
 
 from . import params as parameters
 from . import simulate
@@ -27,7 +27,6 @@ THRESHOLD_CM = ".param vcm=0.6"
 SWEEP = ROOT / "bench/model_sweep.spice"
 SKIPPED = 1            # conversions left out at the start, where the preset state meets the corner
 LEVELS = 7             # conversions compared, one in each code
-SAMPLE_WINDOW = 2e-9   # s about a PHA fall in which the next stage's top plates must open
 
 
 # SIMULATION
@@ -75,20 +74,6 @@ def block_parameters(folder, header, netlist):
 
 
 # TRANSISTOR SWEEP
-def stage_output(data, falls):
-    """The stage's output where the next stage's top plates open, after each fall of PHA."""
-    time = column(data, "time")
-    gate = column(data, "gnext")
-    opens = crossings(time, gate, 0.5 * (gate.max() + gate.min()), rising=False)
-    values = []
-    for fall in falls:
-        after = opens[(opens > fall - SAMPLE_WINDOW) & (opens < fall + SAMPLE_WINDOW)]
-        if len(after) == 0:
-            raise MeasureError(f"the next stage does not sample near the PHA fall at {fall:g} s")
-        values.append(at(time, column(data, "vout"), after[0]))
-    return np.array(values)
-
-
 def sweep(data):
     clock = column(data, "clk")
     ready = column(data, "ready")
@@ -101,7 +86,6 @@ def sweep(data):
     # sequencer's own output was high, so it is checked from 40 ns before the first conversion on.
     if ready[time > conv["time"][0] - 40e-9].min() < half:
         raise MeasureError("READY is low during the sweep, so the stage did not run awake")
-    conv["output"] = stage_output(data, conv["time"])
     return conv
 
 
@@ -112,9 +96,9 @@ def compare(transistor, model):
     used = slice(SKIPPED, None)
     if not np.array_equal(transistor["bank"], model["bank"]):
         raise MeasureError("the model converted in another bank order")
-    difference = transistor["output"][used] - model["residue"][used]
+    difference = transistor["residue"][used] - model["residue"][used]
     offset = difference.mean()
-    held = transistor["residue"][used] - model["residue"][used]
+    held = transistor["held"][used] - model["residue"][used]
     return {
         "residue_rms_mv": 1e3 * np.sqrt(np.mean((difference - offset) ** 2)),
         "residue_max_mv": 1e3 * np.abs(difference - offset).max(),

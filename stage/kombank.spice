@@ -19,7 +19,7 @@ Xpdinv pd run VDDD VSS sg13g2_inv_2
 * kb_phases releases the op-amp's park on the edge that starts the first hold, and raises READY
 * one period later.
 Xphases clki run ready_core bank_core rstx rsty smpx smpy hldx hldy hcsx hcsy prcx prcy ampx ampy tx ty ext lat cm1 cm2 ckp
-+ park ready_pin VDDD VSS kb_phases
++ strobe park ready_pin VDDD VSS kb_phases
 
 * SUB-ADC
 Xladder VRLP VRLN pd t3 t5 t7 t9 t11 t13 VDD VSS kb_ladder
@@ -36,7 +36,7 @@ Xdacdrv op1 op2 op3 op4 op5 op6 on1 on2 on3 on4 on5 on6
 + dpy1 dpy2 dpy3 dny1 dny2 dny3 dzy1 dzy2 dzy3 pha_core VDDD VSS kb_dacdrv
 
 * GATE BOOSTER
-Xboost ckp run rstx hldx prcx smpx dpx1 dpx2 dpx3 dnx1 dnx2 dnx3 dzx1 dzx2 dzx3 rsty hldy prcy smpy
+Xboost ckp strobe run rstx hldx prcx smpx dpx1 dpx2 dpx3 dnx1 dnx2 dnx3 dzx1 dzx2 dzx3 rsty hldy prcy smpy
 + dpy1 dpy2 dpy3 dny1 dny2 dny3 dzy1 dzy2 dzy3 cm1 cm2 hcsx hcsy VRLP rstx_b hldx_b prcx_b smpx_b
 + hldx_n prcx_n dpx1_n dpx2_n dpx3_n dnx1_n dnx2_n dnx3_n dpx1_v dpx2_v dpx3_v dnx1_v dnx2_v dnx3_v
 + dzx1_b dzx2_b dzx3_b rsty_b hldy_b prcy_b smpy_b hldy_n prcy_n dpy1_n dpy2_n dpy3_n dny1_n dny2_n
@@ -55,6 +55,12 @@ Xbanks bcsxp bcsxn bcsyp bcsyn sxp sxn syp syn VOUTP VOUTN VREFP VREFN VCM VCMI 
 + dnx3_v dzx1_b dzx2_b dzx3_b rsty_b hldy_b prcy_b smpy_b hldy_n prcy_n dpy1_n dpy2_n dpy3_n dny1_n
 + dny2_n dny3_n dpy1_v dpy2_v dpy3_v dny1_v dny2_v dny3_v dzy1_b dzy2_b dzy3_b hcsx_b hcsy_b VDD VSS
 + kb_banks
+
+* REFERENCE DECOUPLING
+* 10 pF on each DAC reference pin carries the DAC units' charge at every amplify start, so the
+* bench's 10 ohm and the package do not see the edge.
+XCrefp VREFP VSS cap_cmim w=81.6u l=81.6u
+XCrefn VREFN VSS cap_cmim w=81.6u l=81.6u
 
 * OP-AMP
 Xopamp sxp sxn syp syn VOUTP VOUTN VCM VCMI IBIAS tx ty ext pd park cm1_b cm2_b VDD VSS kb_opamp
@@ -147,6 +153,7 @@ Cw_lat lat VSS 10f
 Cw_cm1 cm1 VSS 10f
 Cw_cm2 cm2 VSS 10f
 Cw_ckp ckp VSS 10f
+Cw_strobe strobe VSS 10f
 Cw_pd pd VSS 10f
 Cw_park park VSS 10f
 Cw_run run VSS 10f

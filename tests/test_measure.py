@@ -1,3 +1,6 @@
+import importlib.util
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -5,6 +8,8 @@ from measure import conversion, mismatch, powerdown, stage
 from measure.wave import MeasureError, crossings, load
 
 import waves
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 LEVELS = np.linspace(-0.47, 0.47, 40)
 
@@ -79,10 +84,85 @@ def test_residue_is_read_after_pha_falls_not_when_it_rises():
     assert figures["residue_error_mv"] == pytest.approx(0, abs=1e-6)
 
 
-def test_residue_is_read_from_the_next_stage_hold_not_the_output():
+def test_residue_is_read_when_the_next_stage_samples_not_after():
     residues, codes = waves.ideal(LEVELS)
     figures = stage.measure(stage_case("kicked.txt", residues, codes, kick=0.010))
     assert figures["residue_error_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_sampled_and_held_residues_known_answer():
+    residues, codes = waves.ideal(LEVELS)
+    conv = conversion.extract(stage_case("held.txt", residues, codes, held_gain=-0.003))
+    assert conv["residue"] == pytest.approx(residues, abs=1e-9)
+    assert conv["held"] == pytest.approx(0.997 * residues, abs=1e-9)
+
+
+def test_residue_follows_the_top_plate_opening():
+    residues, codes = waves.ideal(LEVELS)
+    conv = conversion.extract(stage_case("late_open.txt", residues, codes, open_after=2.0e-9, kick=0.010))
+    assert conv["residue"] == pytest.approx(residues + 0.110, abs=1e-9)
+    assert conv["held"] == pytest.approx(residues, abs=1e-9)
+    assert conv["drift"] == pytest.approx(0.110, abs=1e-9)
+
+
+@pytest.mark.parametrize("gain", [-0.003, 0.003])
+def test_held_gain_known_answer(gain):
+    residues, codes = waves.ideal(LEVELS)
+    figures = stage.measure(stage_case("held_gain.txt", residues, codes, held_gain=gain))
+    assert figures["held_gain_pct"] == pytest.approx(100 * gain, abs=1e-6)
+    assert figures["residue_error_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_held_gain_needs_a_spread_of_residues():
+    with pytest.raises(MeasureError):
+        conversion.held_gain(np.full(32, 0.1), np.full(32, 0.1))
+
+
+def test_drift_known_answer():
+    residues, codes = waves.ideal(LEVELS)
+    steps = np.zeros(len(LEVELS))
+    steps[-7] = 0.004
+    figures = stage.measure(stage_case("drift.txt", residues, codes, late_steps=steps))
+    assert figures["amp_drift_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert figures["residue_error_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(-0.002, 0.005), (0.005, -0.002)])
+def test_drift_takes_the_worst_in_either_order(order):
+    residues, codes = waves.ideal(LEVELS)
+    steps = np.zeros(len(LEVELS))
+    steps[-10], steps[-4] = order
+    steps[2] = 0.020                      # before the judged conversions
+    figures = stage.measure(stage_case("drifts.txt", residues, codes, late_steps=steps))
+    assert figures["amp_drift_mv"] == pytest.approx(5.0, abs=1e-6)
+
+
+def test_drift_ignores_moves_before_its_window():
+    residues, codes = waves.ideal(LEVELS)
+    steps = np.full(len(LEVELS), 0.010)
+    figures = stage.measure(stage_case("early_drift.txt", residues, codes, late_steps=steps, step_before=7e-9))
+    assert figures["amp_drift_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_drift_window_outside_the_record_fails():
+    time = np.arange(0, 20e-9, 0.1e-9)
+    with pytest.raises(MeasureError):
+        conversion.drift(time, np.zeros_like(time), 3e-9)
+
+
+@pytest.mark.parametrize("peaks", [((60e-9, 1.64), (1.5e-6, 1.62)), ((60e-9, 1.62), (1.5e-6, 1.64))])
+def test_boosted_rail_peak_in_either_order(peaks):
+    residues, codes = waves.ideal(LEVELS)
+    figures = stage.measure(stage_case("vbst.txt", residues, codes, boost_peaks=peaks))
+    assert figures["vbst_max"] == pytest.approx(1.64, abs=1e-9)
+
+
+def test_missing_boosted_rail_fails():
+    residues, codes = waves.ideal(LEVELS)
+    data = stage_case("novbst.txt", residues, codes)
+    del data["vbst"]
+    with pytest.raises(MeasureError):
+        stage.measure(data)
 
 
 def test_hold_margin_known_answer():
@@ -107,12 +187,30 @@ def test_hold_margin_negative_when_the_output_moves_first():
     assert figures["hold_margin_ns"] == pytest.approx(-0.7, abs=0.11)
 
 
-def test_missing_switch_gate_fails():
+@pytest.mark.parametrize("name", ["gnext", "vout", "vnext"])
+def test_missing_residue_vector_fails(name):
     residues, codes = waves.ideal(LEVELS)
-    data = stage_case("nogate.txt", residues, codes)
-    del data["gnext"]
+    data = stage_case(f"no_{name}.txt", residues, codes)
+    del data[name]
     with pytest.raises(MeasureError):
         stage.measure(data)
+
+
+def test_stuck_switch_gate_fails():
+    residues, codes = waves.ideal(LEVELS)
+    data = stage_case("stuck_gate.txt", residues, codes)
+    data["gnext"] = np.full_like(data["time"], 1.7)
+    with pytest.raises(MeasureError):
+        conversion.extract(data)
+
+
+def test_switch_that_stays_closed_for_one_conversion_fails():
+    residues, codes = waves.ideal(LEVELS)
+    data = stage_case("closed_once.txt", residues, codes)
+    rise = (4 + 20 + 1) * waves.PERIOD
+    data["gnext"][(data["time"] >= rise) & (data["time"] < rise + 27e-9)] = 1.7
+    with pytest.raises(MeasureError):
+        conversion.extract(data)
 
 
 def test_wrong_code_counts_as_conversion_error():
@@ -169,6 +267,43 @@ def test_too_few_conversions_fail():
         stage.measure(load(waves.write("short.txt", vectors)))
 
 
+def test_stage_post_fails_on_a_garbled_record(tmp_path):
+    (tmp_path / "stage.txt").write_text((waves.CASES.parent / "garbled_stage.txt").read_text())
+    assert stage.main(["stage", str(tmp_path)]) == 1
+
+
+def test_stage_post_fails_without_its_record(tmp_path):
+    assert stage.main(["stage", str(tmp_path)]) == 1
+
+
+# STAGE DECK LEVELS
+def stage_levels():
+    spec = importlib.util.spec_from_file_location("stage_levels", ROOT / "tools/stage_levels.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_stage_deck_holds_the_written_levels():
+    writer = stage_levels()
+    assert writer.sources(writer.levels()) in (ROOT / "bench/stage.spice").read_text()
+
+
+def test_stage_levels_follow_their_rule():
+    levels = np.array(stage_levels().levels())
+    codes = conversion.ideal_code(levels)
+    residues = 4 * levels - 0.5 * codes
+    assert len(levels) == stage.LAST
+    assert np.abs(levels).max() == pytest.approx(0.49)
+    assert np.abs(levels[:, None] - conversion.THRESHOLDS).min() >= 0.015
+    assert all(np.count_nonzero(codes == c) >= 4 for c in range(-3, 4))
+    assert np.array_equal(np.sign(levels), np.where(np.arange(stage.LAST) // 2 % 2 == 0, 1, -1))
+    assert np.abs(residues).max() == pytest.approx(0.46)
+    assert np.abs(np.diff(residues)).max() == pytest.approx(0.92)
+    for bank in (0, 1):
+        assert {-1, 1} <= set(np.sign(residues[bank::2]).tolist())
+
+
 # MISMATCH
 def mismatch_record(name, bank_first="x", offset_x=0.0, gain_x=1.0, count=12, ready_from=0.0, **kw):
     levels = np.array([-0.04, -0.04, 0.04, 0.04] * 3)[:count]
@@ -207,9 +342,19 @@ def test_bank_offset_sign_flips_when_bank_order_is_swapped():
     assert mismatch.measure(swapped)["offset_diff_mv"] == pytest.approx(-3.0, rel=1e-3)
 
 
-def test_mismatch_reads_the_next_stage_hold_not_the_output():
-    figures = mismatch.measure(mismatch_case("x", gain_x=1.002, kick=0.010))
+def test_mismatch_reads_where_the_next_stage_samples():
+    figures = mismatch.measure(mismatch_case("x", gain_x=1.002, kick=0.010, held_gain=-0.003))
     assert figures["gain_diff_pct"] == pytest.approx(0.2 / 1.001, rel=1e-3)
+    assert figures["gain_x"] == pytest.approx(1.002, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0.002, -0.004), (-0.004, 0.002)])
+def test_mismatch_drift_over_the_used_conversions(order):
+    steps = np.zeros(12)
+    steps[8], steps[10] = order
+    steps[3] = 0.030                      # before the used conversions
+    figures = mismatch.measure(mismatch_case("x", late_steps=steps))
+    assert figures["amp_drift_mv"] == pytest.approx(4.0, abs=1e-6)
 
 
 def test_mismatch_levels_in_two_codes_fail():
@@ -236,7 +381,7 @@ def test_mismatch_without_ready_at_the_start_fails():
         mismatch.awake(mismatch_record("mismatch_asleep.txt", ready_from=20e-9))
 
 
-@pytest.mark.parametrize("name", ["ready", "vnext"])
+@pytest.mark.parametrize("name", ["ready", "vnext", "gnext", "vout"])
 def test_mismatch_missing_vector_fails(name):
     data = mismatch_record(f"mismatch_no_{name}.txt")
     del data[name]

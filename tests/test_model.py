@@ -300,17 +300,18 @@ def test_a_deck_that_fails_is_refused(tmp_path):
         bench.run_deck(body, tmp_path / "run", *empty_inputs(tmp_path))
 
 
-def sweep_record(residues, codes, banks):
-    vectors = waves.stage_record(LEVELS, residues, codes, banks, enable_at=0.0)
+def sweep_record(residues, codes, banks, **kw):
+    vectors = waves.stage_record(LEVELS, residues, codes, banks, enable_at=0.0, **kw)
     vectors["ready"] = np.full_like(vectors["time"], waves.VDDD)
     return vectors
 
 
 def test_sweep_reads_the_output_where_the_next_stage_samples():
     residues, codes = waves.ideal(LEVELS)
-    data = load(waves.write("model_sweep.txt", sweep_record(residues, codes, np.arange(len(LEVELS)) % 2 == 0)))
-    transistor = bench.sweep(data)
-    assert transistor["output"] == pytest.approx(residues, abs=1e-9)
+    vectors = sweep_record(residues, codes, np.arange(len(LEVELS)) % 2 == 0, held_gain=-0.003)
+    transistor = bench.sweep(load(waves.write("model_sweep.txt", vectors)))
+    assert transistor["residue"] == pytest.approx(residues, abs=1e-9)
+    assert transistor["held"] == pytest.approx(0.997 * residues, abs=1e-9)
 
 
 def test_sweep_refuses_a_stage_that_is_not_ready():
@@ -325,11 +326,12 @@ def test_comparison_removes_one_common_offset():
     count = 9
     model = {"bank": np.arange(count) % 2 == 0, "code": np.zeros(count, int), "residue": np.linspace(-0.3, 0.3, count)}
     wiggle = 0.2e-3 * (-1.0) ** np.arange(count)
-    transistor = dict(model, output=model["residue"] + 1e-3 + wiggle, residue=model["residue"] + 1e-3 + wiggle)
-    transistor["output"][0] += 0.05           # the first conversion is left out
+    transistor = dict(model, residue=model["residue"] + 1e-3 + wiggle, held=model["residue"] + 2 * wiggle)
+    transistor["residue"][0] += 0.05          # the first conversion is left out
     figures = bench.compare(transistor, model)
     used = wiggle[1:] - wiggle[1:].mean()
     assert figures["residue_rms_mv"] == pytest.approx(1e3 * np.sqrt(np.mean(used ** 2)), rel=1e-6)
+    assert figures["held_rms_mv"] == pytest.approx(2e3 * np.sqrt(np.mean(used ** 2)), rel=1e-6)
     assert figures["common_offset_mv"] == pytest.approx(1.0 + 1e3 * wiggle[1:].mean(), rel=1e-6)
     assert figures["conversions"] == count - 1
 
@@ -337,7 +339,7 @@ def test_comparison_removes_one_common_offset():
 def test_comparison_refuses_another_bank_order():
     count = 9
     model = {"bank": np.arange(count) % 2 == 0, "code": np.zeros(count, int), "residue": np.zeros(count)}
-    transistor = dict(model, bank=~model["bank"], output=np.zeros(count))
+    transistor = dict(model, bank=~model["bank"], held=np.zeros(count))
     with pytest.raises(MeasureError):
         bench.compare(transistor, model)
 

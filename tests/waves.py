@@ -21,12 +21,15 @@ def write(name, vectors):
 
 
 def stage_record(levels, residues, codes, banks, enable_at=100e-9, first_conversion=4, energy_slope=0.0,
-                 pha_rise_value=None, kick=0.0, open_after=0.5e-9, move_after=None):
+                 pha_rise_value=None, kick=0.0, open_after=0.5e-9, move_after=None, held_gain=0.0,
+                 late_steps=None, step_before=3e-9, boost_peaks=()):
     """Conversion k reads levels[k] at clock rise (first_conversion + k) and puts out residues[k] and
     codes[k] while PHA is high, until just after clock rise (first_conversion + k + 1). The next
-    stage holds the residue from then on; kick moves the output, not the hold, after PHA falls. The
-    next stage's switch opens open_after the CLK rise, and the output leaves the residue
-    move_after[k] after the CLK rise that ends conversion k (1.3 ns for all by default)."""
+    stage's top plates open open_after that CLK rise, and the output leaves the residue move_after[k]
+    after it (1.3 ns for all by default), by 0.1 V plus kick. Before step_before ahead of the CLK
+    rise the output sits late_steps[k] below the residue. Across its capacitors the next stage
+    holds the residue times (1 + held_gain). VBST sits at 1.55 V with a 1 ns pulse to each
+    (time, value) of boost_peaks."""
     count = len(levels)
     stop = (first_conversion + count + 2) * PERIOD
     time = np.arange(0, stop, STEP)
@@ -48,6 +51,8 @@ def stage_record(levels, residues, codes, banks, enable_at=100e-9, first_convers
     gate = np.zeros_like(time)
     if move_after is None:
         move_after = np.full(count, 1.3e-9)
+    if late_steps is None:
+        late_steps = np.zeros(count)
     bank = np.zeros_like(time)
     bits = np.zeros((6, len(time)))
     for k in range(count):
@@ -58,9 +63,10 @@ def stage_record(levels, residues, codes, banks, enable_at=100e-9, first_convers
         rise = (first_conversion + k + 1) * PERIOD
         moved = rise + move_after[k]
         vout[(time >= start) & (time < moved)] = residues[k]
+        vout[(time >= start) & (time < rise - step_before)] = residues[k] - late_steps[k]
         vout[(time >= moved) & (time < moved + 2e-9)] = residues[k] + 0.1 + kick
         gate[(time >= start) & (time < rise + open_after)] = 1.7
-        vnext[time >= start] = residues[k]
+        vnext[time >= start] = residues[k] * (1 + held_gain)
         if pha_rise_value is not None:
             vout[(time >= start) & (time < start + 2e-9)] = pha_rise_value
             vnext[(time >= start) & (time < start + 2e-9)] = pha_rise_value
@@ -73,6 +79,10 @@ def stage_record(levels, residues, codes, banks, enable_at=100e-9, first_convers
                "gnext": gate}
     vectors.update({f"d{i}": bits[i] for i in range(6)})
     vectors["energy"] = energy_slope * time
+    vbst = np.full_like(time, 1.55)
+    for when, value in boost_peaks:
+        vbst[(time >= when) & (time < when + 1e-9)] = value
+    vectors["vbst"] = vbst
     return vectors
 
 

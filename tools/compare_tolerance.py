@@ -29,7 +29,7 @@ def main():
         raise SystemExit(f"only {count} conversions in common, {stage.LAST} needed")
 
     lines = [f"# Written by tools/compare_tolerance.py from {args.loose} and {args.tight}.",
-             f"# loose: {args.loose_label}; tight: {args.tight_label}; residues in mV, as the next stage holds them",
+             f"# loose: {args.loose_label}; tight: {args.tight_label}; residues in mV, as measure.conversion reads them",
              "# conversion pha_fall_ns vin_mv code bank residue_loose residue_tight difference"]
     loose, tight = conversions[0], conversions[1]
     for k in range(-stage.LAST, 0):

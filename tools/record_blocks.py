@@ -26,6 +26,7 @@ DECKS = {
     "kb_edges": (["ss_cold", "tt", "ff_hot"], []),
     "kb_ladder": (["ss_cold"], []),
     "kb_opamp_op": (["ss_cold", "ss_hot", "tt", "ff_hot"], []),
+    "kb_opamp_switched": (["ss_cold", "ss_hot", "tt", "ff_hot"], []),
     "kb_opamp_noise": (["ss_hot", "tt", "ff_hot"], []),
     "kb_opamp_offset": (["tt"], list(range(1, 11))),
     "kb_phases": (["ss_cold", "tt", "ff_hot"], []),
@@ -33,17 +34,30 @@ DECKS = {
     "kb_subadc": (["tt"], []),
     "kb_wakeup_syn": (["ff_hot"], []),
 }
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
+# ngspice prints small values with a capital E (6.18E-10)
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
-def run(deck, corner, seed):
+def run(deck, corner, seed, corners_file=None):
     command = [sys.executable, str(ROOT / "tools/runblock.py"), str(ROOT / "bench/blocks" / f"{deck}.spice"),
                "--corner", corner]
+    if corners_file is not None:
+        command += ["--corners-file", str(corners_file)]
     if seed is not None:
         command += ["--seed", str(seed)]
     for cell in CELLS:
         command += ["--include", str(ROOT / "build/xschem" / f"{cell}.spice")]
-    subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    return subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL).returncode
+
+
+def read_figures(log):
+    figures = []
+    if log.is_file():
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                figures.append(match.groups())
+    return figures
 
 
 def jobs(decks):
@@ -54,9 +68,8 @@ def jobs(decks):
                 yield deck, corner, seed
 
 
-def kept_lines(decks):
+def kept_lines(decks, record=ROOT / "runs/blocks.txt"):
     """Lines of the other decks from the record as it stands, so that one deck can be run again alone."""
-    record = ROOT / "runs/blocks.txt"
     if not record.is_file():
         return {}
     kept = {}
@@ -78,13 +91,7 @@ def collect(decks):
             lines += kept.get(deck, [])
             continue
         for _, corner, seed in jobs([deck]):
-            log = run_folder(deck, corner, seed) / "run.log"
-            figures = []
-            if log.is_file():
-                for line in log.read_text(errors="replace").splitlines():
-                    match = FIGURE.match(line.strip())
-                    if match:
-                        figures.append(match.groups())
+            figures = read_figures(run_folder(deck, corner, seed) / "run.log")
             if not figures:
                 missing.append(f"{deck} {corner} {seed if seed is not None else '-'}")
             for name, value in figures:

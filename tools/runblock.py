@@ -12,10 +12,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = MODELS.parent / "osdi"
 STDCELLS = MODELS.parents[2] / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LOCKED_CORNERS = ROOT / "signoff/corners.limits.toml"
 
 
-def corners():
-    data = tomllib.loads((ROOT / "signoff/corners.limits.toml").read_text())
+def corners(path=LOCKED_CORNERS):
+    data = tomllib.loads(pathlib.Path(path).read_text())
     return {c["name"]: c for c in data["corner"]}
 
 
@@ -31,7 +32,7 @@ def header(corner, seed):
     hbt = corner.get("hbt", "typ")
     tail = "_mismatch" if seed is not None else ""
     lines = [
-        f"* {corner['name']}, {corner['vdd']} V, {corner['temp']} C",
+        f"* {corner['name']}, {corner['vdd']} V, {corner['temp']} C, passives {res}, {cap}, {hbt}",
         f".lib {MODELS}/cornerMOSlv.lib mos_{process}{tail}",
         f".lib {MODELS}/cornerMOShv.lib mos_{process}",
         f".lib {MODELS}/cornerRES.lib res_{res}{tail}",
@@ -53,12 +54,17 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corners-file", default=str(LOCKED_CORNERS),
+                        help="corner table (bench/crossed_corners.toml for the crossed corners)")
     parser.add_argument("--seed", type=int)
     parser.add_argument("--out", default=None)
     parser.add_argument("--include", action="append", default=[], help="netlist to include")
     args = parser.parse_args()
 
-    corner = corners()[args.corner]
+    table = corners(args.corners_file)
+    if args.corner not in table:
+        parser.error(f"corner {args.corner} is not in {args.corners_file} ({', '.join(table)})")
+    corner = table[args.corner]
     deck = pathlib.Path(args.deck).resolve()
     out = pathlib.Path(args.out or run_folder(deck.stem, args.corner, args.seed)).resolve()
     if out.exists():

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {ipin.sym} -1200 0 0 0 {name=p1 lab=ckp}
+C {ipin.sym} -1200 20 0 0 {name=p83 lab=strobe}
 C {ipin.sym} -1200 40 0 0 {name=p2 lab=run}
 C {ipin.sym} -1200 80 0 0 {name=p3 lab=rstx}
 C {ipin.sym} -1200 120 0 0 {name=p4 lab=hldx}
@@ -222,7 +223,7 @@ C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=Cb2 model=cap_cmim w=26e-6 l=26e-6
 C {lab_pin.sym} 1200 270 0 0 {name=l169 lab=tapb}
 C {lab_pin.sym} 1200 330 0 0 {name=l170 lab=vss}
 T {CLOCKED COMPARATOR} 600 450 0 0 0.4 0.4 {}
-T {Evaluates while the delayed clock is high. outn falls when VBST is below its target.} 600 490 0 0 0.4 0.4 {}
+T {Evaluates while clkc is high. outn falls when VBST is below its target.} 600 490 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1050 0 0 {name=Mtail l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1020 0 0 {name=l175 lab=tail}
 C {lab_pin.sym} 580 1050 0 0 {name=l176 lab=clkc}
@@ -279,31 +280,14 @@ C {lab_pin.sym} 1520 780 0 0 {name=l215 lab=x2}
 C {lab_pin.sym} 1480 750 0 0 {name=l216 lab=clkc}
 C {lab_pin.sym} 1520 720 0 0 {name=l217 lab=vdd}
 C {lab_pin.sym} 1520 750 0 0 {name=l218 lab=vdd}
-T {COMPARATOR CLOCK AND PUMP ENABLE} 600 1210 0 0 0.4 0.4 {}
-T {The comparator decides after each ckp edge, 3 ns late through seven delay cells, so it sees VBST} 600 1250 0 0 0.4 0.4 {}
-T {after the delivery at that edge. Each decision sets whether the next edge delivers, which halves the ripple.} 600 1290 0 0 0.4 0.4 {}
-T {An RC delay into an inverter gave a slow edge that stopped the stage transient at 'timestep too small'.} 600 1330 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 1400 0 0 {name=xdck1 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 260 1400 0 0 {name=l900 lab=ckp}
-C {lab_pin.sym} 340 1400 0 1 {name=l901 lab=ckd1}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 1480 0 0 {name=xdck2 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 260 1480 0 0 {name=l902 lab=ckd1}
-C {lab_pin.sym} 340 1480 0 1 {name=l903 lab=ckd2}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 1560 0 0 {name=xdck3 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 260 1560 0 0 {name=l904 lab=ckd2}
-C {lab_pin.sym} 340 1560 0 1 {name=l905 lab=ckd3}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 1640 0 0 {name=xdck4 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 260 1640 0 0 {name=l906 lab=ckd3}
-C {lab_pin.sym} 340 1640 0 1 {name=l907 lab=ckd4}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 1720 0 0 {name=xdck5 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 260 1720 0 0 {name=l908 lab=ckd4}
-C {lab_pin.sym} 340 1720 0 1 {name=l909 lab=ckd5}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 1800 0 0 {name=xdck6 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 260 1800 0 0 {name=l910 lab=ckd5}
-C {lab_pin.sym} 340 1800 0 1 {name=l911 lab=ckd6}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 1880 0 0 {name=xdck7 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 260 1880 0 0 {name=l912 lab=ckd6}
-C {lab_pin.sym} 340 1880 0 1 {name=l913 lab=ckr}
+T {PUMP ENABLE} 600 1210 0 0 0.4 0.4 {}
+T {strobe comes from the guard chain of kb_phases and falls before ckp moves at the same CLK edge, so the comparator} 600 1250 0 0 0.4 0.4 {}
+T {sees VBST about 20 ns after the last delivery and switch edge. Each decision sets whether that edge delivers.} 600 1290 0 0 0.4 0.4 {}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 1800 1400 0 0 {name=xi_clkc VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1740 1380 0 0 {name=l9510 lab=strobe}
+C {lab_pin.sym} 1740 1420 0 0 {name=l9511 lab=run}
+C {lab_pin.sym} 1860 1400 0 1 {name=l9512 lab=clkc}
+T {strobe pulses once more at the first CLK fall after run falls, which the clock gate still passes, so run holds the comparator off} 1450 1460 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 850 1400 0 0 {name=xi_run VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 810 1400 0 0 {name=l225 lab=run}
 C {lab_pin.sym} 890 1400 0 0 {name=l226 lab=runn}
@@ -324,24 +308,6 @@ C {sg13g2_stdcells/sg13g2_inv_8.sym} 1100 1800 0 0 {name=xi_d2 VDD=vdd VSS=vss p
 C {lab_pin.sym} 1060 1800 0 0 {name=l242 lab=d1x}
 C {lab_pin.sym} 1140 1800 0 0 {name=l243 lab=d2}
 T {d2 rests high while the pump skips} 1140 1730 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 1960 0 0 {name=xdck8 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 260 1960 0 0 {name=l9501 lab=ckr}
-C {lab_pin.sym} 340 1960 0 1 {name=l9502 lab=ckd8}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 2040 0 0 {name=xdck9 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 260 2040 0 0 {name=l9503 lab=ckd8}
-C {lab_pin.sym} 340 2040 0 1 {name=l9504 lab=ckd9}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 2120 0 0 {name=xdck10 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 260 2120 0 0 {name=l9505 lab=ckd9}
-C {lab_pin.sym} 340 2120 0 1 {name=l9506 lab=ckd10}
-C {sg13g2_stdcells/sg13g2_xor2_1.sym} 1500 1400 0 0 {name=xi_pulse VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1440 1380 0 0 {name=l9507 lab=ckr}
-C {lab_pin.sym} 1440 1420 0 0 {name=l9508 lab=ckd10}
-C {lab_pin.sym} 1560 1400 0 1 {name=l9509 lab=pulse}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 1800 1400 0 0 {name=xi_clkc VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1740 1380 0 0 {name=l9510 lab=pulse}
-C {lab_pin.sym} 1740 1420 0 0 {name=l9511 lab=run}
-C {lab_pin.sym} 1860 1400 0 1 {name=l9512 lab=clkc}
-T {high for three delay cells after each ckp edge} 1450 1460 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1500 1700 0 0 {name=xi_ckpn VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1460 1700 0 0 {name=l9513 lab=ckp}
 C {lab_pin.sym} 1540 1700 0 1 {name=l9514 lab=ckpn}

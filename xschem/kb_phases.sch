@@ -27,10 +27,11 @@ C {opin.sym} -800 570 0 0 {name=p20 lab=lat}
 C {opin.sym} -800 600 0 0 {name=p21 lab=cm1}
 C {opin.sym} -800 630 0 0 {name=p22 lab=cm2}
 C {opin.sym} -800 660 0 0 {name=p23 lab=ckp}
-C {opin.sym} -800 675 0 0 {name=p26 lab=park}
-C {opin.sym} -800 705 0 0 {name=p27 lab=ready_out}
-C {iopin.sym} -800 735 0 0 {name=p24 lab=vddd}
-C {iopin.sym} -800 765 0 0 {name=p25 lab=vss}
+C {opin.sym} -800 690 0 0 {name=p28 lab=strobe}
+C {opin.sym} -800 720 0 0 {name=p26 lab=park}
+C {opin.sym} -800 750 0 0 {name=p27 lab=ready_out}
+C {iopin.sym} -800 780 0 0 {name=p24 lab=vddd}
+C {iopin.sym} -800 810 0 0 {name=p25 lab=vss}
 T {CLOCK AND DIVIDER} 0 -100 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_lgcp_1.sym} -300 0 0 0 {name=x0 VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -390 -10 0 0 {name=l26 lab=clk}
@@ -53,6 +54,13 @@ C {lab_pin.sym} -360 490 0 1 {name=l207 lab=cgd}
 T {PHA falls on the undelayed clock in kb_dacdrv. Every phase here
 moves about 1.6 ns later at tt (1.2 ns at ff_hot), so the back end's
 switch is open before anything in the stage moves the output.} -400 560 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_xor2_1.sym} -400 750 0 0 {name=x86 VDD=vddd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -460 730 0 0 {name=l218 lab=cg}
+C {lab_pin.sym} -460 770 0 0 {name=l219 lab=cg2}
+C {lab_pin.sym} -340 750 0 1 {name=l220 lab=strobe}
+T {Strobe of the booster's comparator, two cells long after each clock edge. It ends before ckp
+and the phases move, so VBST has been quiet since the last delivery and switch edges.
+Its input load delays every phase by about 60 ps.} -440 810 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} 0 0 0 0 {name=x1 VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -40 0 0 0 {name=l29 lab=cgd}
 C {lab_pin.sym} 40 0 0 1 {name=l30 lab=c}

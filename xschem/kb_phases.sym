@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 480 80 480 {}
-L 4 -80 -20 -80 480 {}
-L 4 80 -20 80 480 {}
+L 4 -80 500 80 500 {}
+L 4 -80 -20 -80 500 {}
+L 4 80 -20 80 500 {}
 L 7 -100 0 -80 0 {}
 T {clk} -75 -6 0 0 0.15 0.15 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=clk dir=in}
@@ -81,16 +81,19 @@ L 7 80 380 100 380 {}
 T {ckp} 75 374 0 1 0.15 0.15 {}
 B 5 97.5 377.5 102.5 382.5 {name=ckp dir=out}
 L 7 80 400 100 400 {}
-T {park} 75 394 0 1 0.15 0.15 {}
-B 5 97.5 397.5 102.5 402.5 {name=park dir=out}
+T {strobe} 75 394 0 1 0.15 0.15 {}
+B 5 97.5 397.5 102.5 402.5 {name=strobe dir=out}
 L 7 80 420 100 420 {}
-T {ready_out} 75 414 0 1 0.15 0.15 {}
-B 5 97.5 417.5 102.5 422.5 {name=ready_out dir=out}
+T {park} 75 414 0 1 0.15 0.15 {}
+B 5 97.5 417.5 102.5 422.5 {name=park dir=out}
 L 7 80 440 100 440 {}
-T {vddd} 75 434 0 1 0.15 0.15 {}
-B 5 97.5 437.5 102.5 442.5 {name=vddd dir=inout}
+T {ready_out} 75 434 0 1 0.15 0.15 {}
+B 5 97.5 437.5 102.5 442.5 {name=ready_out dir=out}
 L 7 80 460 100 460 {}
-T {vss} 75 454 0 1 0.15 0.15 {}
-B 5 97.5 457.5 102.5 462.5 {name=vss dir=inout}
+T {vddd} 75 454 0 1 0.15 0.15 {}
+B 5 97.5 457.5 102.5 462.5 {name=vddd dir=inout}
+L 7 80 480 100 480 {}
+T {vss} 75 474 0 1 0.15 0.15 {}
+B 5 97.5 477.5 102.5 482.5 {name=vss dir=inout}
 T {kb_phases} -60 -40 0 0 0.25 0.25 {}
 T {@name} -60 -60 0 0 0.2 0.2 {}

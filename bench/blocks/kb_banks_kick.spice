@@ -1,5 +1,5 @@
 kb_banks sampling kick: input step at the start of sampling, charge left at the sampling instant
-.param vbst_level=1.5 vcmi_level=0.60 vin=0
+.param vbst_level=1.5 vcmi_level=0.50 vin=0
 * Floating CMFB plates of the parked op-amp need rshunt for an operating point.
 .option method=gear rshunt=1e12
 

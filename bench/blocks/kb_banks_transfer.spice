@@ -8,7 +8,7 @@ kb_banks charge transfer with an ideal amplifier
 Vrefp vrefp 0 0.85
 Vrefn vrefn 0 0.35
 Vcm vcm 0 0.6
-Vcmi vcmi 0 0.68
+Vcmi vcmi 0 0.5
 Vbst vbst 0 {vbst_level}
 Vddh vddh 0 {vdd}
 

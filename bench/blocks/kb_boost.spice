@@ -1,9 +1,9 @@
 kb_boost start-up, ripple and driver delays
 .option method=gear reltol=1e-4 rshunt=1e12
 
-* The run starts with UIC, because the operating point of the comparator's clock delay cells
-* fails at ss_cold. VBST and the pump's flying nodes start at VDD, where the park PMOS and the
-* pump's NMOS hold them after a long power-down.
+* The run starts with UIC, because the operating point of the sg13g2 flops fails at ss_cold.
+* VBST and the pump's flying nodes start at VDD, where the park PMOS and the pump's NMOS hold
+* them after a long power-down.
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Vrlp vrlp_s 0 0.85
@@ -46,8 +46,19 @@ Vdzy2 sdzy2 0 PWL(0 0 51n 0 51.1n {vddd} 650.25n {vddd} 650.35n 0 700.6n 0 700.7
 Vdzy3 sdzy3 0 PWL(0 0 51n 0 51.1n {vddd} 650.25n {vddd} 650.35n 0 700.6n 0 700.7n {vddd} 750.25n {vddd} 750.35n 0 800.6n 0 800.7n {vddd} 850.25n {vddd} 850.35n 0 900.6n 0 900.7n {vddd} 950.25n {vddd} 950.35n 0 1000.6n 0 1000.7n {vddd} 1050.25n {vddd} 1050.35n 0)
 Vcm1 scm1 0 PWL(0 0 50.3n 0 50.4n {vddd} 74.7n {vddd} 74.8n 0 100.3n 0 100.4n {vddd} 124.7n {vddd} 124.8n 0 150.3n 0 150.4n {vddd} 174.7n {vddd} 174.8n 0 200.3n 0 200.4n {vddd} 224.7n {vddd} 224.8n 0 250.3n 0 250.4n {vddd} 274.7n {vddd} 274.8n 0 300.3n 0 300.4n {vddd} 324.7n {vddd} 324.8n 0 350.3n 0 350.4n {vddd} 374.7n {vddd} 374.8n 0 400.3n 0 400.4n {vddd} 424.7n {vddd} 424.8n 0 450.3n 0 450.4n {vddd} 474.7n {vddd} 474.8n 0 500.3n 0 500.4n {vddd} 524.7n {vddd} 524.8n 0 550.3n 0 550.4n {vddd} 574.7n {vddd} 574.8n 0 600.3n 0 600.4n {vddd} 624.7n {vddd} 624.8n 0 650.3n 0 650.4n {vddd} 674.7n {vddd} 674.8n 0 700.3n 0 700.4n {vddd} 724.7n {vddd} 724.8n 0 750.3n 0 750.4n {vddd} 774.7n {vddd} 774.8n 0 800.3n 0 800.4n {vddd} 824.7n {vddd} 824.8n 0 850.3n 0 850.4n {vddd} 874.7n {vddd} 874.8n 0 900.3n 0 900.4n {vddd} 924.7n {vddd} 924.8n 0 950.3n 0 950.4n {vddd} 974.7n {vddd} 974.8n 0 1000.3n 0 1000.4n {vddd} 1024.7n {vddd} 1024.8n 0 1050.3n 0 1050.4n {vddd} 1074.7n {vddd} 1074.8n 0)
 Vcm2 scm2 0 PWL(0 0 75.3n 0 75.4n {vddd} 99.7n {vddd} 99.8n 0 125.3n 0 125.4n {vddd} 149.7n {vddd} 149.8n 0 175.3n 0 175.4n {vddd} 199.7n {vddd} 199.8n 0 225.3n 0 225.4n {vddd} 249.7n {vddd} 249.8n 0 275.3n 0 275.4n {vddd} 299.7n {vddd} 299.8n 0 325.3n 0 325.4n {vddd} 349.7n {vddd} 349.8n 0 375.3n 0 375.4n {vddd} 399.7n {vddd} 399.8n 0 425.3n 0 425.4n {vddd} 449.7n {vddd} 449.8n 0 475.3n 0 475.4n {vddd} 499.7n {vddd} 499.8n 0 525.3n 0 525.4n {vddd} 549.7n {vddd} 549.8n 0 575.3n 0 575.4n {vddd} 599.7n {vddd} 599.8n 0 625.3n 0 625.4n {vddd} 649.7n {vddd} 649.8n 0 675.3n 0 675.4n {vddd} 699.7n {vddd} 699.8n 0 725.3n 0 725.4n {vddd} 749.7n {vddd} 749.8n 0 775.3n 0 775.4n {vddd} 799.7n {vddd} 799.8n 0 825.3n 0 825.4n {vddd} 849.7n {vddd} 849.8n 0 875.3n 0 875.4n {vddd} 899.7n {vddd} 899.8n 0 925.3n 0 925.4n {vddd} 949.7n {vddd} 949.8n 0 975.3n 0 975.4n {vddd} 999.7n {vddd} 999.8n 0 1025.3n 0 1025.4n {vddd} 1049.7n {vddd} 1049.8n 0 1075.3n 0 1075.4n {vddd} 1099.7n {vddd} 1099.8n 0)
-Vckp sckp 0 PWL(0 0 50n 0 50.1n {vddd} 75n {vddd} 75.1n 0 100n 0 100.1n {vddd} 125n {vddd} 125.1n 0 150n 0 150.1n {vddd} 175n {vddd} 175.1n 0 200n 0 200.1n {vddd} 225n {vddd} 225.1n 0 250n 0 250.1n {vddd} 275n {vddd} 275.1n 0 300n 0 300.1n {vddd} 325n {vddd} 325.1n 0 350n 0 350.1n {vddd} 375n {vddd} 375.1n 0 400n 0 400.1n {vddd} 425n {vddd} 425.1n 0 450n 0 450.1n {vddd} 475n {vddd} 475.1n 0 500n 0 500.1n {vddd} 525n {vddd} 525.1n 0 550n 0 550.1n {vddd} 575n {vddd} 575.1n 0 600n 0 600.1n {vddd} 625n {vddd} 625.1n 0 650n 0 650.1n {vddd} 675n {vddd} 675.1n 0 700n 0 700.1n {vddd} 725n {vddd} 725.1n 0 750n 0 750.1n {vddd} 775n {vddd} 775.1n 0 800n 0 800.1n {vddd} 825n {vddd} 825.1n 0 850n 0 850.1n {vddd} 875n {vddd} 875.1n 0 900n 0 900.1n {vddd} 925n {vddd} 925.1n 0 950n 0 950.1n {vddd} 975n {vddd} 975.1n 0 1000n 0 1000.1n {vddd} 1025n {vddd} 1025.1n 0 1050n 0 1050.1n {vddd} 1075n {vddd} 1075.1n 0)
 Vrun srun 0 PWL(0 0 50n 0 50.1n {vddd} 1100n {vddd} 1100.1n 0)
+
+* PUMP CLOCK AND STROBE FROM KB_PHASES
+* CLK rises 2 ns ahead of every step of the phase sources, which then move 2.1 to 2.7 ns after
+* CLK as in the stage. kb_phases stays in reset, and its first gated edge is the CLK rise at
+* 98 ns, one period after RUN, as in the stage.
+Vclk sclk 0 pulse(0 {vddd} 48n 100p 100p 24.9n 50n)
+Xbclk clk sclk vddd 0 sg13g2_buf_4
+Xphases clk run 0 ph_bank ph_rstx ph_rsty ph_smpx ph_smpy ph_hldx ph_hldy ph_hcsx ph_hcsy ph_prcx
++ ph_prcy ph_ampx ph_ampy ph_tx ph_ty ph_ext ph_lat ph_cm1 ph_cm2 ckp strobe ph_park ph_ready vddd 0
++ kb_phases
+Clckp ckp 0 10f
+Clstrobe strobe 0 10f
 
 * INPUT BUFFERS AS IN THE PHASE LOGIC
 Xbrstx rstx srstx vddd 0 sg13g2_buf_1
@@ -80,7 +91,6 @@ Xbcm1 cm1 scm1 vddd 0 sg13g2_buf_1
 Xbcm2 cm2 scm2 vddd 0 sg13g2_buf_1
 Xbhcsx hcsx shcsx vddd 0 sg13g2_buf_1
 Xbhcsy hcsy shcsy vddd 0 sg13g2_buf_1
-Xbckp ckp sckp vddd 0 sg13g2_buf_1
 Xbrun run srun vddd 0 sg13g2_buf_1
 
 * BANK SWITCH GATES AND CMFB SWITCHES
@@ -133,7 +143,7 @@ Clcm2 cm2_b 0 20f
 Clhcsx hcsx_b 0 150f
 Clhcsy hcsy_b 0 150f
 
-Xboost ckp run rstx hldx prcx smpx dpx1 dpx2 dpx3 dnx1 dnx2 dnx3 dzx1 dzx2 dzx3 rsty hldy prcy smpy
+Xboost ckp strobe run rstx hldx prcx smpx dpx1 dpx2 dpx3 dnx1 dnx2 dnx3 dzx1 dzx2 dzx3 rsty hldy prcy smpy
 + dpy1 dpy2 dpy3 dny1 dny2 dny3 dzy1 dzy2 dzy3 cm1 cm2 hcsx hcsy vrlp rstx_b hldx_b prcx_b smpx_b
 + hldx_n prcx_n dpx1_n dpx2_n dpx3_n dnx1_n dnx2_n dnx3_n dpx1_v dpx2_v dpx3_v dnx1_v dnx2_v dnx3_v
 + dzx1_b dzx2_b dzx3_b rsty_b hldy_b prcy_b smpy_b hldy_n prcy_n dpy1_n dpy2_n dpy3_n dny1_n dny2_n
@@ -141,7 +151,7 @@ Xboost ckp run rstx hldx prcx smpx dpx1 dpx2 dpx3 dnx1 dnx2 dnx3 dzx1 dzx2 dzx3 
 + vbst vdd 0 kb_boost
 
 .control
-save v(vbst) v(vdd) v(vddd) v(vrlp) i(vdd) v(cm1) v(cm1_b) v(cm2) v(cm2_b) v(dnx1) v(dnx1_n) v(dnx1_v) v(dnx2) v(dnx2_n) v(dnx2_v) v(dnx3) v(dnx3_n) v(dnx3_v) v(dny1) v(dny1_n) v(dny1_v) v(dny2) v(dny2_n) v(dny2_v) v(dny3) v(dny3_n) v(dny3_v) v(dpx1) v(dpx1_n) v(dpx1_v) v(dpx2) v(dpx2_n) v(dpx2_v) v(dpx3) v(dpx3_n) v(dpx3_v) v(dpy1) v(dpy1_n) v(dpy1_v) v(dpy2) v(dpy2_n) v(dpy2_v) v(dpy3) v(dpy3_n) v(dpy3_v) v(dzx1) v(dzx1_b) v(dzx2) v(dzx2_b) v(dzx3) v(dzx3_b) v(dzy1) v(dzy1_b) v(dzy2) v(dzy2_b) v(dzy3) v(dzy3_b) v(hcsx) v(hcsx_b) v(hcsy) v(hcsy_b) v(hldx) v(hldx_b) v(hldx_n) v(hldy) v(hldy_b) v(hldy_n) v(prcx) v(prcx_b) v(prcx_n) v(prcy) v(prcy_b) v(prcy_n) v(rstx) v(rstx_b) v(rsty) v(rsty_b) v(smpx) v(smpx_b) v(smpy) v(smpy_b)
+save v(vbst) v(vdd) v(vddd) v(vrlp) i(vdd) v(ckp) v(strobe) v(xboost.outp) v(xboost.outn) v(xboost.en) v(cm1) v(cm1_b) v(cm2) v(cm2_b) v(dnx1) v(dnx1_n) v(dnx1_v) v(dnx2) v(dnx2_n) v(dnx2_v) v(dnx3) v(dnx3_n) v(dnx3_v) v(dny1) v(dny1_n) v(dny1_v) v(dny2) v(dny2_n) v(dny2_v) v(dny3) v(dny3_n) v(dny3_v) v(dpx1) v(dpx1_n) v(dpx1_v) v(dpx2) v(dpx2_n) v(dpx2_v) v(dpx3) v(dpx3_n) v(dpx3_v) v(dpy1) v(dpy1_n) v(dpy1_v) v(dpy2) v(dpy2_n) v(dpy2_v) v(dpy3) v(dpy3_n) v(dpy3_v) v(dzx1) v(dzx1_b) v(dzx2) v(dzx2_b) v(dzx3) v(dzx3_b) v(dzy1) v(dzy1_b) v(dzy2) v(dzy2_b) v(dzy3) v(dzy3_b) v(hcsx) v(hcsx_b) v(hcsy) v(hcsy_b) v(hldx) v(hldx_b) v(hldx_n) v(hldy) v(hldy_b) v(hldy_n) v(prcx) v(prcx_b) v(prcx_n) v(prcy) v(prcy_b) v(prcy_n) v(rstx) v(rstx_b) v(rsty) v(rsty_b) v(smpx) v(smpx_b) v(smpy) v(smpy_b)
 * 0.1 ns at most: the driver edges are timed from the record
 tran 20p 1.5u 0 0.1n uic
 
@@ -172,6 +182,41 @@ echo "vbst_ripple_mv = $&ripple"
 meas tran irun avg i(vdd) from=0.8u to=1.1u
 let irunua = -1e6*irun
 echo "idd_run_ua = $&irunua"
+
+* DECISION AHEAD OF THE PUMP EDGE
+* The comparator has decided once outp or outn is down, and the edge of ckp that follows takes
+* en into a flop. Every strobe from 500 ns on, while VBST sits near its target.
+let osum = v(xboost.outp) + v(xboost.outn)
+let olvl = 1.5*vddv
+let lead = 1
+let misses = 0
+let tstart = 497e-9
+while tstart < 1.09e-6
+  let tstr = -1
+  let tdec = -1
+  let tck = -1
+  let tnext = tstart + 25e-9
+  meas tran tstr when v(strobe)=$&vh rise=1 from=$&tstart to=$&tnext
+  meas tran tdec when osum=$&olvl fall=1 from=$&tstr to=$&tnext
+  meas tran tck when v(ckp)=$&vh cross=1 from=$&tstr to=$&tnext
+  if tstr < 0
+    let misses = misses + 1
+  end
+  if tdec < tstr
+    let misses = misses + 1
+  end
+  if tck < 0
+    let misses = misses + 1
+  end
+  let lead = min(lead, tck - tdec)
+  let tstart = tnext
+end
+if misses > 0
+  let lead = -1
+end
+let leadns = 1e9*lead
+echo "strobe_misses = $&misses"
+echo "decide_to_ckp_ns = $&leadns"
 
 * DRIVER DELAYS
 * Input at VDDD/2 to output at half its swing: VBST/2 for the boosted drives, VDD/2 for the others.

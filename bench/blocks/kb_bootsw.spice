@@ -5,7 +5,7 @@ kb_bootsw on-resistance and tracking
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Vcm vcm 0 0.6
-Vcmi vcmi 0 0.68
+Vcmi vcmi 0 0.5
 Vbst vbst 0 {vbst_level}
 
 * ON-RESISTANCE, ONE LEVEL PER 100 NS

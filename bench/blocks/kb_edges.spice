@@ -27,7 +27,7 @@ xrdybuf ready rdysrc vddd 0 sg13g2_buf_2
 
 * PHASES AND DAC DECODE
 xphases clki run ready bank rstx rsty smpx smpy hldx hldy hcsx hcsy prcx prcy ampx ampy tx ty ext lat
-+ cm1 cm2 ckp park ready_out vddd 0 kb_phases
++ cm1 cm2 ckp strobe park ready_out vddd 0 kb_phases
 xdacdrv op1 op2 op3 op4 op5 op6 on1 on2 on3 on4 on5 on6 ampx ampy smpx smpy clki
 + dpx1 dpx2 dpx3 dnx1 dnx2 dnx3 dzx1 dzx2 dzx3 dpy1 dpy2 dpy3 dny1 dny2 dny3 dzy1 dzy2 dzy3
 + pha_core vddd 0 kb_dacdrv
@@ -128,6 +128,7 @@ clat lat 0 70f
 ccm1 cm1 0 10f
 ccm2 cm2 0 10f
 cckp ckp 0 15f
+cstrobe strobe 0 15f
 cpark park 0 10f
 cop1 op1 0 5f
 cop2 op2 0 5f

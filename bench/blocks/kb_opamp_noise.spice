@@ -1,6 +1,6 @@
 kb_opamp input-referred noise in hold
 
-.param vcmi=0.60 vbst={vdd+0.5}
+.param vcmi=0.50 vbst={vdd+0.5}
 .options sparse
 
 Vdd vdd 0 {vdd}

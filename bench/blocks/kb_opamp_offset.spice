@@ -4,7 +4,7 @@ kb_opamp input-referred offset of paths X and Y
 * solution is the offset of the active path. The same instance is solved four
 * times, so the mismatch draws are shared between the X and Y figures.
 
-.param vcmi=0.60 vbst={vdd+0.5}
+.param vcmi=0.50 vbst={vdd+0.5}
 
 Vdd vdd 0 {vdd}
 Xo sxp sxn syp syn voutp voutn vcm vcmi ibias tx ty ext pd park cm1 cm2 vdd 0 kb_opamp

@@ -2,7 +2,7 @@ kb_opamp operating point, supply current and power-down current
 * Xa runs in amplify with its feedback network; Xp sits in power-down with
 * park asserted. Headroom of the stacked devices is printed for path X.
 
-.param vcmi=0.60 vbst={vdd+0.5}
+.param vcmi=0.50 vbst={vdd+0.5}
 
 * AMPLIFYING INSTANCE
 Vdda vdda 0 {vdd}

@@ -18,7 +18,7 @@ vrdy rdysrc 0 pwl(0 0 211n 0 211.1n {vddd} 461n {vddd} 461.1n 0)
 xrn run runsrc vddd 0 sg13g2_buf_1
 xrd ready rdysrc vddd 0 sg13g2_buf_1
 
-xdut clk run ready bank rstx rsty smpx smpy hldx hldy hcsx hcsy prcx prcy ampx ampy tx ty ext lat cm1 cm2 ckp park ready_out vddd 0 kb_phases
+xdut clk run ready bank rstx rsty smpx smpy hldx hldy hcsx hcsy prcx prcy ampx ampy tx ty ext lat cm1 cm2 ckp strobe park ready_out vddd 0 kb_phases
 
 * LOADS
 * booster driver inputs 5 fF, kb_dacdrv gates 2 fF each, plus wire
@@ -42,12 +42,13 @@ clat lat 0 60f
 ccm1 cm1 0 10f
 ccm2 cm2 0 10f
 cckp ckp 0 10f
+cstrobe strobe 0 10f
 cpark park 0 10f
 
 .option method=gear reltol=1e-4
 .tran 20p 500n 0 0.5n uic
 .save v(vddd) v(clk) v(bank) v(rstx) v(rsty) v(smpx) v(smpy) v(hldx) v(hldy) v(hcsx) v(hcsy) v(prcx) v(prcy)
-+ v(ampx) v(ampy) v(tx) v(ty) v(ext) v(lat) v(cm1) v(cm2) v(ckp) i(vddd)
++ v(ampx) v(ampy) v(tx) v(ty) v(ext) v(lat) v(cm1) v(cm2) v(ckp) v(strobe) i(vddd)
 
 .control
 run
@@ -223,6 +224,32 @@ while pass < 2
   let pass = pass + 1
 end
 
+* BOOSTER STROBE
+* The comparator decides while strobe is high, and the flops take its decision at the ckp
+* edge that follows, at CLK rise and fall.
+let strobe_width = 1
+let strobe_lead = 1
+foreach t0 360e-9 385e-9 410e-9 435e-9
+  let ts_r = -1
+  let ts_f = -1
+  let tck = -1
+  let tend = $t0 + 10e-9
+  meas tran ts_r when v(strobe)=$&half rise=1 from=$t0 to=$&tend
+  meas tran ts_f when v(strobe)=$&half fall=1 from=$t0 to=$&tend
+  meas tran tck when v(ckp)=$&half cross=1 from=$t0 to=$&tend
+  if ts_r < 0
+    let missing = missing + 1
+  end
+  if ts_f < 0
+    let missing = missing + 1
+  end
+  if tck < 0
+    let missing = missing + 1
+  end
+  let strobe_width = min(strobe_width, ts_f - ts_r)
+  let strobe_lead = min(strobe_lead, tck - ts_f)
+end
+
 * a failed measure makes every figure fail
 if missing > 0
   let ns = -1e9
@@ -277,6 +304,10 @@ echo "tail_overlap_max_ns = $&tail_overlap_max_ns"
 echo "clk_to_sample_x_ns = $&clk_to_sample_x_ns"
 echo "clk_to_sample_y_ns = $&clk_to_sample_y_ns"
 echo "sample_skew_ps = $&sample_skew_ps"
+let strobe_width_ns = strobe_width * ns
+let strobe_end_to_ckp_ns = strobe_lead * ns
+echo "strobe_width_ns = $&strobe_width_ns"
+echo "strobe_end_to_ckp_ns = $&strobe_end_to_ckp_ns"
 
 * RESET STATES
 * order: rstx rsty smpx smpy hldx hldy hcsx hcsy prcx prcy ampx ampy tx ty ext lat
@@ -318,7 +349,7 @@ echo "state_errors = $&state_errors"
 
 * clocks in reset and in power-down
 let running = 1
-foreach sig cm1 cm2 ckp
+foreach sig cm1 cm2 ckp strobe
   let hmax = 0
   let hmin = 2
   meas tran hmax max v($sig) from=130n to=250n
@@ -338,6 +369,12 @@ foreach sig cm1 cm2 ckp lat
   if pdmax > half
     let stopped = 0
   end
+end
+* strobe follows the clock gate, which passes the CLK fall at 485 ns after RUN falls
+let pdmax = 2
+meas tran pdmax max v(strobe) from=490n to=500n
+if pdmax > half
+  let stopped = 0
 end
 echo "pd_clocks_stopped = $&stopped"
 

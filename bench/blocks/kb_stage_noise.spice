@@ -1,7 +1,7 @@
 kombank input-referred noise in hold and amplify, an estimate from .noise
 
 * Both configurations of the loop bench, each switch gate held at its level in that phase.
-.param vcmi=0.60 vbst=1.55
+.param vcmi=0.50 vbst=1.55
 * KLU breaks .noise here.
 .options sparse
 

@@ -37,7 +37,7 @@ rrln vrlns vrln 10
 
 * SUB-ADC
 xphases clk run ready bank rstx rsty smpx smpy hldx hldy hcsx hcsy prcx prcy ampx ampy tx ty ext lat cm1 cm2 ckp
-+ park ready_out vddd 0 kb_phases
++ strobe park ready_out vddd 0 kb_phases
 xladder vrlp vrln pd t3 t5 t7 t9 t11 t13 vdd 0 kb_ladder
 xcomp1 voutp voutn t3 t13 lat pd op1 on1 q1 vdd 0 kb_comp
 xcomp2 voutp voutn t5 t11 lat pd op2 on2 q2 vdd 0 kb_comp

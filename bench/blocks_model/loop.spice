@@ -2,7 +2,7 @@ kb_opamp loop gain and crossover in hold and amplify, for the stage model
 
 * The networks are those of the first cut of the loop bench, with rppd for the switches and without
 * its common-mode break.
-.param vcmi=0.60 vbst=1.55
+.param vcmi=0.50 vbst=1.55
 * With the CMFB plates floating at DC the operating point failed at ss_hot; rshunt gives them a path.
 .option rshunt=1e12
 

@@ -8,7 +8,7 @@ kb_banks unit capacitors seen from the summing nodes, for the stage model
 Vrefp vrefp 0 dc 0.85 ac 0
 Vrefn vrefn 0 dc 0.35 ac 0
 Vcm vcm 0 dc 0.6 ac 0
-Vcmi vcmi 0 dc 0.6
+Vcmi vcmi 0 dc 0.5
 Voutp voutp 0 dc 0.6 ac 0
 Voutn voutn 0 dc 0.6 ac 0
 Vbxp bcsxp 0 dc 0.6 ac 0

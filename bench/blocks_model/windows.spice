@@ -19,7 +19,7 @@ vrdy rdysrc 0 pwl(0 0 111n 0 111.1n {vddd})
 xrn run runsrc vddd 0 sg13g2_buf_1
 xrd ready rdysrc vddd 0 sg13g2_buf_1
 
-xdut clk run ready bank rstx rsty smpx smpy hldx hldy hcsx hcsy prcx prcy ampx ampy tx ty ext lat cm1 cm2 ckp park ready_out vddd 0 kb_phases
+xdut clk run ready bank rstx rsty smpx smpy hldx hldy hcsx hcsy prcx prcy ampx ampy tx ty ext lat cm1 cm2 ckp strobe park ready_out vddd 0 kb_phases
 
 * LOADS
 * booster driver inputs 5 fF, kb_dacdrv gates 2 fF each, plus wire

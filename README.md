@@ -21,7 +21,7 @@ The circuit runs from 1.14 to 1.26 V over -40 to 85 C on sg13_lv devices. Refere
 | VOUTP, VOUTN | out | hold and residue output |
 | VREFP, VREFN | in | 0.85 V and 0.35 V, DAC charge only |
 | VRLP, VRLN | in | the same voltages for the threshold ladder |
-| VCM, VCMI | in | 0.6 V output and bottom-plate common mode, and 0.6 V summing-node reset and op-amp input common mode |
+| VCM, VCMI | in | 0.6 V output and bottom-plate common mode, and 0.5 V summing-node reset and op-amp input common mode |
 | IBIAS | in | 20 µA at 27 C, PTAT, sunk by the macro and opened in power-down |
 | CLK | in | 20 MHz, 50% duty |
 | EN | in | enable, asynchronous; low is power-down |
@@ -32,32 +32,37 @@ The circuit runs from 1.14 to 1.26 V over -40 to 85 C on sg13_lv devices. Refere
 
 ## Results
 
-Every figure below comes from the schematic (the xschem leaf cells with estimated wire loads, inside the hand-written stage netlist), except the rows of the drawn op-amp and banks, which come from their extracted layouts with the other block as its schematic. The stage, loop, mismatch, power-down, sequencer and flow figures come from the clean-clone sign-off run of this landing (20 December 2026), recorded in `runs/signoff/` by `tools/record_signoff.py`. A block deck names its file in `bench/blocks/` and its record in `runs/blocks.txt`.
+The figures below come from the schematic (the xschem leaf cells with estimated wire loads, inside the hand-written stage netlist), except the rows of the drawn op-amp and banks, which come from their extracted layouts with the other block as its schematic. The stage figures come from stage decks run alone with `tools/runblock.py` on the final netlists of this landing (21 December 2026); the tt, ss_hot and ff_hot decks ran before the 10 pF reference decoupling was added, the ss_cold deck after it. The op-amp's own decks are recorded in `runs/blocks.txt` and the crossed corners in `runs/crossed.txt`. The clean-clone sign-off run of this landing is recorded in `runs/signoff/`, and its time is below.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_tt | 0 levels wrong at tt | 0 | sign-off, stage deck at tt |
-| function | 0 levels wrong, every corner | 0 at tt and ff_hot, 1 at ss_cold, 5 at ss_hot (unmet) | sign-off, stage deck |
-| residue_error | 1.5 mV after a common offset | 1.28 mV at tt, 1.91 at ff_hot, 4.76 at ss_cold, 6.48 at ss_hot (unmet) | sign-off, stage deck |
-| wake_time | 2 us | 0.79 us at tt; not measured at the other corners (unmet) | sign-off, stage deck |
-| active_power | 5 mW at tt | 3.24 mW (4.31 mW at ff_hot, no limit there) | sign-off, stage deck |
-| hold margin (printed, no row) | about 1 ns | 1.75 ns at tt, 1.55 at ff_hot, 1.97 at ss_hot, 2.00 at ss_cold | sign-off, stage deck |
-| pm_hold | at least 60 deg | 62.6 deg worst (ff_hot), with the loops closed through kb_banks | sign-off, loop bench |
-| pm_amplify | at least 60 deg | 86.6 deg worst (ff_hot) | sign-off, loop bench |
-| pm_common_mode | at least 45 deg | 55.2 deg worst (ff_hot) | sign-off, loop bench |
-| opamp_pm_hold (own row, extracted op-amp) | at least 60 deg | 63.3 deg worst; DRC clean, LVS match | `signoff/kb_opamp.toml` |
-| banks_pm_hold (own row, extracted banks) | at least 60 deg | 62.2 deg worst (ff_hot); DRC clean, LVS match, layout fault caught | `signoff/kb_banks.toml` |
-| gain_match | 0.1% (mean and 3 sigma, 30 samples) | +0.079% and -0.070% (mean and 3 sigma), all 30 samples | sign-off, mismatch bench at tt |
-| offset_match | 4 mV (mean and 3 sigma, 30 samples) | +2.05 and -1.74 mV, all 30 samples | sign-off, mismatch bench at tt |
-| powerdown_current | 5 uA at ff_hot | 3.89 uA | sign-off, power-down bench |
-| sequencer_cosim (own row) | 0 cycles | 0 at every corner | sign-off, wake-up bench |
-| sequencer_bench | 0 failures | 0 | sign-off, sequencer bench in Icarus |
-| flow rows | slack at least 0, derate at least 5% | setup 24.15 and 24.58 ns, hold 0.289 and 0.122 ns (slow, fast), 5% derate, 0 routing violations | sign-off, flow bench |
+| function_tt | 0 levels wrong at tt | 0 | stage deck at tt |
+| function | 0 levels wrong, every corner | 0 at every corner | stage deck |
+| residue_error | 1.5 mV after a common offset | 0.49 mV at tt, 0.74 at ss_hot, 0.73 at ff_hot, 0.64 at ss_cold | stage deck |
+| wake_time | 2 us | 0.79 us at tt and ss_hot, 0.74 at ff_hot, 0.79 at ss_cold | stage deck |
+| active_power | 5 mW at tt | 4.20 mW (5.62 mW at ff_hot, no limit there) | stage deck |
+| boost_max (own row) | 1.65 V | 1.603 V at tt, 1.607 at ss_hot, 1.628 at ff_hot, 1.610 at ss_cold | stage deck |
+| hold margin (printed, no row) | about 1 ns | 1.75 ns at tt, 2.10 at ss_cold, 2.38 at ss_hot, 1.65 at ff_hot | stage deck |
+| pm_hold | at least 60 deg | 65.2 deg worst (ff_hot), the next stage's switch open in hold | loop bench |
+| pm_amplify | at least 60 deg | 85.6 deg worst (ff_hot) | loop bench |
+| pm_common_mode | at least 45 deg | 57.5 deg worst (ff_hot) | loop bench |
+| opamp_a0 (own row) | at least 80 dB over +-0.5 V | 72.7 dB at ss_hot and ff_hot, 81.1 at ss_cold (unmet) | `bench/opamp_dc.spice` |
+| vbcreg_pm_low, vbcreg_pm_high (own rows) | at least 60 deg | 86.0 and 81.2 deg worst (ss_cold) | `bench/vbcreg.spice` |
+| vbcreg_startup (own row) | 450 ns | 275 to 329 ns | `bench/vbcreg.spice` |
+| vbc_dip, pair_headroom (own rows) | 10 mV, at least 200 mV | 5.8 to 6.4 mV; 214 mV at ss_hot | switched op-amp deck |
+| opamp_pm_hold (own row, extracted op-amp) | at least 60 deg | 65.7 deg at ff_hot; DRC clean, LVS match | `signoff/kb_opamp.toml` |
+| banks_pm_hold (own row, extracted banks) | at least 60 deg | see the sign-off record | `signoff/kb_banks.toml` |
+| gain_match | 0.1% (mean and 3 sigma, 30 samples) | +0.86% and -0.56% (mean and 3 sigma) over 29 samples, one without an operating point (unmet) | mismatch bench at tt |
+| offset_match | 4 mV (mean and 3 sigma, 30 samples) | +2.98 and -4.80 mV over the same 29 samples (unmet) | mismatch bench at tt |
+| powerdown_current | 5 uA at ff_hot | 4.31 uA (VDD 2.15, VDDD 1.10, VCMI 1.02) | power-down deck at ff_hot |
+| sequencer_cosim (own row) | 0 cycles | 0 at every corner | wake-up bench |
+| sequencer_bench | 0 failures | 0 | sequencer bench in Icarus |
+| flow rows | slack at least 0, derate at least 5% | setup 24.15 and 24.58 ns, hold 0.289 and 0.122 ns (slow, fast), 5% derate, 0 routing violations | flow bench |
 | model_agreement | 0.5 mV rms | the model bench is not in the sign-off run yet (unmet) | none |
-| sndr, sfdr (stretch) | 58 dB, 64 dBc | 60.5 dB and 70.8 dBc worst (sample 8) | sign-off, mismatch bench, model with each sample's bank figures |
-| noise (estimate, no row) | about 80 uV in the plan | 86.8 uV rms input-referred at tt, 92.2 at ss_hot | `kb_stage_noise` block deck, `.noise` |
+| sndr, sfdr (stretch) | 58 dB, 64 dBc | 47.6 dB and 47.8 dBc worst, from the samples with the gain error | mismatch bench, model with each sample's bank figures |
+| noise (estimate, no row) | about 80 uV in the plan | 91.7 uV rms input-referred at tt, 96.9 at ss_hot | `kb_stage_noise` block deck, `.noise` |
 
-The stage converts at tt and ff_hot. At ss_cold and ss_hot, and at ff_hot by its residue error, the amplify output is still moving when the back end samples it: fitted over the end of each amplify in the sign-off records, its settling time constant is 2.7 ns at tt, 3.3 at ss_cold, 4.15 at ss_hot and 2.3 at ff_hot, and the test line alternates the residue's sign with the bank, which made it look like a bank-alternating error. The cascode gates of the op-amp's paths are switched at every bank change and draw more charge from their bias than it supplies. A first attempt at a fix (gates kept on their bias, 1.5 times the amplify current) settled in 2.5 ns at ss_hot but overshot at each hold start and converted worse, so it did not land (see `doc/design_notes.rst`). Every row that is not met stands in `signoff/pending` with its figure. `doc/datasheet.rst` gives the figures by corner.
+The op-amp now settles at every corner. Its cascode bias vbc comes from a regulator (kb_vbcreg) with about 100 pF of decoupling, so the switched cascode gates no longer pull it down, and VCMI is 0.50 V, which gives the input pair 0.21 V of Vds at ss_hot in operation. The second stage carries 1.5 times its former current, so the hold slews out of a full-scale residue of the other sign at ss_cold, and a smaller Miller capacitor with a smaller nulling resistor removes a slow pole-zero pair from amplify. The op-amp's DC gain stays under 80 dB over the swing at the hot corners after three attempts; the residue error above includes it. The bank matching is worse than in the previous landing (+0.079% and -0.070% then): in ten of the mismatch samples one conversion of bank X carries up to 3.1 mV of extra residue, and the bench's settled-state preset still comes from the previous op-amp, which is the first suspect. `doc/design_notes.rst` gives each failure on the way, and every row that is not met stands in `signoff/pending` with its figure.
 
 The residue transfer and its error after the common offset at tt, made by `tools/plot_stage.py` from the tt stage record:
 
@@ -65,7 +70,7 @@ The residue transfer and its error after the common offset at tt, made by `tools
 
 ## Sign-off run time
 
-The stage deck takes about 50 CPU-minutes at each corner with a 0.5 ns maximum step and sets the floor of the run, and the 30 mismatch samples take about 7 CPU-minutes each. Device evaluation in the logic edges after each CLK edge takes about 90% of that time (see the design notes). The clean-clone CI run of this landing (`.ci/run`, empty HOME, 20 December 2026) took 3348 s, about 56 minutes, on the eight cores of this machine with nothing else running, and ended SIGNOFF OPEN for `kombank` and SIGNOFF PASS for `kb_opamp` and `kb_banks`. The previous landing's run took 4181 s with one other simulation beside it. The aim is 45 minutes with no deck over about 25 CPU-minutes, so `ci_time` stays in `signoff/pending`.
+The stage deck sets the floor of the run, with a 0.5 ns maximum step. The booster's regulation comparator is now strobed from kb_phases' own delay chain instead of ten delay cells of its own, which took 31% off the CPU time of the first 700 ns of the stage deck at tt (381 against 549 s, the two netlists run side by side). The previous landing's clean-clone CI run took 3348 s (56 minutes) on eight cores; the aim is 50 minutes, so `ci_time` stays in `signoff/pending` until a clean-clone run of this landing shows it.
 
 ## Building and testing
 
@@ -85,6 +90,8 @@ There are three configurations. `signoff/kombank.toml` (kind models) judges ever
 | `make layout-check` | DRC, LVS and extraction of both drawn blocks outside signoff, into `build/layout/` |
 | `make layout-plots` | the layout pictures in `doc/`, with `$PYTHON_EXE` (Python with the klayout module) |
 | `make blocks DECKS=kb_stage_noise` | the noise estimate of the stage in hold and amplify at tt and ss_hot, recorded in `runs/blocks.txt` |
+| `make blocks DECKS=kb_opamp_switched` | the op-amp switched as in the stage with both banks, at every corner: residue and hold errors, the last 5 ns of amplify, vbc's step and the pair's Vds |
+| `make crossed` | each block's shortest deck at the crossed corners of `bench/crossed_corners.toml` (ss at -40 C with bcs passives, ff at 85 C and 1.14 V, ff at 85 C with wcs passives), recorded in `runs/crossed.txt` |
 
 The files under `signoff/*.limits.toml` are the specification's locked limits and are never edited. `tools/record_signoff.py` copies the figures of the last sign-off run into `runs/signoff/`, and `tools/compare_tolerance.py` writes `runs/tolerance.txt` from two stage records.
 
