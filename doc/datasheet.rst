@@ -68,11 +68,9 @@ which it is judged. "stage" is the stage bench (``bench/stage.spice``, 32
 levels over every code after READY, reaching +-0.49 V), "loop" the ac loop
 bench with its loops closed through kb_banks (``bench/loop.spice``),
 "mismatch" 30 fixed-seed samples at tt from the settled state
-(``bench/mismatch.spice``). The stage figures come from stage decks run
-alone on the netlists of 21 December 2026 (tt, ss_hot and ff_hot before the
-reference decoupling was added, ss_cold after it); the loop figures from
-the loop bench on the same netlists. The rows marked unmet stand in
-``signoff/pending``.
+(``bench/mismatch.spice``). The figures come from the clean-clone sign-off
+run of 21 December 2026, recorded in ``runs/signoff/``. The rows marked
+unmet stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +95,7 @@ the loop bench on the same netlists. The rows marked unmet stand in
      - 0.49 mV
      - 0.64 mV
      - 0.74 mV
-     - 0.73 mV
+     - 0.74 mV
      - stage, schematic
    * - wake_time
      - 2 us
@@ -123,10 +121,17 @@ the loop bench on the same netlists. The rows marked unmet stand in
    * - pm_hold, extracted op-amp
      - 60 deg
      - 68.9 deg
-     - 
+     - 71.9 deg
      - 72.3 deg
      - 65.7 deg
      - ``signoff/kb_opamp.toml``, extracted
+   * - pm_hold, extracted banks
+     - 60 deg
+     - 68.8 deg
+     - 72.5 deg
+     - 73.0 deg
+     - 64.8 deg
+     - ``signoff/kb_banks.toml``, extracted
    * - pm_amplify
      - 60 deg
      - 88.5 deg

@@ -726,6 +726,27 @@ Layout
   11.6 um fingers under the 12 um finger rule, which is the likely cause;
   it was not checked.
 
+Crossed corners
+---------------
+
+- Each block's shortest deck ran once at three crossings that the
+  specification's ranges allow (``make crossed``, ``runs/crossed.txt``,
+  schematic): ss at -40 C and 1.14 V with bcs passives, ff at 85 C and
+  1.14 V with bcs passives, and ff at 85 C and 1.26 V with wcs passives.
+  None of the 36 runs failed or missed its budget. The closest figures:
+  the reset switch at 92.3 ohm at ss with bcs passives (budget 100), the
+  comparator's decision at 0.71 ns (budget 1 ns), the booster's VBST peak
+  at 1.622 V at ff and 1.14 V (rating 1.65 V) and its settling 506 ns
+  after RUN at ss with bcs passives (600 ns of wake-up count), the
+  non-overlap gap at 0.51 ns at ff with wcs passives, and the switched
+  op-amp's residue error at 0.91 mV at ff and 1.14 V. The vbc regulator's
+  offset against vbr reaches -57 mV at ss with bcs passives and +43 mV at
+  ff with wcs passives, and the pair still keeps 241 mV of Vds. No case
+  became a row of its own.
+- The runner first dropped every figure printed with a capital E (such as
+  6.18E-10), so kb_comp's decision times were missing from
+  ``runs/blocks.txt`` at every corner. The pattern now takes both cases.
+
 Sign-off run time
 -----------------
 
@@ -735,6 +756,11 @@ Sign-off run time
   edges ('timestep too small'), and abstol 1e-11 with vntol 1e-5 took 413 s
   of CPU against 380 s for the same sample (seed 1, tt), so neither shortens
   the runs. About two thirds of the stage's 2000 transistors are logic.
+- The clean-clone CI run of 21 December 2026 took 3162 s on eight cores,
+  with block decks of the same session beside it for its first 30 minutes.
+  Its four stage decks ran about 41 minutes each with every core busy,
+  after the booster's regulation strobe moved to kb_phases (31% less CPU
+  time over the first 700 ns at tt).
 - The first sign-off run after the booster rework ran beside the model's
   and the layout's work, about 15 simulations on eight cores, and the four
   stage decks reached the bench's 60-minute limit before they finished. The

@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 from record_blocks import FIGURE  # noqa: E402
 
 RUNS = ROOT / "build/signoff/kombank/spec"
-BENCHES = ["stage", "loop", "mismatch", "powerdown", "wakeup"]
+BENCHES = ["stage", "loop", "mismatch", "powerdown", "wakeup", "opamp_dc", "vbcreg", "switched"]
 
 
 def figures(folder):

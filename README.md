@@ -32,13 +32,13 @@ The circuit runs from 1.14 to 1.26 V over -40 to 85 C on sg13_lv devices. Refere
 
 ## Results
 
-The figures below come from the schematic (the xschem leaf cells with estimated wire loads, inside the hand-written stage netlist), except the rows of the drawn op-amp and banks, which come from their extracted layouts with the other block as its schematic. The stage figures come from stage decks run alone with `tools/runblock.py` on the final netlists of this landing (21 December 2026); the tt, ss_hot and ff_hot decks ran before the 10 pF reference decoupling was added, the ss_cold deck after it. The op-amp's own decks are recorded in `runs/blocks.txt` and the crossed corners in `runs/crossed.txt`. The clean-clone sign-off run of this landing is recorded in `runs/signoff/`, and its time is below.
+The figures below come from the schematic (the xschem leaf cells with estimated wire loads, inside the hand-written stage netlist), except the rows of the drawn op-amp and banks, which come from their extracted layouts with the other block as its schematic. The stage, loop, mismatch, power-down and op-amp bench figures come from the clean-clone sign-off run of this landing (21 December 2026), recorded in `runs/signoff/` by `tools/record_signoff.py`; its time is below. Block decks are recorded in `runs/blocks.txt` and the crossed corners in `runs/crossed.txt`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | function_tt | 0 levels wrong at tt | 0 | stage deck at tt |
 | function | 0 levels wrong, every corner | 0 at every corner | stage deck |
-| residue_error | 1.5 mV after a common offset | 0.49 mV at tt, 0.74 at ss_hot, 0.73 at ff_hot, 0.64 at ss_cold | stage deck |
+| residue_error | 1.5 mV after a common offset | 0.49 mV at tt, 0.64 at ss_cold, 0.74 at ss_hot and ff_hot | stage deck |
 | wake_time | 2 us | 0.79 us at tt and ss_hot, 0.74 at ff_hot, 0.79 at ss_cold | stage deck |
 | active_power | 5 mW at tt | 4.20 mW (5.62 mW at ff_hot, no limit there) | stage deck |
 | boost_max (own row) | 1.65 V | 1.603 V at tt, 1.607 at ss_hot, 1.628 at ff_hot, 1.610 at ss_cold | stage deck |
@@ -50,8 +50,8 @@ The figures below come from the schematic (the xschem leaf cells with estimated 
 | vbcreg_pm_low, vbcreg_pm_high (own rows) | at least 60 deg | 86.0 and 81.2 deg worst (ss_cold) | `bench/vbcreg.spice` |
 | vbcreg_startup (own row) | 450 ns | 275 to 329 ns | `bench/vbcreg.spice` |
 | vbc_dip, pair_headroom (own rows) | 10 mV, at least 200 mV | 5.8 to 6.4 mV; 214 mV at ss_hot | switched op-amp deck |
-| opamp_pm_hold (own row, extracted op-amp) | at least 60 deg | 65.7 deg at ff_hot; DRC clean, LVS match | `signoff/kb_opamp.toml` |
-| banks_pm_hold (own row, extracted banks) | at least 60 deg | see the sign-off record | `signoff/kb_banks.toml` |
+| opamp_pm_hold (own row, extracted op-amp) | at least 60 deg | 65.7 deg worst (ff_hot); DRC clean, LVS match | `signoff/kb_opamp.toml` |
+| banks_pm_hold (own row, extracted banks) | at least 60 deg | 64.8 deg worst (ff_hot); DRC clean, LVS match, layout fault caught | `signoff/kb_banks.toml` |
 | gain_match | 0.1% (mean and 3 sigma, 30 samples) | +0.86% and -0.56% (mean and 3 sigma) over 29 samples, one without an operating point (unmet) | mismatch bench at tt |
 | offset_match | 4 mV (mean and 3 sigma, 30 samples) | +2.98 and -4.80 mV over the same 29 samples (unmet) | mismatch bench at tt |
 | powerdown_current | 5 uA at ff_hot | 4.31 uA (VDD 2.15, VDDD 1.10, VCMI 1.02) | power-down deck at ff_hot |
@@ -70,7 +70,7 @@ The residue transfer and its error after the common offset at tt, made by `tools
 
 ## Sign-off run time
 
-The stage deck sets the floor of the run, with a 0.5 ns maximum step. The booster's regulation comparator is now strobed from kb_phases' own delay chain instead of ten delay cells of its own, which took 31% off the CPU time of the first 700 ns of the stage deck at tt (381 against 549 s, the two netlists run side by side). The previous landing's clean-clone CI run took 3348 s (56 minutes) on eight cores; the aim is 50 minutes, so `ci_time` stays in `signoff/pending` until a clean-clone run of this landing shows it.
+The stage deck sets the floor of the run, with a 0.5 ns maximum step. The booster's regulation comparator is now strobed from kb_phases' own delay chain instead of ten delay cells of its own, which took 31% off the CPU time of the first 700 ns of the stage deck at tt (381 against 549 s, the two netlists run side by side). The clean-clone CI run of this landing (`.ci/run` in a fresh clone of commit 629de90, empty HOME, 21 December 2026) took 3162 s, about 53 minutes, on the eight cores of this machine, with up to eight block decks of this session running beside it for its first 30 minutes, and ended SIGNOFF OPEN for `kombank` and SIGNOFF PASS for `kb_opamp` and `kb_banks`. Its stage decks took about 41 minutes each with every core busy. The previous landing's run took 3348 s. The aim is 50 minutes, so `ci_time` stays in `signoff/pending`.
 
 ## Building and testing
 
