@@ -57,8 +57,9 @@ Xbanks bcsxp bcsxn bcsyp bcsyn sxp sxn syp syn VOUTP VOUTN VREFP VREFN VCM VCMI 
 + kb_banks
 
 * REFERENCE DECOUPLING
-* 10 pF on each DAC reference pin carries the DAC units' charge at every amplify start, so the
-* bench's 10 ohm and the package do not see the edge.
+* 10 pF on each DAC reference pin carries the DAC units' charge at every amplify start. Without it
+* vrefp had a time constant of about 10 ps behind the bench's 10 ohm, and the ss_cold stage run
+* stopped with 'timestep too small' there.
 XCrefp VREFP VSS cap_cmim w=81.6u l=81.6u
 XCrefn VREFN VSS cap_cmim w=81.6u l=81.6u
 

@@ -108,7 +108,6 @@ save v(voutp) v(voutn) v(xop.vbc) v(xop.vbr) v(xop.dxp) v(xop.srcx) v(xop.dyp) v
 run
 let vout = v(voutp) - v(voutn)
 let vbc = v(xop.vbc)
-let ns = 1e-9
 
 * RESIDUES AT THE SAMPLING INSTANTS
 * Four conversions from 450 ns on; each bank sampled its input 48.35 ns before its
