@@ -13,8 +13,22 @@ the gain matching between the two banks.
 Figures come from the schematic (xschem leaf cells with estimated wire loads
 inside the hand-written stage netlist) unless a row says otherwise. The
 op-amp and the capacitor banks are drawn and extracted, and their own rows
-are judged on the extracted netlists; the stage rows still simulate the
-schematics.
+are judged on the extracted netlists; the sign-off run's stage rows simulate
+the schematics.
+
+With the drawn core the stage fails. A stage run with kb_opamp and kb_banks
+extracted from their layouts and every other block as its schematic (the
+stage bench's conditions, 32 levels from -0.495 to +0.495 V; run outside the
+sign-off run and not recorded in ``runs/``) fails residue_error, because the
+residues of the two banks carry different offsets, which no common offset
+removes: 5.83 mV at tt, 7.63 mV at ff_hot and 5.70 mV at ss_hot against
+1.5 mV. The residue then never settles within 1.5 mV, so wake_time fails
+too. At ss_cold and ss_hot the stage also fails function: the output common
+mode at the comparators' decision is higher than with the schematic (0.627
+against 0.607 V at ss_cold, 0.64 against 0.610 V at ss_hot), the
+comparators' thresholds move with it, and the outer thresholds move past
+the 62.5 mV redundancy, so inputs of +0.2395 and -0.2395 V are coded +3 and
+-3 and their residues leave the back end's 0.5 V. These rows stay pending.
 
 Pins
 ----
@@ -33,8 +47,13 @@ VCMI               in     0.5 V, summing-node reset and op-amp input common
 IBIAS              in     20 uA at 27 C, PTAT, sunk by the macro, opened in
                           power-down
 CLK                in     20 MHz, 50% duty
-EN                 in     enable, asynchronous, low is power-down
-READY              out    the wake-up count is done and the residue is valid
+EN                 in     enable, asynchronous, low is power-down; low while
+                          VDD and VDDD come up and until VBST has settled
+                          at VDD (see Power-down and wake-up)
+READY              out    the wake-up count is done; the residue is valid
+                          only if EN rose from that settled state, not if EN
+                          was high during the supply ramp or rose right
+                          after it
 D[5:0]             out    thermometer code of the six comparators
 BANK               out    the bank whose code and residue are out (1 for X)
 PHA                out    the back end's sampling phase
@@ -89,21 +108,24 @@ unmet stand in ``signoff/pending``.
      - 0
      - 0
      - 0
-     - stage, schematic
+     - stage, schematic; fails at ss_cold and ss_hot with the op-amp and
+       banks extracted (pending)
    * - residue_error
      - 1.5 mV
      - 0.49 mV
      - 0.64 mV
      - 0.74 mV
      - 0.74 mV
-     - stage, schematic
+     - stage, schematic; fails with the op-amp and banks extracted, the
+       banks' residues carrying different offsets (pending)
    * - wake_time
      - 2 us
      - 0.79 us
      - 0.79 us
      - 0.79 us
      - 0.74 us
-     - stage, schematic
+     - stage, schematic; fails with the op-amp and banks extracted, the
+       residue never settling within 1.5 mV (pending)
    * - active_power
      - 5 mW at tt
      - 4.20 mW
@@ -201,6 +223,13 @@ The op-amp's DC gain over +-0.5 V of output is 72.7 dB at ss_hot and ff_hot
 and 81.1 dB at ss_cold (``bench/opamp_dc.spice``), under the 80 dB that the
 residue budget assumed. The residue error above includes it.
 
+The kit's model cards rate sg13_lv_nmos and sg13_lv_pmos for 1.6 V
+(VGS_MAX, VGD_MAX and VDS_MAX). The boosted rail VBST, which reaches the
+drivers' gate oxide, exceeds that in the stage run at every corner: its
+highest value is 1.603 V at tt, 1.610 V at ss_cold, 1.607 V at ss_hot and
+1.628 V at ff_hot (stage, schematic, start-up included). The project's own
+row boost_max holds it at 1.65 V.
+
 Noise
 -----
 
@@ -238,6 +267,21 @@ and READY rises one period later, so the first conversion after READY starts
 from a working op-amp. wake_time, from EN to the first conversion after which
 every residue stays within 1.5 mV, is 0.79 us at tt, ss_cold and ss_hot and
 0.74 us at ff_hot.
+
+The wake-up count assumes that VBST starts at VDD, where the park device
+holds it during a power-down, and the wake-up figures start from that state
+(the stage bench presets it there). EN must therefore be low while VDD and
+VDDD come up, and must stay low until VBST has settled at VDD through the
+park device, as after any power-down. EN is the sequencer's only reset. If
+EN is high during the supply ramp or rises right after it, VBST is still
+well below its regulated level when the count ends, and READY can rise
+before the residue is valid; with EN high through the ramp the sequencer can
+also start with READY already set. In stage runs outside the sign-off run
+(not recorded in ``runs/``), with EN raised 130 ns after a 20 ns supply ramp
+at ss_cold and with EN tied high through a 2 us ramp at tt, READY rose while
+VBST was far below its level and the conversions after it were wrong. With
+EN raised 0.7 us after the supplies at ss_cold and the schematic core, every
+conversion after READY was right.
 
 Interface timing
 ----------------
@@ -353,7 +397,8 @@ last change; ``make blocks`` runs every deck again and rewrites the record.
      - VBST in conversion, lowest and highest over ss_cold, tt and ff_hot
      - 1.526 and 1.608 V (1.632 V at the end of start-up, ff_hot)
      - ``kb_boost``
-     - 1.5 to 1.65 V
+     - at least 1.5 V; the kit's model cards rate the sg13_lv gate oxide
+       for 1.6 V, which VBST exceeds
    * - kb_boost
      - settling after RUN
      - 484 ns (ss_cold), 330 ns (tt), 251 ns (ff_hot) to within 10 mV

@@ -240,7 +240,8 @@ kb_boost
   450 ns after RUN at ss_cold (block deck, schematic).
 - DR16: VBST is now regulated against VRLP to 1.55 V (a tap at 0.548 of
   VBST against VRLP), not to 1.4 times VDD, which put 1.82 V across the
-  drivers' gate oxide at ff_hot where the rating is 1.65 V. The DAC units to
+  drivers' gate oxide at ff_hot, where the kit's model cards rate sg13_lv
+  devices for 1.6 V (VGS_MAX, VGD_MAX and VDS_MAX). The DAC units to
   VREFP are PMOS (48 um) and those to VREFN plain NMOS (18 um), both driven
   from VDD-level cells in kb_boost, which took 12 of the 32 boosted drivers
   off the pump. Each switch on the output swing has a 32 um PMOS beside its
@@ -317,6 +318,16 @@ kb_boost
   That is 31% less CPU time and 20% fewer accepted time points. In the same
   runs VBST reached its target less 10 mV 388 and 362 ns after RUN, with a
   peak of 1.625 and 1.600 V.
+- The kit's model cards rate sg13_lv_nmos and sg13_lv_pmos for 1.6 V
+  (VGS_MAX, VGD_MAX and VDS_MAX), and VBST reaches the drivers' gate oxide.
+  In the stage run of the sign-off run of 21 December 2026 (schematic) VBST
+  exceeds it at every corner: 1.603 V at tt, 1.610 V at ss_cold, 1.607 V at
+  ss_hot and 1.628 V at ff_hot. The cause: the rail is regulated to about
+  1.55 V and ripples by 65 to 75 mV in conversion (block deck above), so
+  its peaks and the start-up overshoot pass 1.6 V. Not fixed; the
+  boost_max row keeps its 1.65 V limit. Started from 0 V instead of VDD
+  (runs outside the sign-off run, not recorded in ``runs/``), VBST peaked
+  at 1.659 V at ff_hot and 1.644 V at ff, -40 C and 1.26 V.
 
 kb_comp
 -------
@@ -579,6 +590,37 @@ Stage
   Sample 11 found no operating point once the reference decoupling was in
   (timestep too small at vrefp in the transient operating point), so 29 of
   30 samples have figures.
+- With kb_opamp and kb_banks extracted and every other block as its
+  schematic (stage runs at the stage bench's conditions outside the sign-off
+  run, not recorded in ``runs/``), the stage fails residue_error: 5.83 mV at
+  tt, 7.63 mV at ff_hot and 5.70 mV at ss_hot after one common offset,
+  against 0.37 mV at tt with the schematic core. The two banks' residues
+  carry different offsets (mean errors -2.1 and +3.9 mV at tt), which no
+  common offset removes, so no residue settles within 1.5 mV and wake_time
+  fails too. The cause lies in the drawn core and is not isolated further:
+  the split is there with only the op-amp extracted (about 2.4 mV at tt)
+  and not with the extracted banks around an ideal amplifier (within
+  0.2 mV). Not fixed.
+- At ss_cold and ss_hot the same runs also fail function. The output common
+  mode at the comparators' decision is 0.627 and 0.64 V, against 0.607 and
+  0.610 V with the schematic core, and the comparators' thresholds fall as
+  it rises (comparator 6 at ss_cold trips at 0.299 V at 0.600 V of common
+  mode and at 0.245 V at 0.627 V). Inputs of +0.2395 and -0.2395 V are
+  coded +3 and -3, past the 62.5 mV redundancy, and their residues reach
+  -0.537 and +0.537 V, outside the back end's 0.5 V. Not fixed.
+- The wake-up count assumes that VBST starts at VDD, as the park device
+  leaves it after a power-down, and the stage bench presets it there. From
+  a supply ramp with EN raised 130 ns after it (ss_cold) or tied high
+  through it (tt), VBST is far below its level when READY rises (1.13 V at
+  ss_cold), and conversions after READY are wrong, by up to 0.3 V and 2 V;
+  with EN as its only reset the sequencer can also start with READY set.
+  With EN raised 0.7 us after the supplies and the schematic core, every
+  conversion after READY is right at ss_cold. These stage runs ran outside
+  the sign-off run and are not recorded in ``runs/``; the booster in them
+  is its schematic, and whether the op-amp and banks were schematic or
+  extracted is known only for the last. The circuit is unchanged: the
+  datasheet's Power-down and wake-up section states when EN may rise and
+  that READY can rise before the residue is valid otherwise.
 
 Noise
 -----
@@ -736,13 +778,13 @@ Crossed corners
   None of the 36 runs failed or missed its budget. The closest figures:
   the reset switch at 92.3 ohm at ss with bcs passives (budget 100), the
   comparator's decision at 0.71 ns (budget 1 ns), the booster's VBST peak
-  at 1.622 V at ff and 1.14 V (rating 1.65 V) and its settling 506 ns
-  after RUN at ss with bcs passives (600 ns of wake-up count), the
-  non-overlap gap at 0.51 ns at ff with wcs passives, and the switched
-  op-amp's residue error at 0.91 mV at ff and 1.14 V. The vbc regulator's
-  offset against vbr reaches -57 mV at ss with bcs passives and +43 mV at
-  ff with wcs passives, and the pair still keeps 241 mV of Vds. No case
-  became a row of its own.
+  at 1.622 V at ff and 1.14 V (under boost_max's 1.65 V, above the kit's
+  1.6 V rating) and its settling 506 ns after RUN at ss with bcs passives
+  (600 ns of wake-up count), the non-overlap gap at 0.51 ns at ff with wcs
+  passives, and the switched op-amp's residue error at 0.91 mV at ff and
+  1.14 V. The vbc regulator's offset against vbr reaches -57 mV at ss with
+  bcs passives and +43 mV at ff with wcs passives, and the pair still keeps
+  241 mV of Vds. No case became a row of its own.
 - The runner first dropped every figure printed with a capital E (such as
   6.18E-10), so kb_comp's decision times were missing from
   ``runs/blocks.txt`` at every corner. The pattern now takes both cases.

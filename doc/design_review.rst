@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reading and hand calculation. Each row
 below is a failing case found then, its severity, what the design does about
 it and the run that covers it. A run named as pending in ``signoff/pending``
-has not passed yet.
+has not passed yet. Row S1 was found by stage runs with the drawn core, not
+by the review.
 
 .. list-table::
    :header-rows: 1
@@ -184,13 +185,15 @@ Review of the first cut
        (sequencer_cosim)
    * - DR16
      - kb_boost regulated VBST to 1.4 times VDD, which put 1.82 V across the
-       thin gate oxide of the drivers at ff_hot, against a rating of
-       1.65 V.
+       thin gate oxide of the drivers at ff_hot, against the kit's rating
+       of 1.6 V.
      - blocks release
      - VBST is regulated against VRLP to 1.55 V, and each decision of the
        regulator sets one delivery of the pump. The DAC units to VREFP are
        PMOS and those to VREFN plain NMOS, from VDD-level cells, and each
        switch on the output swing has a PMOS beside its boosted NMOS.
+       VBST still exceeds 1.6 V in the stage bench (schematic): 1.603 V at
+       tt, 1.628 V at ff_hot.
      - block deck kb_boost at ss_cold, tt and ff_hot, kb_banks_ron at
        ss_cold with VBST at 1.5 V (``runs/blocks.txt``)
    * - DR19
@@ -351,3 +354,10 @@ Review of the whole stage with its drawn core
        met on the new op-amp (+0.86% and -0.56%): one conversion of bank X
        carries extra residue in ten samples, see the design notes.
      - pending: mismatch bench at tt (gain_match, offset_match)
+   * - S1
+     - With kb_opamp and kb_banks extracted, the banks' residues carry
+       different offsets, and a higher output common mode moves the outer
+       thresholds at ss_cold and ss_hot.
+     - blocks residue_error, wake_time and function
+     - None yet.
+     - pending: extracted_runs

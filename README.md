@@ -24,8 +24,8 @@ The circuit runs from 1.14 to 1.26 V over -40 to 85 C on sg13_lv devices. Refere
 | VCM, VCMI | in | 0.6 V output and bottom-plate common mode, and 0.5 V summing-node reset and op-amp input common mode |
 | IBIAS | in | 20 µA at 27 C, PTAT, sunk by the macro and opened in power-down |
 | CLK | in | 20 MHz, 50% duty |
-| EN | in | enable, asynchronous; low is power-down |
-| READY | out | the wake-up count is done |
+| EN | in | enable, asynchronous; low is power-down. EN must be low while VDD and VDDD come up and stay low until VBST has settled at VDD through the park device, as after any power-down; the wake-up figures start from that state |
+| READY | out | the wake-up count is done. If EN is high during the supply ramp or rises right after it, READY can rise before the residue is valid |
 | D[5:0] | out | thermometer code of the six comparators, valid while PHA is high |
 | BANK, PHA | out | the bank whose code and residue are out, and the back end's sampling phase |
 | VDD, VDDD, VSS | supply | analog, logic and common ground |
@@ -34,14 +34,16 @@ The circuit runs from 1.14 to 1.26 V over -40 to 85 C on sg13_lv devices. Refere
 
 The figures below come from the schematic (the xschem leaf cells with estimated wire loads, inside the hand-written stage netlist), except the rows of the drawn op-amp and banks, which come from their extracted layouts with the other block as its schematic. The stage, loop, mismatch, power-down and op-amp bench figures come from the clean-clone sign-off run of this landing (21 December 2026), recorded in `runs/signoff/` by `tools/record_signoff.py`; its time is below. Block decks are recorded in `runs/blocks.txt` and the crossed corners in `runs/crossed.txt`.
 
+With the drawn core the stage fails. In stage runs with kb_opamp and kb_banks extracted and every other block as its schematic (the stage bench's conditions, run outside the sign-off run and not recorded in `runs/`), the stage fails residue_error, because the two banks' residues carry different offsets that no common offset removes: 5.83 mV at tt, 7.63 mV at ff_hot and 5.70 mV at ss_hot against 1.5 mV. The residue then never settles within 1.5 mV, so wake_time fails too. At ss_cold and ss_hot it also fails function, because the output common mode at the comparators' decision is higher than with the schematic (0.627 against 0.607 V at ss_cold) and the outer thresholds move past the redundancy. These rows stay pending under `extracted_runs`.
+
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | function_tt | 0 levels wrong at tt | 0 | stage deck at tt |
-| function | 0 levels wrong, every corner | 0 at every corner | stage deck |
-| residue_error | 1.5 mV after a common offset | 0.49 mV at tt, 0.64 at ss_cold, 0.74 at ss_hot and ff_hot | stage deck |
-| wake_time | 2 us | 0.79 us at tt and ss_hot, 0.74 at ff_hot, 0.79 at ss_cold | stage deck |
+| function | 0 levels wrong, every corner | 0 at every corner; fails at ss_cold and ss_hot with the op-amp and banks extracted (above) | stage deck |
+| residue_error | 1.5 mV after a common offset | 0.49 mV at tt, 0.64 at ss_cold, 0.74 at ss_hot and ff_hot; fails with the op-amp and banks extracted (above) | stage deck |
+| wake_time | 2 us | 0.79 us at tt and ss_hot, 0.74 at ff_hot, 0.79 at ss_cold; fails with the op-amp and banks extracted (above) | stage deck |
 | active_power | 5 mW at tt | 4.20 mW (5.62 mW at ff_hot, no limit there) | stage deck |
-| boost_max (own row) | 1.65 V | 1.603 V at tt, 1.607 at ss_hot, 1.628 at ff_hot, 1.610 at ss_cold | stage deck |
+| boost_max (own row) | 1.65 V | 1.603 V at tt, 1.607 at ss_hot, 1.628 at ff_hot, 1.610 at ss_cold, above the 1.6 V at which the kit's model cards rate sg13_lv devices | stage deck |
 | hold margin (printed, no row) | about 1 ns | 1.75 ns at tt, 2.10 at ss_cold, 2.38 at ss_hot, 1.65 at ff_hot | stage deck |
 | pm_hold | at least 60 deg | 65.2 deg worst (ff_hot), the next stage's switch open in hold | loop bench |
 | pm_amplify | at least 60 deg | 85.6 deg worst (ff_hot) | loop bench |
