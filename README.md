@@ -72,7 +72,7 @@ The residue transfer and its error after the common offset at tt, made by `tools
 
 ## Sign-off run time
 
-The stage deck sets the floor of the run, with a 0.5 ns maximum step. The booster's regulation comparator is now strobed from kb_phases' own delay chain instead of ten delay cells of its own, which took 31% off the CPU time of the first 700 ns of the stage deck at tt (381 against 549 s, the two netlists run side by side). The clean-clone CI run of this landing (`.ci/run` in a fresh clone of commit 629de90, empty HOME, 21 December 2026) took 3162 s, about 53 minutes, on the eight cores of this machine, with up to eight block decks of this session running beside it for its first 30 minutes, and ended SIGNOFF OPEN for `kombank` and SIGNOFF PASS for `kb_opamp` and `kb_banks`. Its stage decks took about 41 minutes each with every core busy. The previous landing's run took 3348 s. The aim is 50 minutes, so `ci_time` stays in `signoff/pending`.
+The stage deck sets the floor of the run, with a 0.5 ns maximum step. The booster's regulation comparator is now strobed from kb_phases' own delay chain instead of ten delay cells of its own, which took 31% off the CPU time of the first 700 ns of the stage deck at tt (381 against 549 s, the two netlists run side by side). The clean-clone CI run of this landing (`.ci/run` in a fresh clone of commit 0f4352d, which changes only documents, empty HOME, 21 December 2026) took 3567 s, about 59 minutes, on the eight cores of this machine with nothing else running, and ended SIGNOFF OPEN for `kombank` and SIGNOFF PASS for `kb_opamp` and `kb_banks`; its figures are the same as those of the previous landing's run, which took 3162 s with block decks beside it for its first 30 minutes. Its stage decks took about 41 to 47 minutes each with every core busy. Why the same netlists took 405 s longer was not looked into. The aim is 50 minutes, so `ci_time` stays in `signoff/pending`.
 
 ## Building and testing
 
