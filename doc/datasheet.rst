@@ -109,23 +109,23 @@ unmet stand in ``signoff/pending``.
      - 0
      - 0
      - stage, schematic; fails at ss_cold and ss_hot with the op-amp and
-       banks extracted (pending)
+       banks extracted (see above, pending)
    * - residue_error
      - 1.5 mV
      - 0.49 mV
      - 0.64 mV
      - 0.74 mV
      - 0.74 mV
-     - stage, schematic; fails with the op-amp and banks extracted, the
-       banks' residues carrying different offsets (pending)
+     - stage, schematic; fails with the op-amp and banks extracted (see
+       above, pending)
    * - wake_time
      - 2 us
      - 0.79 us
      - 0.79 us
      - 0.79 us
      - 0.74 us
-     - stage, schematic; fails with the op-amp and banks extracted, the
-       residue never settling within 1.5 mV (pending)
+     - stage, schematic; fails with the op-amp and banks extracted (see
+       above, pending)
    * - active_power
      - 5 mW at tt
      - 4.20 mW

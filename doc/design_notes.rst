@@ -326,8 +326,9 @@ kb_boost
   1.55 V and ripples by 65 to 75 mV in conversion (block deck above), so
   its peaks and the start-up overshoot pass 1.6 V. Not fixed; the
   boost_max row keeps its 1.65 V limit. Started from 0 V instead of VDD
-  (runs outside the sign-off run, not recorded in ``runs/``), VBST peaked
-  at 1.659 V at ff_hot and 1.644 V at ff, -40 C and 1.26 V.
+  (runs with the booster as its schematic, outside the sign-off run, not
+  recorded in ``runs/``), VBST peaked at 1.659 V at ff_hot and 1.644 V at
+  ff, -40 C and 1.26 V.
 
 kb_comp
 -------
