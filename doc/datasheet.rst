@@ -17,18 +17,20 @@ are judged on the extracted netlists; the sign-off run's stage rows simulate
 the schematics.
 
 With the drawn core the stage fails. A stage run with kb_opamp and kb_banks
-extracted from their layouts and every other block as its schematic (the
-stage bench's conditions, 32 levels from -0.495 to +0.495 V; run outside the
-sign-off run and not recorded in ``runs/``) fails residue_error, because the
-residues of the two banks carry different offsets, which no common offset
-removes: 5.83 mV at tt, 7.63 mV at ff_hot and 5.70 mV at ss_hot against
-1.5 mV. The residue then never settles within 1.5 mV, so wake_time fails
-too. At ss_cold and ss_hot the stage also fails function: the output common
-mode at the comparators' decision is higher than with the schematic (0.627
-against 0.607 V at ss_cold, 0.64 against 0.610 V at ss_hot), the
-comparators' thresholds move with it, and the outer thresholds move past
-the 62.5 mV redundancy, so inputs of +0.2395 and -0.2395 V are coded +3 and
--3 and their residues leave the back end's 0.5 V. These rows stay pending.
+extracted from their layouts and every other block as its schematic (the stage
+bench's conditions, 32 levels from -0.495 to +0.495 V; run outside the
+sign-off run and not recorded in ``runs/``) fails residue_error: 5.83 mV at
+tt, 7.63 mV at ff_hot and 5.70 mV at ss_hot against 1.5 mV. The residues of
+the two banks carry different offsets, and beyond that the residue of one
+level varies from one conversion to the next, so the row fails also when a
+separate offset is removed for each bank. The residue then never settles
+within 1.5 mV, so wake_time fails too. At ss_cold and ss_hot the stage also
+fails function: the output common mode at the comparators' decision is higher
+than with the schematic (0.627 against 0.607 V at ss_cold, 0.64 against
+0.610 V at ss_hot), the comparators' thresholds move with it, and the outer
+thresholds move past the 62.5 mV redundancy, so inputs of +0.2395 and
+-0.2395 V are coded +3 and -3 and their residues leave the back end's 0.5 V.
+These rows stay pending.
 
 Pins
 ----

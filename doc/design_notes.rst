@@ -596,12 +596,13 @@ Stage
   run, not recorded in ``runs/``), the stage fails residue_error: 5.83 mV at
   tt, 7.63 mV at ff_hot and 5.70 mV at ss_hot after one common offset,
   against 0.37 mV at tt with the schematic core. The two banks' residues
-  carry different offsets (mean errors -2.1 and +3.9 mV at tt), which no
-  common offset removes, so no residue settles within 1.5 mV and wake_time
-  fails too. The cause lies in the drawn core and is not isolated further:
-  the split is there with only the op-amp extracted (about 2.4 mV at tt)
-  and not with the extracted banks around an ideal amplifier (within
-  0.2 mV). Not fixed.
+  carry different offsets (mean errors -2.1 and +3.9 mV at tt), and beyond
+  that the residue of one level varies from one conversion to the next, so
+  the row fails also when a separate offset is removed for each bank. No
+  residue settles within 1.5 mV, so wake_time fails too. No cause has been
+  isolated: the offset split is there with only the op-amp extracted (about
+  2.4 mV at tt) and not with the extracted banks around an ideal amplifier
+  (within 0.2 mV). Not fixed.
 - At ss_cold and ss_hot the same runs also fail function. The output common
   mode at the comparators' decision is 0.627 and 0.64 V, against 0.607 and
   0.610 V with the schematic core, and the comparators' thresholds fall as

@@ -355,9 +355,10 @@ Review of the whole stage with its drawn core
        carries extra residue in ten samples, see the design notes.
      - pending: mismatch bench at tt (gain_match, offset_match)
    * - S1
-     - With kb_opamp and kb_banks extracted, the banks' residues carry
-       different offsets, and a higher output common mode moves the outer
-       thresholds at ss_cold and ss_hot.
+     - Extracted core: the banks' residues carry different offsets and
+       one level's residue varies between conversions, so per-bank offset
+       removal fails too; higher output common mode moves ss_cold and
+       ss_hot thresholds.
      - blocks residue_error, wake_time and function
      - None yet.
      - pending: extracted_runs

@@ -34,7 +34,7 @@ The circuit runs from 1.14 to 1.26 V over -40 to 85 C on sg13_lv devices. Refere
 
 The figures below come from the schematic (the xschem leaf cells with estimated wire loads, inside the hand-written stage netlist), except the rows of the drawn op-amp and banks, which come from their extracted layouts with the other block as its schematic. The stage, loop, mismatch, power-down and op-amp bench figures come from the clean-clone sign-off run of this landing (21 December 2026), recorded in `runs/signoff/` by `tools/record_signoff.py`; its time is below. Block decks are recorded in `runs/blocks.txt` and the crossed corners in `runs/crossed.txt`.
 
-With the drawn core the stage fails. In stage runs with kb_opamp and kb_banks extracted and every other block as its schematic (the stage bench's conditions, run outside the sign-off run and not recorded in `runs/`), the stage fails residue_error, because the two banks' residues carry different offsets that no common offset removes: 5.83 mV at tt, 7.63 mV at ff_hot and 5.70 mV at ss_hot against 1.5 mV. The residue then never settles within 1.5 mV, so wake_time fails too. At ss_cold and ss_hot it also fails function, because the output common mode at the comparators' decision is higher than with the schematic (0.627 against 0.607 V at ss_cold) and the outer thresholds move past the redundancy. These rows stay pending under `extracted_runs`.
+With the drawn core the stage fails. In stage runs with kb_opamp and kb_banks extracted and every other block as its schematic (the stage bench's conditions, run outside the sign-off run and not recorded in `runs/`), the stage fails residue_error: 5.83 mV at tt, 7.63 mV at ff_hot and 5.70 mV at ss_hot against 1.5 mV. The two banks' residues carry different offsets, and beyond that the residue of one level varies from one conversion to the next, so the row fails also when a separate offset is removed for each bank. The residue then never settles within 1.5 mV, so wake_time fails too. At ss_cold and ss_hot it also fails function, because the output common mode at the comparators' decision is higher than with the schematic (0.627 against 0.607 V at ss_cold) and the outer thresholds move past the redundancy. These rows stay pending under `extracted_runs`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
