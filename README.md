@@ -72,7 +72,7 @@ The residue transfer and its error after the common offset at tt, made by `tools
 
 ## Sign-off run time
 
-The stage deck sets the floor of the run, with a 0.5 ns maximum step. The booster's regulation comparator is now strobed from kb_phases' own delay chain instead of ten delay cells of its own, which took 31% off the CPU time of the first 700 ns of the stage deck at tt (381 against 549 s, the two netlists run side by side). The clean-clone CI run of this landing (`.ci/run` in a fresh clone of commit 3b719d3, which changes only documents, empty HOME, 21 December 2026) took 2270 s, about 38 minutes, on the eight cores of this machine with nothing else running, and ended SIGNOFF OPEN for `kombank` and SIGNOFF PASS for `kb_opamp` and `kb_banks`; its figures are the same as those of the two previous landings' runs. Its stage decks took about 29 to 32 minutes each with every core busy. The same netlists took 3162 s and 3567 s in the previous two landings' runs (stage decks of about 41 to 47 minutes); why the time varies by half was not looked into. Two of the three runs missed the 50 minutes aimed at, so `ci_time` stays in `signoff/pending`.
+The stage deck sets the floor of the run, with a 0.5 ns maximum step. The booster's regulation comparator is now strobed from kb_phases' own delay chain instead of ten delay cells of its own, which took 31% off the CPU time of the first 700 ns of the stage deck at tt (381 against 549 s, the two netlists run side by side). The clean-clone CI run of this landing (`.ci/run` in a fresh clone of commit deaf000, which changes only documents, empty HOME, 21 December 2026) took 1780 s, about 30 minutes, on the eight cores of this machine with nothing else running, and ended SIGNOFF OPEN for `kombank` and SIGNOFF PASS for `kb_opamp` and `kb_banks`; `tools/record_signoff.py` run on its build wrote the same `runs/signoff/` files as those committed. Its stage decks took about 20 to 23 minutes each with every core busy. The same netlists took 2270 s in a clean clone of commit 3b719d3 an hour earlier, and 3162 s and 3567 s in the previous two landings' runs (stage decks of about 41 to 47 minutes); why the time varies by a factor of two was not looked into. Two of these four runs missed the 50 minutes aimed at, so `ci_time` stays in `signoff/pending`.
 
 ## Building and testing
 
