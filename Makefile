@@ -22,7 +22,7 @@ all: stage
 stage: build
 	signoff sim $(CONFIG) stage --corner $(CORNER)
 
-build: netlist rtl sequencer build/layout/kb_banks_lvs.spice
+build: netlist rtl sequencer build/layout/kb_banks_lvs.spice build/layout/kb_opamp_sim.spice build/layout/kb_banks_sim.spice
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -73,6 +73,16 @@ layout: build/xschem/kb_opamp.spice build/xschem/kb_banks.spice
 build/layout/kb_banks_lvs.spice: build/xschem/kb_banks.spice layout/kb_banks_lvs_netlist.py
 	$(PYTHON) layout/kb_banks_lvs_netlist.py
 
+# The stage benches simulate the drawn blocks from these netlists: Magic's extraction with the fingers
+# of each drawn transistor joined, which keeps every schematic instance and its own mismatch draw.
+build/layout/kb_opamp_sim.spice: layout/kb_opamp.mag build/xschem/kb_opamp.spice layout/check.sh layout/merge_fingers.py
+	ONLY=extract OUT=$(CURDIR)/build/layout/extract_opamp layout/check.sh
+	$(PYTHON) layout/merge_fingers.py build/layout/extract_opamp/kb_opamp_pex.spice build/xschem/kb_opamp.spice $@
+
+build/layout/kb_banks_sim.spice: layout/kb_banks.mag build/layout/kb_banks_lvs.spice layout/check.sh layout/merge_fingers.py
+	CELL=kb_banks ONLY=extract OUT=$(CURDIR)/build/layout/extract_banks layout/check.sh
+	$(PYTHON) layout/merge_fingers.py build/layout/extract_banks/kb_banks_pex.spice build/layout/kb_banks_lvs.spice $@
+
 layout-check: build/xschem/kb_opamp.spice build/layout/kb_banks_lvs.spice
 	OUT=$(CURDIR)/build/layout/check layout/check.sh
 	CELL=kb_banks SCHEMATIC=$(CURDIR)/build/layout/kb_banks_lvs.spice OUT=$(CURDIR)/build/layout/check_banks layout/check.sh
@@ -107,7 +117,7 @@ clean:
 	rm -rf build
 
 # BLOCK DECKS AT THEIR CORNERS, RECORDED IN runs/blocks.txt
-blocks: netlist sequencer
+blocks: netlist sequencer build/layout/kb_opamp_sim.spice build/layout/kb_banks_sim.spice
 	$(PYTHON) tools/record_blocks.py --run $(if $(DECKS),--decks $(DECKS))
 
 # BLOCK DECKS AT THE CROSSED CORNERS, RECORDED IN runs/crossed.txt

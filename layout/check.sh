@@ -52,6 +52,7 @@ quit -noprompt
 EOF
 magic_run extract.tcl extract.log
 cd ..
+[ "${ONLY:-}" = extract ] && { echo "extracted = $OUT/${CELL}_pex.spice"; exit 0; }
 
 # DRC WITH THE KIT'S KLAYOUT DECKS, ONE THREAD EACH
 klayout -b -r "$DECKS/ihp-sg13g2.drc" -rd input="$OUT/$CELL.gds" -rd topcell=$CELL \

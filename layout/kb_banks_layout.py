@@ -29,8 +29,9 @@ ROW = HALF_ROW + [SECOND.get(kind, kind) for kind in reversed(HALF_ROW)]
 RESET_AT = {"x": 4, "y": 10}
 HOLD_CS_AT = {"x": 11, "y": 5}
 
-# Summing nodes are labelled on their TopMetal buses and kept out of the channel, where a long track
-# beside the output or a DAC gate would add to CF of one bank only.
+# Summing nodes are labelled on their TopMetal buses and kept out of the channel, where a track beside
+# the output would add to CF of one bank only and one beside a DAC gate line would take charge from
+# the other bank's DAC at each sampling instant.
 SUMMING = {"sxp", "syp", "sxn", "syn"}
 
 WIDE = {"vss": 2.0, "vdd": 2.0, "vcm": 1.0, "vcmi": 1.0, "vrefp": 1.0, "vrefn": 1.0, "voutp": 1.0, "voutn": 1.0}
@@ -215,6 +216,8 @@ def assign_tracks(drops, ports, x_left):
 
 
 def channel(draw, drops, ports, bottom, x_left):
+    straps = [drop for drop in drops if drop.net in SUMMING]
+    drops = [drop for drop in drops if drop.net not in SUMMING]
     tracks, spans = assign_tracks(drops, ports, x_left)
     where, y, previous = {}, bottom, None
     # A CS bottom plate follows the input while the other bank amplifies, so its track keeps 2 um
@@ -246,6 +249,9 @@ def channel(draw, drops, ports, bottom, x_left):
         draw.paint("metal2", low - WIRE / 2 - 0.1, y - width / 2, high + WIRE / 2 + 0.1, y + width / 2)
         if net in ports:
             draw.label(net, "metal2", x_left + 0.5, y)
+        else:
+            # inner nets keep the schematic's names in the extracted netlist
+            draw.label(net, "metal2", low, y, port=False)
     for drop in drops:
         y, width = where[drop.net]
         if drop.via == "via2":
@@ -256,6 +262,24 @@ def channel(draw, drops, ports, bottom, x_left):
         else:
             draw.paint("metal3", drop.x - WIRE / 2, y - width / 2, drop.x + WIRE / 2, drop.y + reach)
         draw.square("via2", drop.x, y, CUT / 2)
+
+    # SUMMING NODES OFF THE CHANNEL
+    # The reset switch meets its unit's top plate on Metal4 in the gap between the switch row and
+    # the channel, so no gate line or output track runs beside a summing node.
+    for net in sorted({drop.net for drop in straps}):
+        mine = [drop for drop in straps if drop.net == net]
+        y = bottom - TRACK_GAP / 2 if mine[0].side == "p" else top + TRACK_GAP / 2
+        low, high = min(d.x for d in mine), max(d.x for d in mine)
+        draw.paint("metal4", low - WIRE / 2 - 0.05, y - WIRE / 2, high + WIRE / 2 + 0.05, y + WIRE / 2)
+        for drop in mine:
+            if drop.via == "via2":
+                draw.square("via2", drop.x, drop.y, CUT / 2)
+            reach = WIRE / 2 if drop.via == "via2" else 0.3
+            if drop.side == "p":
+                draw.paint("metal3", drop.x - WIRE / 2, drop.y - reach, drop.x + WIRE / 2, y + WIRE / 2)
+            else:
+                draw.paint("metal3", drop.x - WIRE / 2, y - WIRE / 2, drop.x + WIRE / 2, drop.y + reach)
+            draw.square("via3", drop.x, y, CUT / 2)
     return top
 
 

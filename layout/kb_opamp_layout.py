@@ -27,6 +27,10 @@ LYING = 40.0       # longest resistor drawn upright
 # The cascode gates are charged from vbc at every hold start, so vbc runs on tracks as wide as a supply's.
 HEAVY = ("vbc",)
 
+# High-impedance nets that a switched line beside them would kick: the first-stage outputs and the
+# common-mode sense and control nodes. Their tracks and spines lie between vss shields.
+GUARDED = [["o1n", "o1p"], ["cmsense", "cmctl"]]
+
 # MOS FOOTPRINT, FROM THE RAIL'S TOP EDGE
 STRAP_A = (0.5, 0.88)
 STRAP_B = (1.3, 1.68)
@@ -59,7 +63,7 @@ def number(text):
 
 def subcircuits(path):
     found, current = {}, None
-    for line in Path(path).read_text().splitlines():
+    for line in re.sub(r"\n\+", " ", Path(path).read_text()).splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -156,9 +160,9 @@ class Drawing:
                        f"move n {q(y)}um",
                        "select clear"]
 
-    def label(self, text, layer, x, y):
+    def label(self, text, layer, x, y, port=True):
         self.box(x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.lines += [f"label {text} FreeSans 0.3um 0 0 0 c {layer}", "port make"]
+        self.lines += [f"label {text} FreeSans 0.3um 0 0 0 c {layer}"] + (["port make"] if port else [])
 
 
 @dataclass
@@ -188,7 +192,7 @@ def fingers(device, target):
     raise ValueError(f"{device.name}: no finger count")
 
 
-def mos(draw, device, left, base, rail, target):
+def mos(draw, device, left, base, rail, target, gate_between=False):
     nf = fingers(device, target)
     wf = q(device.w / nf)
     pitch = device.l + 0.38
@@ -196,6 +200,9 @@ def mos(draw, device, left, base, rail, target):
     d, g, s = device.nets
     even, odd = (s, d) if s == rail and nf % 2 == 0 else (d, s)
     drops = [(net, role) for net, role in ((even, "even"), (odd, "odd")) if net != rail] + [(g, "gate")]
+    if gate_between and len(drops) == 3:
+        # The gate's drop between its own drain and source, so that no other device's drop runs beside it.
+        drops = [drops[0], drops[2], drops[1]]
     if d == s == rail != g:
         # A decoupling transistor's gate bar is tapped every 20 um, so the far fingers reach the channel quickly.
         drops = [(g, "gate")] * max(1, round(span / 20))
@@ -318,10 +325,20 @@ class Band:
     target: float = 10.0       # finger width
     ring: bool = False         # tap ring around the row, not only the rail below it
     gap: float = 0.0           # extra space between groups
+    order: list = field(default_factory=list)      # channel tracks bottom to top, None for a vss shield
     placed: list = field(default_factory=list)
     base: float = 0.0
     top: float = 0.0
     tracks: dict = field(default_factory=dict)
+
+
+# Tracks over the input pairs and the cascodes. Each p net and its n partner have mirrored
+# neighbours, and the summing nodes and first-stage outputs lie between static tracks, so a net
+# that moves while a bank holds or amplifies couples into both sides alike.
+PAIR_TRACKS = ["vss", "vcmi", "srce", "srcx", "srcy", None, "dep", "dyp", "dxp", None, "dxn", "dyn", "den",
+               None, "sxp", "sxn", None, "syp", "syn", None]
+CASCODE_TRACKS = ["vss", "ns2", "vcs2", "cge", "cgx", "cgy", None, "sp", "voutp", None, "o1n", "dxp", "dyp", "dep",
+                  None, "den", "dyn", "dxn", "o1p", None, "voutn", "sn", None]
 
 
 def pair_order():
@@ -352,9 +369,10 @@ def floorplan(devices):
             ["x1_XN0", "x2_XN0", "x3_XN0", "x4_XN0"],
         ], target=10.0, gap=4.0),
         Band("nmos", "vss", [["DUMMY_N2", "DUMMY_N1", "XMEP"] + pair_order() + ["XMEN", "DUMMY_N3", "DUMMY_N4"]],
-             target=11.0, ring=True),
+             target=11.0, ring=True, order=PAIR_TRACKS),
         Band("nmos", "vss", [["DUMMY_C1", "XMSBP", "XMSCP", "XMCXP", "XMCYP", "XMCEP",
-                              "XMCEN", "XMCYN", "XMCXN", "XMSCN", "XMSBN", "DUMMY_C2"]], target=10.0),
+                              "XMCEN", "XMCYN", "XMCXN", "XMSCN", "XMSBN", "DUMMY_C2"]], target=10.0,
+             order=CASCODE_TRACKS),
         Band("pmos", "vdd", [
             ["DUMMY_P1", "XM2P", "XMPCP", "XMPLP", "XMPD", "XMPLN", "XMPCN", "XM2N", "DUMMY_P2"],
             ["XMPB", "XMPR1", "XMPR2", "XMPR3", "XMPR4", "XMPCR", "XMR1", "XMGX2", "XMGY2", "XMGE2",
@@ -451,15 +469,24 @@ def spines(ports, terminals, direct):
             count[net] = count.get(net, 0) + 1
     signals = sorted(net for net, n in count.items() if n > 1 and not wide_net(net) and net not in direct)
     signals += sorted(net for net in ports if net not in signals and not wide_net(net))
-    where = {"vss": ORIGIN + SUPPLY_SPINE / 2, "vdd": ORIGIN + SUPPLY_SPINE * 1.5 + 1.0}
+    guarded = [[net for net in group if net in signals] for group in GUARDED]
+    signals = [net for net in signals if not any(net in group for group in guarded)]
+    for group in (group for group in guarded if group):
+        signals += [None] + group
+    if any(guarded):
+        signals.append(None)
+    where, shields = {"vss": ORIGIN + SUPPLY_SPINE / 2, "vdd": ORIGIN + SUPPLY_SPINE * 1.5 + 1.0}, []
     x = ORIGIN + 2 * SUPPLY_SPINE + 2.0 + WIRE / 2
     for net in signals:
-        where[net] = q(x)
+        if net is None:
+            shields.append(q(x))
+        else:
+            where[net] = q(x)
         x += WIRE + SPACE
-    return where, q(x + 3.0)
+    return where, shields, q(x + 3.0)
 
 
-def channel(draw, band, spine_x, spans, reach):
+def channel(draw, band, spine_x, spans, reach, named):
     """Tracks above the row, one per net, and the metal3 drops from the devices. Returns the channel's top."""
     terminals = [terminal for item in band.placed for terminal in item.terminals]
     order = []
@@ -467,14 +494,33 @@ def channel(draw, band, spine_x, spans, reach):
         if terminal.net not in order:
             order.append(terminal.net)
     order.sort(key=lambda net: not wide_net(net))
+    for net in (net for group in GUARDED for net in group if net in order):
+        index = order.index(net)
+        order[index:index + 1] = [None, net, None]
+    order = [net for k, net in enumerate(order) if net is not None or (k > 0 and order[k - 1] is not None)]
+    if band.order:
+        given = [net for net in band.order if net is not None]
+        if sorted(given) != sorted(net for net in order if net is not None):
+            raise SystemExit(f"track order {given} does not hold the channel's nets {sorted(order)}")
+        order = band.order
+    shields = []
     y, previous = band.top + 1.2, None
     for net in order:
-        width = SUPPLY_TRACK if wide_net(net) or net in HEAVY else WIRE
+        width = SUPPLY_TRACK if net is not None and (wide_net(net) or net in HEAVY) else WIRE
         if previous is not None:
-            y += previous / 2 + (0.6 if wide_net(net) or previous > WIRE else SPACE) + width / 2
-        band.tracks[net] = (q(y), width)
+            y += previous / 2 + (0.6 if (net is not None and wide_net(net)) or previous > WIRE else SPACE) + width / 2
+        if net is None:
+            shields.append(q(y))
+        else:
+            band.tracks[net] = (q(y), width)
         previous = width
     top = y + previous / 2
+
+    if shields:
+        right = max(t.x for t in terminals) + 1.0
+        for y in shields:
+            draw.paint("metal2", spine_x["vss"] - SUPPLY_SPINE / 2, y - WIRE / 2, right, y + WIRE / 2)
+            via_array(draw, "via2", spine_x["vss"], y, SUPPLY_SPINE, WIRE)
 
     for net, (y, width) in band.tracks.items():
         xs = [t.x for t in terminals if t.net == net] + reach.get(net, [])
@@ -488,6 +534,10 @@ def channel(draw, band, spine_x, spans, reach):
             else:
                 draw.square("via2", spine_x[net], y, CUT / 2)
         draw.paint("metal2", left, y - width / 2, right, y + width / 2)
+        # Inner nets carry the schematic's names into the extracted netlist, where benches probe them.
+        if net not in named:
+            draw.label(net, "metal2", right - WIRE / 2, y, port=False)
+            named.add(net)
 
     for terminal in terminals:
         y, width = band.tracks[terminal.net]
@@ -506,11 +556,12 @@ def build(ports, devices):
     add_dummies(bands, by_name)
     rows, terminals = offsets(bands, by_name)
     direct = direct_nets(ports, terminals)
-    spine_x, x_rows = spines(ports, terminals, direct)
+    spine_x, spine_shields, x_rows = spines(ports, terminals, direct)
     joins = links(direct, terminals, x_rows)
 
     # ROWS AND CHANNELS
     y, spans = ORIGIN, {}
+    named = set(ports) | {"vss", "vdd"}
     for index, (band, row) in enumerate(zip(bands, rows)):
         if band.rail:
             y += RAIL
@@ -528,7 +579,7 @@ def build(ports, devices):
         for (net, low), x in joins.items():
             if index in (low, low + 1):
                 reach.setdefault(net, []).append(x)
-        y = channel(draw, band, spine_x, spans, reach) + (2.5 if band.kind == "pmos" else 1.5)
+        y = channel(draw, band, spine_x, spans, reach, named) + (2.5 if band.kind == "pmos" else 1.5)
 
         # Links from the channel below, which is drawn already.
         for (net, low), x in joins.items():
@@ -549,6 +600,15 @@ def build(ports, devices):
         draw.paint("metal3", x - width / 2, min(ys) - 1.0, x + width / 2, top)
         if net in ports:
             draw.label(net, "metal3", x, top - 0.5)
+
+    # SPINE SHIELDS, TIED TO EVERY VSS RAIL THEY CROSS
+    guarded = [net for group in GUARDED for net in group if net in spine_x]
+    low = min(band.base - RAIL for band in bands if band.rail == "vss")
+    high = max(max(spans[net]) for net in guarded) + 1.0
+    for x in spine_shields:
+        draw.paint("metal3", x - WIRE / 2, low, x + WIRE / 2, high)
+        for band in (band for band in bands if band.rail == "vss" and band.base < high):
+            draw.paint("via2", x - 0.13, band.base - RAIL + 0.3, x + 0.13, band.base - 0.5)
     return draw, bands
 
 
@@ -590,7 +650,7 @@ def ring(draw, band, x_rows, right):
 
 def place(draw, device, band, x, base):
     if device.kind in ("nmos", "pmos"):
-        return mos(draw, device, x, base, band.rail, band.target)
+        return mos(draw, device, x, base, band.rail, band.target, gate_between=bool(band.order))
     if device.kind == "cap":
         return cap(draw, device, x, base)
     return res(draw, device, x, base)

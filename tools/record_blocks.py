@@ -33,7 +33,10 @@ DECKS = {
     "kb_stage_noise": (["ss_hot", "tt"], []),
     "kb_subadc": (["tt"], []),
     "kb_wakeup_syn": (["ff_hot"], []),
+    "kb_core_split": (["tt", "ss_hot", "ff_hot"], []),
 }
+# decks that simulate drawn blocks from their extracted netlists (make build writes them)
+DRAWN = {"kb_core_split": {"kb_opamp": "build/layout/kb_opamp_sim.spice", "kb_banks": "build/layout/kb_banks_sim.spice"}}
 # ngspice prints small values with a capital E (6.18E-10)
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
@@ -46,7 +49,8 @@ def run(deck, corner, seed, corners_file=None):
     if seed is not None:
         command += ["--seed", str(seed)]
     for cell in CELLS:
-        command += ["--include", str(ROOT / "build/xschem" / f"{cell}.spice")]
+        netlist = DRAWN.get(deck, {}).get(cell, f"build/xschem/{cell}.spice")
+        command += ["--include", str(ROOT / netlist)]
     return subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL).returncode
 
 
