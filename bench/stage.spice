@@ -126,12 +126,14 @@ let vout = v(voutp) - v(voutn)
 let vnext = v(nextp) - v(nexttp) - v(nextn) + v(nexttn)
 let gnext = v(gnext)
 let vbst = v(xdut.vbst)
+let vcmout = (v(voutp) + v(voutn))/2
+let vcm = v(vcm)
 let power = -v(vdd)*i(vvdd) - v(vddd)*i(vvddd) - v(vrefp)*i(vrefp) - v(vrefn)*i(vrefn) - v(vrlp)*i(vrlp)
 + - v(vrln)*i(vrln) - v(vcm)*i(vcm) - v(vcmi)*i(vcmi) + v(ibias)*i(vibias)
 let energy = integ(power)
-linearize clk en pha bank d0 d1 d2 d3 d4 d5 vin vout vnext gnext vbst energy
+linearize clk en pha bank d0 d1 d2 d3 d4 d5 vin vout vnext gnext vbst energy vcmout vcm
 set wr_singlescale
 set wr_vecnames
-wrdata stage.txt clk en pha bank d0 d1 d2 d3 d4 d5 vin vout vnext gnext vbst energy
+wrdata stage.txt clk en pha bank d0 d1 d2 d3 d4 d5 vin vout vnext gnext vbst energy vcmout vcm
 .endc
 .end

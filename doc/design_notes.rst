@@ -769,6 +769,50 @@ Layout
   (0.894 against 0.876 V). MR3 (23.2 um, one finger) is drawn as two
   11.6 um fingers under the 12 um finger rule, which is the likely cause;
   it was not checked.
+- The bank offset split of the drawn core came from its wiring. A block
+  deck of the op-amp switched as in the stage with both banks converting
+  -0.33 V with the same code (now ``bench/blocks/kb_core_split.spice``)
+  gave a split of 3.0 mV with only the banks extracted and 1.2 mV with only
+  the op-amp extracted, and 0.08 and 0.09 mV once every extracted
+  capacitance between a summing node and another net was moved to ground
+  (tt, copies of the netlists, not recorded).
+- In kb_banks the reset switch met its unit's top plate through a Metal2
+  track in the channel. The track of bank Y lay beside a DAC gate line of
+  bank X (4.8 fF from syp to dnx2_v, and the same from syn to the
+  complementary dnx2_n), and bank X's beside bank Y's DAC line and the
+  output (3.3 fF from sxp to voutp). The amplifying bank's DAC drives end
+  about 60 ps after the other bank's sampling instant, so the two
+  complementary lines left a differential charge on the floating summing
+  node that depended on the other bank's code, which is the conversion to
+  conversion variation. The track beside the output added to CF1 of bank X
+  alone, about 0.09% of gain. The reset switch now reaches the top plate on
+  Metal4 in the gap between the switch row and the channel. The largest
+  coupling of a summing node to a switched line is now 0.09 fF, and the
+  split with the extracted banks 0.14 mV.
+- In kb_opamp the summing-node tracks over the input pairs had different
+  neighbours on the two sides (sxp beside srcx and dxn, sxn beside dxn and
+  dyp, 22 fF of difference to srcx), the drain tracks lay beside the other
+  path's drains (23 fF from dxn to dyp) and the cascode gates (9.5 fF from
+  cgx to dxp, 5.3 fF to dxn), and voutn ran beside dxn. The pair and
+  cascode channels now take a mirrored track order with vss shield tracks,
+  the summing nodes lie on top of the pair channel between shields, and
+  each pair device's gate drop lies between its own drain and source drops.
+  The split with the extracted op-amp fell from 1.2 to 0.08 mV.
+- The common-mode sense node's spine ran beside ext (38.8 fF) and its
+  track beside cm2_b (32 fF), with 26.8 fF to voutn against 3.0 fF to
+  voutp, and the first-stage outputs had 18.5 fF and 6.6 fF to the opposite
+  outputs. These nets now run between vss shield tracks in every channel
+  and between shield spines tied to every vss rail they cross: cmsense
+  keeps 7 fF to each CMFB clock (the switches' own) and 2.1 and 2.4 fF to
+  the outputs.
+- The stage benches simulate the drawn blocks from Magic's extraction with
+  the fingers of each drawn transistor merged into one instance for each
+  schematic instance (``layout/merge_fingers.py``, ``make build``): 976
+  extracted transistors of the op-amp become 174 instances, and every MIM
+  unit and input device keeps its own instance and mismatch draw. Inner nets
+  are labelled in the layouts, so the extracted netlists carry the
+  schematic's names. The merged and unmerged op-amp gave residues within
+  0.15 mV of each other in the split deck.
 
 Crossed corners
 ---------------

@@ -55,6 +55,18 @@ def schematic_mos(netlist, top):
     return [port.lower() for port in ports], found
 
 
+def schematic_mims(netlist, top):
+    found = defaultdict(lambda: [0, 0.0])
+    for words in subcircuits(netlist)[top][1]:
+        if plain(words)[-1] == "cap_cmim":
+            values = params(words)
+            mult = int(number(values.get("m", "1")))
+            entry = found[tuple(n.lower() for n in plain(words[1:])[:2])]
+            entry[0] += mult
+            entry[1] += mult * number(values["w"]) * number(values["l"])
+    return found
+
+
 # EXTRACTION
 def extracted(path):
     text = re.sub(r"\n\+", " ", Path(path).read_text())
@@ -126,6 +138,23 @@ def main():
     missing = set(wanted) - used
     if missing:
         raise SystemExit(f"schematic transistors not drawn: {sorted(m['name'] for g in missing for m in wanted[g])}")
+
+    # MIM UNITS
+    # No unit may be merged with another, since the kit draws one mismatch value per instance; a large
+    # MIM may be drawn as several.
+    drawn = defaultdict(lambda: [0, 0.0])
+    for words in others:
+        if plain(words)[-1] == "cap_cmim":
+            values = params(words)
+            entry = drawn[tuple(n.lower() for n in plain(words[1:])[:2])]
+            entry[0] += 1
+            entry[1] += number(values["w"]) * number(values["l"])
+    wanted_mims = schematic_mims(args.schematic, name)
+    for plates in set(drawn) | set(wanted_mims):
+        (count, area), (least, expected) = drawn.get(plates, (0, 0.0)), wanted_mims.get(plates, (0, 0.0))
+        if count < least or abs(area - expected) > 0.01 * expected:
+            raise SystemExit(f"MIM between {plates}: {count} drawn with {area * 1e12:.1f} um2, "
+                             f"schematic {least} with {expected * 1e12:.1f} um2")
 
     # CAPACITANCE AND PASSIVES
     nets = set(ports) | {"0"}

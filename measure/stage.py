@@ -33,6 +33,22 @@ def hold_margin(data, conversions):
     return min(margins)
 
 
+def decision_common_mode(data, conversions):
+    """Output common mode less VCM at the CLK fall ahead of each conversion, where the comparators
+    decide; the largest in magnitude, with its sign."""
+    time = column(data, "time")
+    clock = column(data, "clk")
+    offset = column(data, "vcmout") - column(data, "vcm")
+    falls = crossings(time, clock, 0.5 * (clock.max() + clock.min()), rising=False)
+    values = []
+    for end in conversions:
+        before = falls[falls < end]
+        if len(before) == 0:
+            raise MeasureError(f"no CLK fall ahead of the conversion at {end:g} s")
+        values.append(at(time, offset, before[-1]))
+    return max(values, key=abs)
+
+
 def measure(data):
     conv = conversion.extract(data)
     if len(conv["time"]) < LAST:
@@ -49,6 +65,7 @@ def measure(data):
         "amp_drift_mv": 1e3 * conv["drift"][last].max(),
         "held_gain_pct": 100 * conversion.held_gain(conv["residue"][last], conv["held"][last]),
         "vbst_max": column(data, "vbst").max(),
+        "cm_decision_mv": 1e3 * decision_common_mode(data, conv["time"][last]),
     }
 
     time = column(data, "time")

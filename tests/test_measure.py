@@ -165,6 +165,29 @@ def test_missing_boosted_rail_fails():
         stage.measure(data)
 
 
+@pytest.mark.parametrize("steps", [((1000e-9, 0.030), (1500e-9, -0.020)), ((1000e-9, -0.020), (1500e-9, 0.030))])
+def test_common_mode_at_decision_in_either_order(steps):
+    residues, codes = waves.ideal(LEVELS)
+    # judged conversions decide at the CLK falls 25 ns after each rise from 600 ns on
+    steps = tuple((when + 24e-9, step) for when, step in steps)
+    figures = stage.measure(stage_case("cm.txt", residues, codes, cm_steps=steps))
+    assert figures["cm_decision_mv"] == pytest.approx(30.0, abs=1e-6)
+
+
+def test_common_mode_away_from_decisions_is_not_read():
+    residues, codes = waves.ideal(LEVELS)
+    figures = stage.measure(stage_case("cm_away.txt", residues, codes, cm_steps=((1010e-9, 0.050),)))
+    assert figures["cm_decision_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_missing_common_mode_fails():
+    residues, codes = waves.ideal(LEVELS)
+    data = stage_case("nocm.txt", residues, codes)
+    del data["vcmout"]
+    with pytest.raises(MeasureError):
+        stage.measure(data)
+
+
 def test_hold_margin_known_answer():
     residues, codes = waves.ideal(LEVELS)
     figures = stage.measure(stage_case("margin.txt", residues, codes, open_after=0.6e-9))

@@ -22,14 +22,15 @@ def write(name, vectors):
 
 def stage_record(levels, residues, codes, banks, enable_at=100e-9, first_conversion=4, energy_slope=0.0,
                  pha_rise_value=None, kick=0.0, open_after=0.5e-9, move_after=None, held_gain=0.0,
-                 late_steps=None, step_before=3e-9, boost_peaks=()):
+                 late_steps=None, step_before=3e-9, boost_peaks=(), cm_steps=()):
     """Conversion k reads levels[k] at clock rise (first_conversion + k) and puts out residues[k] and
     codes[k] while PHA is high, until just after clock rise (first_conversion + k + 1). The next
     stage's top plates open open_after that CLK rise, and the output leaves the residue move_after[k]
     after it (1.3 ns for all by default), by 0.1 V plus kick. Before step_before ahead of the CLK
     rise the output sits late_steps[k] below the residue. Across its capacitors the next stage
     holds the residue times (1 + held_gain). VBST sits at 1.55 V with a 1 ns pulse to each
-    (time, value) of boost_peaks."""
+    (time, value) of boost_peaks. The output common mode sits at VCM (0.6 V) and moves by each
+    (time, step) of cm_steps for 2 ns from that time."""
     count = len(levels)
     stop = (first_conversion + count + 2) * PERIOD
     time = np.arange(0, stop, STEP)
@@ -83,6 +84,11 @@ def stage_record(levels, residues, codes, banks, enable_at=100e-9, first_convers
     for when, value in boost_peaks:
         vbst[(time >= when) & (time < when + 1e-9)] = value
     vectors["vbst"] = vbst
+    vectors["vcm"] = np.full_like(time, 0.6)
+    common = np.full_like(time, 0.6)
+    for when, step in cm_steps:
+        common[(time >= when) & (time < when + 2e-9)] += step
+    vectors["vcmout"] = common
     return vectors
 
 

@@ -86,7 +86,9 @@ def kept_lines(decks, record=ROOT / "runs/blocks.txt"):
 
 
 def collect(decks):
-    lines = ["# Written by tools/record_blocks.py from the last run of each block deck (schematic netlists).",
+    drawn = ", ".join(sorted(DRAWN))
+    lines = ["# Written by tools/record_blocks.py from the last run of each block deck (schematic netlists;"
+             f" {drawn} on the extracted op-amp and banks).",
              "# deck corner seed figure value"]
     kept = kept_lines(decks)
     missing = []
