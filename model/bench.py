@@ -10,7 +10,7 @@ from measure import conversion
 from measure.wave import MeasureError, column, load
 
 from . import params as parameters
-from . import simulate
+from . import settling, simulate
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -22,8 +22,19 @@ BLOCKS = {
     "units": ("bench/blocks_model/units.spice", parameters.UNITS),
     "thresholds": ("bench/blocks_model/thresholds.spice", parameters.THRESHOLDS),
     "windows": ("bench/blocks_model/windows.spice", parameters.WINDOWS),
+    "settling": ("bench/blocks_model/settling.spice", settling.FIGURES),
 }
 THRESHOLD_CM = ".param vcm=0.6"
+
+# The settling deck once more with the op-amp's phase inputs held where bank X amplifies, as the
+# loop deck holds them, to compare the static op-amp with the switched one in the same network.
+HELD = {
+    "Xtx tx 0 phase level={vdd} t1=53.30n t2=103.79n period=100n": "Vtx tx 0 {vdd}",
+    "Xty ty 0 phase level={vdd} t1=3.22n t2=53.76n period=100n": "Vty ty 0 0",
+    "Xext ext 0 phase level={vdd} t1=3.60n t2=27.75n period=50n": "Vext ext 0 0",
+    "Xcm1 cm1_b 0 phase level={vbst} t1=3.04n t2=26.97n period=50n": "Vcm1 cm1_b 0 0",
+    "Xcm2 cm2_b 0 phase level={vbst} t1=28.13n t2=51.92n period=50n": "Vcm2 cm2_b 0 {vbst}",
+}
 SWEEP = ROOT / "bench/model_sweep.spice"
 SKIPPED = 1            # conversions left out at the start, where the preset state meets the corner
 LEVELS = 7             # conversions compared, one in each code
@@ -60,17 +71,32 @@ def run_deck(body, folder, header, netlist, replace=None):
     return text
 
 
+def settling_rates(folder, header, netlist, replace=None, banks=settling.BANKS, phases=settling.PHASES):
+    deck, names = BLOCKS["settling"]
+    windows = parameters.figures(run_deck(ROOT / deck, folder, header, netlist, replace), names)
+    data = load(pathlib.Path(folder) / "settling.txt")
+    rates = {}
+    for phase in phases:
+        rates.update(settling.crossover(data, windows, phase, banks))
+    return rates
+
+
 def block_parameters(folder, header, netlist):
-    """The loop deck runs first, because the comparators' thresholds are taken at its output
-    common mode."""
+    """Parameters and the figures of every block deck. The loop deck runs first, because the
+    comparators' thresholds are taken at its output common mode."""
     found = {}
     for name, (deck, names) in BLOCKS.items():
+        if name == "settling":
+            found[name] = settling_rates(pathlib.Path(folder) / name, header, netlist)
+            continue
         replace = None
         if name == "thresholds":
             replace = {THRESHOLD_CM: f".param vcm={found['loop']['out_cm_hold']:.6f}"}
         found[name] = parameters.figures(run_deck(ROOT / deck, pathlib.Path(folder) / name, header, netlist, replace),
                                          names)
-    return parameters.extract(found["loop"], found["units"], found["thresholds"], found["windows"])
+    params = parameters.extract(found["loop"], found["units"], found["thresholds"], found["windows"],
+                                found["settling"])
+    return params, found
 
 
 # TRANSISTOR SWEEP
@@ -119,13 +145,18 @@ def main():
         print(f"model bench: {missing} is not set; run it as a signoff command bench", file=sys.stderr)
         return 1
     try:
-        params = block_parameters(folder / "blocks", header, netlist)
+        params, found = block_parameters(folder / "blocks", header, netlist)
         parameters.write(folder / f"params_{corner}.txt", params, f"block simulations at {corner}")
+        held = settling_rates(folder / "blocks/held", header, netlist, HELD, banks=("x",), phases=("amp",))
         run_deck(SWEEP, folder / "sweep", header, netlist)
         transistor = sweep(load(folder / "sweep/sweep.txt"))
         model = simulate.run(folder / "model", params, transistor["vin"],
                              first_bank="x" if transistor["bank"][0] else "y")
         figures = compare(transistor, model)
+        figures.update(found["settling"])
+        figures["ugf_amp_held_mhz"] = held["ugf_amp_mhz"]
+        for phase in ("hold", "amp"):
+            figures[f"loop_crossover_{phase}_mhz"] = found["loop"][f"ugf_{phase}_mhz"]
         figures["cpu_minutes"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
     except MeasureError as error:
         print(f"model bench failed: {error}", file=sys.stderr)

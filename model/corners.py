@@ -29,7 +29,7 @@ def one_corner(corner, work, out):
     if missing:
         raise MeasureError(f"netlists missing (run make build): {', '.join(missing)}")
     (folder / "cells.spice").write_text("".join(f".include {ROOT / 'build/xschem' / cell}.spice\n" for cell in CELLS))
-    params = block_parameters(folder / "blocks", folder / "header.spice", folder / "cells.spice")
+    params, _ = block_parameters(folder / "blocks", folder / "header.spice", folder / "cells.spice")
     return parameters.write(out / f"{corner['name']}.txt", params, f"block simulations at {corner['name']}", GENERATOR)
 
 

@@ -67,8 +67,9 @@ def ratio(units, bank, cap):
     return sum(values) / len(values)
 
 
-def extract(loop, units, thresholds, windows):
-    """Model parameters from the figures of the four block decks at one corner."""
+def extract(loop, units, thresholds, windows, settling):
+    """Model parameters from the figures of the block decks at one corner. The loop gains come from
+    the op-amp at its static point, and the crossovers from the tails of the switched op-amp."""
     params = {}
     for b in BANKS:
         params[f"cs_{b}"] = ratio(units, b, "cs")
@@ -80,9 +81,9 @@ def extract(loop, units, thresholds, windows):
     params["beta_hold"] = loop["beta_hold"]
     for phase in ("hold", "amp"):
         params[f"loop_{phase}"] = 10 ** (loop[f"t0_{phase}_db"] / 20)
-        if loop[f"ugf_{phase}_mhz"] <= 0:
-            raise MeasureError(f"no crossover in {phase}")
-        params[f"ugf_{phase}"] = loop[f"ugf_{phase}_mhz"] * 1e6
+        if settling[f"ugf_{phase}_mhz"] <= 0:
+            raise MeasureError(f"no settling rate in {phase}")
+        params[f"ugf_{phase}"] = settling[f"ugf_{phase}_mhz"] * 1e6
         # The model settles both banks for the shorter of their two windows.
         params[f"time_{phase}"] = shortest(windows[f"{phase}_window_x_ns"], windows[f"{phase}_window_y_ns"]) * 1e-9
     params["vref"] = VREF

@@ -6,7 +6,7 @@ import pytest
 
 from measure import conversion, mismatch
 from measure.wave import MeasureError, load
-from model import bench, simulate, spectrum
+from model import bench, settling, simulate, spectrum
 from model import params as parameters
 
 import waves
@@ -42,7 +42,8 @@ def block_figures(hold=(23.8, 23.9), amp=(21.8, 21.9)):
         thresholds[f"threshold{k}_mv"] = 1e3 * level + 2.0
     windows = {"hold_window_x_ns": hold[0], "hold_window_y_ns": hold[1],
                "amp_window_x_ns": amp[0], "amp_window_y_ns": amp[1]}
-    return loop, units, thresholds, windows
+    rates = {"ugf_hold_mhz": 75.0, "ugf_amp_mhz": 52.0}
+    return loop, units, thresholds, windows, rates
 
 
 def bank_line(result, bank):
@@ -150,31 +151,99 @@ def test_extraction_known_answers():
     assert params["cs_x"] == pytest.approx(4.0)
     assert params["unit3_y"] == pytest.approx(1.0)
     assert params["loop_amp"] == pytest.approx(10 ** (68 / 20))
-    assert params["ugf_hold"] == pytest.approx(89e6)
+    assert params["ugf_hold"] == pytest.approx(75e6)      # the switched op-amp's, not the loop deck's
+    assert params["ugf_amp"] == pytest.approx(52e6)
     assert params["comp_offset1"] == pytest.approx(2e-3)
     assert params["ladder6"] == pytest.approx(0.3125)
 
 
 def test_extraction_averages_the_sides():
-    loop, units, thresholds, windows = block_figures()
+    loop, units, thresholds, windows, rates = block_figures()
     units["cs_xp_pf"] = 15.15                  # +1% on one side
-    params = parameters.extract(loop, units, thresholds, windows)
+    params = parameters.extract(loop, units, thresholds, windows, rates)
     assert params["cs_x"] == pytest.approx(4.02)
     assert params["cs_y"] == pytest.approx(4.0)
 
 
 def test_extraction_refuses_bad_figures():
-    loop, units, thresholds, windows = block_figures(hold=(23.8, -1.0))
     with pytest.raises(MeasureError):
-        parameters.extract(loop, units, thresholds, windows)
-    loop, units, thresholds, windows = block_figures()
+        parameters.extract(*block_figures(hold=(23.8, -1.0)))
+    loop, units, thresholds, windows, rates = block_figures()
     thresholds["threshold2_mv"] = -400.0       # below comparator 1
     with pytest.raises(MeasureError):
-        parameters.extract(loop, units, thresholds, windows)
-    loop, units, thresholds, windows = block_figures()
+        parameters.extract(loop, units, thresholds, windows, rates)
+    loop, units, thresholds, windows, rates = block_figures()
     thresholds["ramp_misses"] = 1.0
     with pytest.raises(MeasureError):
-        parameters.extract(loop, units, thresholds, windows)
+        parameters.extract(loop, units, thresholds, windows, rates)
+    loop, units, thresholds, windows, rates = block_figures()
+    rates["ugf_amp_mhz"] = 0.0
+    with pytest.raises(MeasureError):
+        parameters.extract(loop, units, thresholds, windows, rates)
+
+
+# SETTLING OF THE SWITCHED OP-AMP
+def settling_record(tau_hold=2.0e-9, tau_amp=3.0e-9, cycles=8, step=1e-10):
+    """Output of the settling deck with exact exponentials: each bank holds from -0.4 V and
+    amplifies towards +0.2 V in its windows, and a slew ramp fills the first 2 ns of each phase."""
+    figures = {"cycles": cycles, "judged_cycles": 6,
+               "hold_x_start_ns": 53.27, "hold_x_end_ns": 76.97, "amp_x_start_ns": 78.76, "amp_x_end_ns": 100.38,
+               "hold_y_start_ns": 3.22, "hold_y_end_ns": 26.97, "amp_y_start_ns": 28.76, "amp_y_end_ns": 50.38}
+    time = np.arange(0, cycles * 100e-9 + 1e-9, step)
+    vout = np.zeros_like(time)
+    for k in range(cycles):
+        for bank in ("x", "y"):
+            for phase, tau, start_level, final in (("hold", tau_hold, 0.2, -0.4), ("amp", tau_amp, -0.4, 0.2)):
+                start = k * 100e-9 + figures[f"{phase}_{bank}_start_ns"] * 1e-9
+                end = k * 100e-9 + figures[f"{phase}_{bank}_end_ns"] * 1e-9
+                inside = (time >= start) & (time < end)
+                t = time[inside] - start
+                ramp = start_level + (final - start_level) * np.minimum(t / 2e-9, 0.9)
+                vout[inside] = np.where(t < 2e-9, ramp, final + 0.1 * (start_level - final) * np.exp(-(t - 2e-9) / tau))
+    return {"time": time, "vout": vout}, figures
+
+
+def test_settling_known_time_constants():
+    data, figures = settling_record()
+    hold = settling.crossover(data, figures, "hold")
+    amp = settling.crossover(data, figures, "amp")
+    assert hold["ugf_hold_mhz"] == pytest.approx(1e-6 / (2 * math.pi * 2.0e-9), rel=1e-3)
+    assert amp["ugf_amp_mhz"] == pytest.approx(1e-6 / (2 * math.pi * 3.0e-9), rel=1e-3)
+    assert amp["tau_amp_spread_pct"] < 0.1
+
+
+def test_settling_phases_not_swapped():
+    data, figures = settling_record(tau_hold=1.5e-9, tau_amp=3.5e-9)
+    assert settling.crossover(data, figures, "hold")["ugf_hold_mhz"] > 2 * settling.crossover(data, figures, "amp")["ugf_amp_mhz"]
+
+
+def test_settling_one_bank():
+    data, figures = settling_record()
+    del figures["amp_y_start_ns"], figures["amp_y_end_ns"]
+    amp = settling.crossover(data, figures, "amp", banks=("x",))
+    assert amp["ugf_amp_mhz"] == pytest.approx(1e-6 / (2 * math.pi * 3.0e-9), rel=1e-3)
+
+
+def test_settling_tail_fit_known_answer():
+    time = np.arange(0, 20e-9, 1e-11)
+    vout = 0.3 - 0.05 * np.exp(-time / 2.5e-9)
+    fit = settling.tail(time, vout, 0.0, 20e-9, 5e-9)
+    assert fit["tau"] == pytest.approx(2.5e-9, rel=1e-4)
+    assert fit["asymptote"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_settling_refuses_a_flat_or_short_record():
+    time = np.arange(0, 20e-9, 1e-11)
+    with pytest.raises(MeasureError):
+        settling.tail(time, 0.3 + 1e-3 * time / 20e-9, 0.0, 20e-9, 5e-9)      # a ramp has no time constant
+    data, figures = settling_record(cycles=8)
+    figures["cycles"] = 9                      # a window past the end of the record
+    with pytest.raises(MeasureError):
+        settling.crossover(data, figures, "amp")
+    data, figures = settling_record()
+    figures["judged_cycles"] = 0
+    with pytest.raises(MeasureError):
+        settling.crossover(data, figures, "hold")
 
 
 def test_figures_from_a_log():
