@@ -10,9 +10,12 @@ WINDOWS = tuple(f"{phase}_{bank}_{edge}_ns" for phase in PHASES for bank in BANK
 FIGURES = WINDOWS + ("cycles", "judged_cycles")
 CYCLE = 100e-9        # s, one conversion of each bank
 
-# The tail is fitted from this long after the phase starts. A full-scale hold at ss_cold slews for
-# about 10 ns and overshoots until about 12 ns, and the amplify slews for about 2 ns.
-TAIL_START = {"hold": 14e-9, "amp": 8e-9}
+# The amplify output approaches its end monotonically once it has slewed (about 2 ns), and its tail
+# is fitted from 8 ns on. The hold rings after it slews, so its rate is read from the envelope of
+# its error instead, between 1% and 0.03% of its largest excursion.
+TAIL_START = 8e-9
+ENVELOPE = (1e-2, 3e-4)
+LEAST_EXCURSION = 10e-3   # V, a smaller hold step cannot be read down to 0.03%
 EDGE_GUARD = 0.3e-9   # s before the window ends, clear of the switch that ends it
 TAU_RANGE = (0.2e-9, 20e-9)
 LEAST_POINTS = 20
@@ -53,6 +56,33 @@ def tail(time, vout, start, end, skip):
     return {"tau": tau, "asymptote": asymptote, "amplitude": amplitude, "rms": math.sqrt(squares / len(t))}
 
 
+# ENVELOPE
+def falls_below(time, bound, level):
+    """First time a falling bound passes level, interpolated between samples."""
+    index = int(np.argmax(bound < level))
+    if index == 0:
+        return time[0]
+    t0, t1, y0, y1 = time[index - 1], time[index], bound[index - 1], bound[index]
+    return t0 + (y0 - level) * (t1 - t0) / (y0 - y1)
+
+
+def envelope(time, vout, start, end):
+    """Time constant of the envelope of the error against the last value of the window: the time it
+    takes to fall from the upper to the lower level of ENVELOPE, over the log of their ratio."""
+    inside = (time >= start) & (time <= end - EDGE_GUARD)
+    if np.count_nonzero(inside) < LEAST_POINTS:
+        raise MeasureError(f"fewer than {LEAST_POINTS} points in the window from {start:g} s")
+    t, v = time[inside], vout[inside]
+    error = np.abs(v - v[-1])
+    bound = np.maximum.accumulate(error[::-1])[::-1]
+    if bound[0] < LEAST_EXCURSION:
+        raise MeasureError(f"the step from {start:g} s is {bound[0]:g} V, too small to read")
+    first, last = (falls_below(t, bound, level * bound[0]) for level in ENVELOPE)
+    if last <= first:
+        raise MeasureError(f"the error from {start:g} s falls through both levels at once")
+    return (last - first) / math.log(ENVELOPE[0] / ENVELOPE[1])
+
+
 # WINDOWS OF THE DECK
 def windows(figures, phase, banks=BANKS):
     """Start and end of every judged window of one phase, in s."""
@@ -69,13 +99,16 @@ def windows(figures, phase, banks=BANKS):
 
 
 def crossover(data, figures, phase, banks=BANKS):
-    """The crossover that a single pole would need to settle as the tails of one phase do, 1/(2 pi tau)
-    with the median tau over the judged windows, and the spread of tau."""
+    """The crossover that a single pole would need to settle as one phase does, 1/(2 pi tau) with the
+    median tau over the judged windows, and the spread of tau."""
     time, vout = column(data, "time"), column(data, "vout")
     spans = windows(figures, phase, banks)
-    if spans[-1][1] > time[-1] or any(start < time[0] for start, _ in spans):
+    if max(end for _, end in spans) > time[-1] or min(start for start, _ in spans) < time[0]:
         raise MeasureError(f"the record does not cover every {phase} window")
-    taus = np.array([tail(time, vout, start, end, TAIL_START[phase])["tau"] for start, end in spans])
+    if phase == "hold":
+        taus = np.array([envelope(time, vout, start, end) for start, end in spans])
+    else:
+        taus = np.array([tail(time, vout, start, end, TAIL_START)["tau"] for start, end in spans])
     tau = float(np.median(taus))
     return {f"ugf_{phase}_mhz": 1e-6 / (2 * math.pi * tau),
             f"tau_{phase}_spread_pct": 100 * (taus.max() - taus.min()) / tau}

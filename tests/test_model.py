@@ -207,7 +207,7 @@ def test_settling_known_time_constants():
     data, figures = settling_record()
     hold = settling.crossover(data, figures, "hold")
     amp = settling.crossover(data, figures, "amp")
-    assert hold["ugf_hold_mhz"] == pytest.approx(1e-6 / (2 * math.pi * 2.0e-9), rel=1e-3)
+    assert hold["ugf_hold_mhz"] == pytest.approx(1e-6 / (2 * math.pi * 2.0e-9), rel=5e-3)
     assert amp["ugf_amp_mhz"] == pytest.approx(1e-6 / (2 * math.pi * 3.0e-9), rel=1e-3)
     assert amp["tau_amp_spread_pct"] < 0.1
 
@@ -222,6 +222,19 @@ def test_settling_one_bank():
     del figures["amp_y_start_ns"], figures["amp_y_end_ns"]
     amp = settling.crossover(data, figures, "amp", banks=("x",))
     assert amp["ugf_amp_mhz"] == pytest.approx(1e-6 / (2 * math.pi * 3.0e-9), rel=1e-3)
+
+
+def test_settling_envelope_of_a_ringing_hold():
+    time = np.arange(0, 24e-9, 1e-11)
+    vout = -0.4 + 0.3 * np.exp(-time / 2e-9) * np.cos(2 * np.pi * time / 1e-9)
+    tau = settling.envelope(time, vout, 0.0, 24e-9)
+    assert tau == pytest.approx(2e-9, rel=0.1)
+
+
+def test_settling_envelope_refuses_a_step_too_small():
+    time = np.arange(0, 24e-9, 1e-11)
+    with pytest.raises(MeasureError):
+        settling.envelope(time, 1e-3 * np.exp(-time / 2e-9), 0.0, 24e-9)
 
 
 def test_settling_tail_fit_known_answer():
