@@ -193,11 +193,12 @@ unmet stand in ``signoff/pending``.
      - ``bench/powerdown.spice``, schematic
    * - model_agreement
      - 0.5 mV rms
-     - not in the sign-off run (unmet)
-     - 
-     - 
-     - 
-     - model bench
+     - 0.077 mV
+     - 0.059 mV
+     - 0.043 mV
+     - 0.047 mV
+     - model bench against the schematic, ``signoff sim`` at each corner
+       (``runs/signoff/model_*.txt``)
    * - sndr, sfdr (stretch)
      - 58 dB, 64 dBc
      - 47.6 dB, 47.8 dBc (worst sample)
@@ -320,8 +321,9 @@ Model
 ``vout`` (differential volts), ``d[5:0]``, ``bank``, ``pha`` and ``ready``. It
 reads one parameter file at time zero, named by ``+params=FILE``; the files of
 the four corners are in ``model/params/`` and are written by
-``make model-params`` from block decks. ``model/README.md`` gives its
-equations and ``model/kb_stage_tb.sv`` is an example testbench.
+``make model-params`` from block decks, with the settling rates of the
+op-amp switched as in the stage. ``model/README.md`` gives its equations and
+``model/kb_stage_tb.sv`` is an example testbench.
 
 Block figures
 -------------

@@ -837,4 +837,36 @@ Model
   tt, because the held value is about 0.3% of the residue smaller than the
   output when the switch opens. The bench compares at the output when the
   next stage samples.
+- DR27: with the regulated vbc and the loop deck's crossovers the model
+  bench gave 0.091 mV at tt, 0.21 mV at ss_cold, 0.27 mV at ss_hot and
+  0.048 mV at ff_hot (``python3 -m model.bench`` run outside signoff on each
+  corner, not recorded). At ss_hot the difference was -1.2e-3 of the
+  amplify step in every conversion, so the op-amp settled more slowly than
+  a single pole at its 61 MHz crossover. The new settling deck
+  (``bench/blocks_model/settling.spice``) switches the tails, cascode gates
+  and CMFB as in the stage, and its amplify tails give 50.9 MHz at ss_hot.
+  Run once more with the op-amp's phase inputs held in bank X's amplify
+  state, as the loop deck holds them, the same fit gives the same rate
+  within 0.8% at every corner, so the static and the switched op-amp agree.
+  What differs is the crossover, which lies 3% (ff_hot) to 21% (ss_cold)
+  above 1/(2 pi tau) of the tail. The model now takes 1/(2 pi tau) of the
+  switched tails, and keeps the loop gains from the static point. The
+  bench then gives 0.077 mV at tt, 0.059 mV at ss_cold, 0.043 mV at ss_hot
+  and 0.047 mV at ff_hot (``signoff sim`` at each corner, recorded in
+  ``runs/signoff/model_*.txt``), with 6.2 to 6.9 CPU-minutes a corner.
+- The hold slews, overshoots and rings. An exponential fitted to its tail
+  from 14 ns on spread by 160% over the windows at ff_hot, where the tail is
+  down to tens of uV, and stopped with no time constant on one window when
+  started at 10 ns. The hold's rate is read from the envelope of its error
+  between 1% and 0.03% of its largest excursion instead, and the amplify's
+  from the fitted tail, whose asymptote the remaining error needs.
+- A vbc decoupling device drawn at a tenth of its width (a trial for the
+  planted fault) raised vbc_dip to 54 mV at ss_cold but moved the amplify
+  tail by less than 0.5%, so it was not chosen as the model's fault. The
+  model's DAC decode and sampling switches are ideal, so a slip in
+  kb_dacdrv leaves the model: with unit 2 of bank X taking comparator 4 for
+  VREFP, code +1 drives that unit to VREFP and VCM at once, and the model
+  bench gives 77 mV at tt and ss_hot (the patch applied to a copy of the
+  project, ``signoff sim`` at ss_hot and the bench run alone at tt). That
+  slip is the planted fault of model_agreement.
 

@@ -291,9 +291,11 @@ Review of the whole stage with its drawn core
        point with vbc unloaded.
      - risks model_agreement
      - With vbc regulated the switched deck holds the pair at 215 mV or
-       more at ss_hot in operation. The model's settling from the switched
-       op-amp is not built yet.
-     - pending: model_agreement, with the model bench in the sign-off run
+       more at ss_hot in operation. The model's settling rates come from a
+       deck of the switched op-amp. Held in its amplify state the op-amp
+       settles at the same rate within 0.8%, while the loop deck's
+       crossover lies 3 to 21% higher.
+     - model_agreement at every corner (model bench)
    * - DR28
      - The 32 levels stopped at 0.48 V and gave each bank one sign of each
        pair.

@@ -203,6 +203,11 @@ def settling_record(tau_hold=2.0e-9, tau_amp=3.0e-9, cycles=8, step=1e-10):
     return {"time": time, "vout": vout}, figures
 
 
+def test_held_op_amp_lines_are_in_the_settling_deck():
+    lines = (bench.ROOT / bench.BLOCKS["settling"][0]).read_text().splitlines()
+    assert all(line in lines for line in bench.HELD)
+
+
 def test_settling_known_time_constants():
     data, figures = settling_record()
     hold = settling.crossover(data, figures, "hold")

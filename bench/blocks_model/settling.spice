@@ -1,8 +1,8 @@
 kb_opamp settling with its tails, cascode gates and CMFB switched as in the stage, for the stage model
 * The phases are those of the switched op-amp deck (the edges of kb_edges at tt). Bank X converts
 * with code -3 and bank Y with code +3, and the line changes every period, so that the amplify steps
-* run from 0.09 to 0.6 V and the hold steps up to 0.85 V, as in the residue sweep. The first two
-* cycles are not judged. The output is written out for the fit in model/settling.py.
+* run from 0.07 to 0.58 V and the hold steps from 0.1 to 0.68 V. The first two cycles are not
+* judged. The output is written out for the fit in model/settling.py.
 .param vcmi=0.50 vbst=1.55 tr=0.15n
 
 * SUPPLY AND REFERENCES
@@ -20,7 +20,7 @@ Bibias 0 ibias I = {20u/300.15}*(temper+273.15)*max(0, tanh((1.0 - v(ibias))/0.0
 
 * LINE
 * One level for each bank and 100 ns cycle: X samples until 52.0 ns of the cycle and Y until 2.0 ns
-* of the next. X converts -0.40 to -0.30 V and Y 0.30 to 0.47 V, residues of -0.38 to +0.38 V.
+* of the next. X converts -0.47 to -0.30 V and Y 0.30 to 0.47 V, residues of -0.38 to +0.38 V.
 Vline vd 0 pwl(0 0.49
 + 8n 0.49 8.5n -0.33 58n -0.33 58.5n 0.47
 + 108n 0.47 108.5n -0.40 158n -0.40 158.5n 0.30

@@ -60,7 +60,7 @@ With the drawn core the stage fails. In stage runs with kb_opamp and kb_banks ex
 | sequencer_cosim (own row) | 0 cycles | 0 at every corner | wake-up bench |
 | sequencer_bench | 0 failures | 0 | sequencer bench in Icarus |
 | flow rows | slack at least 0, derate at least 5% | setup 24.15 and 24.58 ns, hold 0.289 and 0.122 ns (slow, fast), 5% derate, 0 routing violations | flow bench |
-| model_agreement | 0.5 mV rms | the model bench is not in the sign-off run yet (unmet) | none |
+| model_agreement | 0.5 mV rms | 0.077 mV at tt, 0.059 at ss_cold, 0.043 at ss_hot, 0.047 at ff_hot | model bench against the schematic, `signoff sim` at each corner (`runs/signoff/model_*.txt`) |
 | sndr, sfdr (stretch) | 58 dB, 64 dBc | 47.6 dB and 47.8 dBc worst, from the samples with the gain error | mismatch bench, model with each sample's bank figures |
 | noise (estimate, no row) | about 80 uV in the plan | 91.7 uV rms input-referred at tt, 96.9 at ss_hot | `kb_stage_noise` block deck, `.noise` |
 
@@ -72,7 +72,7 @@ The residue transfer and its error after the common offset at tt, made by `tools
 
 ## Sign-off run time
 
-The stage deck sets the floor of the run, with a 0.5 ns maximum step. The booster's regulation comparator is now strobed from kb_phases' own delay chain instead of ten delay cells of its own, which took 31% off the CPU time of the first 700 ns of the stage deck at tt (381 against 549 s, the two netlists run side by side). The clean-clone CI run of this landing (`.ci/run` in a fresh clone of commit deaf000, which changes only documents, empty HOME, 21 December 2026) took 1780 s, about 30 minutes, on the eight cores of this machine with nothing else running, and ended SIGNOFF OPEN for `kombank` and SIGNOFF PASS for `kb_opamp` and `kb_banks`; `tools/record_signoff.py` run on its build wrote the same `runs/signoff/` files as those committed. Its stage decks took about 20 to 23 minutes each with every core busy. The same netlists took 2270 s in a clean clone of commit 3b719d3 an hour earlier, and 3162 s and 3567 s in the previous two landings' runs (stage decks of about 41 to 47 minutes); why the time varies by a factor of two was not looked into. Two of these four runs missed the 50 minutes aimed at, so `ci_time` stays in `signoff/pending`.
+The stage deck sets the floor of the run, with a 0.5 ns maximum step. The booster's regulation comparator is now strobed from kb_phases' own delay chain instead of ten delay cells of its own, which took 31% off the CPU time of the first 700 ns of the stage deck at tt (381 against 549 s, the two netlists run side by side). The clean-clone CI run of this landing (`.ci/run` in a fresh clone of commit deaf000, which changes only documents, empty HOME, 21 December 2026) took 1780 s, about 30 minutes, on the eight cores of this machine with nothing else running, and ended SIGNOFF OPEN for `kombank` and SIGNOFF PASS for `kb_opamp` and `kb_banks`; `tools/record_signoff.py` run on its build wrote the same `runs/signoff/` files as those committed. Its stage decks took about 20 to 23 minutes each with every core busy. The same netlists took 2270 s in a clean clone of commit 3b719d3 an hour earlier, and 3162 s and 3567 s in the previous two landings' runs (stage decks of about 41 to 47 minutes); why the time varies by a factor of two was not looked into. Two of these four runs missed the 50 minutes aimed at, so `ci_time` stays in `signoff/pending`. The model bench was added to the sign-off run after these four runs. Alone it takes 6.2 to 6.9 CPU-minutes at a corner (block decks, the settling deck twice and the 430 ns sweep, `signoff sim` on this machine with other runs beside it), about 26 in all, and its planted fault reruns it at every corner for about as much again.
 
 ## Building and testing
 
@@ -91,6 +91,8 @@ There are three configurations. `signoff/kombank.toml` (kind models) judges ever
 | `make layout` | regenerates `layout/kb_opamp.mag`, `layout/kb_banks.mag` and the loop bench's nodesets for the extracted op-amp |
 | `make layout-check` | DRC, LVS and extraction of both drawn blocks outside signoff, into `build/layout/` |
 | `make layout-plots` | the layout pictures in `doc/`, with `$PYTHON_EXE` (Python with the klayout module) |
+| `make model-params` | the model's parameter file of each corner from its block decks, into `model/params/` |
+| `make model-sndr` | SNDR, SFDR and the interleaving image of the model at each corner |
 | `make blocks DECKS=kb_stage_noise` | the noise estimate of the stage in hold and amplify at tt and ss_hot, recorded in `runs/blocks.txt` |
 | `make blocks DECKS=kb_opamp_switched` | the op-amp switched as in the stage with both banks, at every corner: residue and hold errors, the last 5 ns of amplify, vbc's step and the pair's Vds |
 | `make crossed` | each block's shortest deck at the crossed corners of `bench/crossed_corners.toml` (ss at -40 C with bcs passives, ff at 85 C and 1.14 V, ff at 85 C with wcs passives), recorded in `runs/crossed.txt` |

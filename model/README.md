@@ -30,7 +30,7 @@ One file per corner in `params/`, one `name value` pair per line in SI units, wr
 The settling deck runs kb_opamp with both banks, their bootstrapped switches and the next stage's load, with the tails, cascode gates and CMFB switched by bench sources at the edges of kb_phases at tt. Bank X converts with code -3 and bank Y with code +3 over six judged cycles, which gives amplify steps of 0.07 to 0.58 V and hold steps of 0.1 to 0.68 V. `settling.py` reads a time constant τ from each window, and the median over the twelve windows of a phase sets its rate:
 
 - amplify: the output approaches its end without overshoot once it has slewed, and `a + b exp(-t/τ)` is fitted to it from 8 ns after the DAC switches close. The remaining error at the end of the window (about 0.1% of the step at ss_hot) is measured against the fitted asymptote.
-- hold: the output slews, overshoots and rings, so τ is the time that the envelope of its error takes to fall from 1% to 0.03% of its largest excursion, over ln(33). The hold ends within a few tens of µV, and the rate only has to show that, so its spread from window to window (up to about 100%) does not matter.
+- hold: the output slews, overshoots and rings, so τ is the time that the envelope of its error takes to fall from 1% to 0.03% of its largest excursion, over ln(33). The hold ends within a few tens of µV, and the rate only has to show that, so its spread from window to window (27 to 111% over the corners) does not matter. The amplify tails agree within 3%.
 
 ## Benches
 
