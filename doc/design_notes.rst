@@ -839,8 +839,8 @@ Model
   next stage samples.
 - DR27: with the regulated vbc and the loop deck's crossovers the model
   bench gave 0.091 mV at tt, 0.21 mV at ss_cold, 0.27 mV at ss_hot and
-  0.048 mV at ff_hot (``python3 -m model.bench`` run outside signoff on each
-  corner, not recorded). At ss_hot the difference was -1.2e-3 of the
+  0.048 mV at ff_hot (the bench run alone at each corner, not recorded in
+  ``runs/``). At ss_hot the difference was -1.2e-3 of the
   amplify step in every conversion, so the op-amp settled more slowly than
   a single pole at its 61 MHz crossover. The new settling deck
   (``bench/blocks_model/settling.spice``) switches the tails, cascode gates
@@ -863,8 +863,8 @@ Model
 - A vbc decoupling device drawn at a tenth of its width (a trial for the
   planted fault) raised vbc_dip to 54 mV at ss_cold but moved the amplify
   tail by less than 0.5%, so it was not chosen as the model's fault. The
-  model's DAC decode and sampling switches are ideal, so a slip in
-  kb_dacdrv leaves the model: with unit 2 of bank X taking comparator 4 for
+  model's DAC decode and sampling switches are ideal, so the model does not
+  follow a slip in kb_dacdrv: with unit 2 of bank X taking comparator 4 for
   VREFP, code +1 drives that unit to VREFP and VCM at once, and the model
   bench gives 77 mV at tt and ss_hot (the patch applied to a copy of the
   project, ``signoff sim`` at ss_hot and the bench run alone at tt). That
