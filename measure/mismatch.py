@@ -25,6 +25,9 @@ def bank_line(conv, select):
 
 
 def measure(conv):
+    """Each bank's gain and offset from its two levels, their differences, and the output's largest
+    movement over the last 5 ns of amplify (conversion.DRIFT_WINDOW) before the next stage samples,
+    over the used conversions and for each bank's own (DR35)."""
     if len(conv["time"]) < USED:
         raise MeasureError(f"only {len(conv['time'])} conversions, {USED} needed")
     last = {key: value[-USED:] for key, value in conv.items()}
@@ -39,6 +42,8 @@ def measure(conv):
         "gain_x": slope_x / conversion.GAIN,
         "gain_y": slope_y / conversion.GAIN,
         "amp_drift_mv": 1e3 * last["drift"].max(),
+        "amp_drift_x_mv": 1e3 * last["drift"][bank_x].max(),
+        "amp_drift_y_mv": 1e3 * last["drift"][~bank_x].max(),
     }
 
 

@@ -357,6 +357,33 @@ def test_mismatch_drift_over_the_used_conversions(order):
     assert figures["amp_drift_mv"] == pytest.approx(4.0, abs=1e-6)
 
 
+@pytest.mark.parametrize("step_x, step_y", [(0.002, -0.004), (-0.004, 0.002)])
+def test_mismatch_drift_of_each_bank(step_x, step_y):
+    steps = np.zeros(12)
+    steps[8], steps[9] = step_x, step_y   # conversions 8 and 9 are the first used ones of banks X and Y
+    figures = mismatch.measure(mismatch_case("x", late_steps=steps))
+    assert figures["amp_drift_x_mv"] == pytest.approx(1e3 * abs(step_x), abs=1e-6)
+    assert figures["amp_drift_y_mv"] == pytest.approx(1e3 * abs(step_y), abs=1e-6)
+    assert figures["amp_drift_mv"] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_mismatch_drift_of_each_bank_follows_the_bank_not_the_order():
+    steps = np.zeros(12)
+    steps[9] = 0.003                      # the first used conversion of the bank that starts second
+    x_first = mismatch.measure(mismatch_case("x", late_steps=steps))
+    y_first = mismatch.measure(mismatch_case("y", late_steps=steps))
+    assert (x_first["amp_drift_x_mv"], x_first["amp_drift_y_mv"]) == pytest.approx((0, 3.0), abs=1e-6)
+    assert (y_first["amp_drift_x_mv"], y_first["amp_drift_y_mv"]) == pytest.approx((3.0, 0), abs=1e-6)
+
+
+def test_mismatch_post_fails_on_a_garbled_record(tmp_path, capsys):
+    good = mismatch_record("mismatch_for_garbling.txt").keys()
+    lines = [" ".join(good), " ".join(["1e-9"] * len(good)), "0.5 garbled", " ".join(["2e-9"] * len(good))]
+    (tmp_path / "mismatch.txt").write_text("\n".join(lines) + "\n")
+    assert mismatch.main(["mismatch", str(tmp_path)]) == 1
+    assert "amp_drift" not in capsys.readouterr().out
+
+
 def test_mismatch_levels_in_two_codes_fail():
     conv = mismatch_case("x")
     conv["code"] = conv["code"].copy()
