@@ -14,7 +14,7 @@ CONFIG := signoff/kombank.toml
 CONFIGS := signoff/kombank.toml signoff/kb_opamp.toml signoff/kb_banks.toml
 CORNER ?= tt
 
-.PHONY: all build netlist rtl sequencer sequencer-bench flow layout layout-check layout-plots model-params model-sndr stage test signoff block blocks crossed clean
+.PHONY: all build netlist rtl sequencer sequencer-bench flow layout layout-check layout-plots model-params model-sndr stage test signoff block blocks crossed settled-state mismatch clean
 
 # STAGE AT ONE CORNER
 all: stage
@@ -109,6 +109,20 @@ clean:
 # BLOCK DECKS AT THEIR CORNERS, RECORDED IN runs/blocks.txt
 blocks: netlist sequencer
 	$(PYTHON) tools/record_blocks.py --run $(if $(DECKS),--decks $(DECKS))
+
+# SETTLED STATE OF THE MISMATCH BENCH AND THE MODEL SWEEP
+# bench/settled_state.spice is generated and committed: a tt wake-up of the netlists below, read at a
+# CLK rise where bank X ends its amplify, gives every node its .ic. Run it again after any change to
+# a netlist, the stage netlist or the harness; a test fails while the recorded netlists differ.
+settled-state: netlist sequencer
+	$(PYTHON) tools/settled_state.py
+
+# MISMATCH BENCH AT TT, RECORDED IN runs/mismatch_tt.txt
+# The 30 samples through signoff sim on JOBS cores, with the statistics of gain_match and
+# offset_match, the samples without figures and the CPU time.
+JOBS ?= 4
+mismatch: build
+	$(PYTHON) tools/record_mismatch.py --run --jobs $(JOBS)
 
 # BLOCK DECKS AT THE CROSSED CORNERS, RECORDED IN runs/crossed.txt
 # The corners come from bench/crossed_corners.toml and are not signed off. Two decks run at a time.

@@ -7,7 +7,8 @@ kombank residue sweep for the model: one level in each code, from the settled st
 Ven en 0 {vddd}
 
 * LINE
-* The run starts at +30 mV, which bank Y samples at the first CLK rise, as in the preset below.
+* The run starts at +30 mV, which bank Y samples at the first CLK rise; the preset below holds bank Y
+* tracking 470 mV, so that conversion is left out of the comparison.
 * Each of the seven levels, one in each code, then changes 8 ns after a CLK rise and is sampled at
 * the next one, so the banks take them in turn (X first). The comparators' thresholds follow the
 * output common mode (about 14% smaller at ss_hot than at tt), so each level sits at least 23 mV
@@ -32,29 +33,14 @@ Vinn vinn_s 0 pwl(
 + 308n 0.6450 308.5n 0.5450)
 
 * SETTLED STATE
-* The state of a tt wake-up at the CLK rise 1 us after EN, while bank X ends its amplify (the
-* mismatch bench starts from the same state). At other corners the first
-* conversion pulls the state to that corner, so the model is compared from the second on.
-.ic v(xdut.vbst)=1.587 v(xdut.xopamp.cmsense)=0.3267 v(voutp)=0.4096 v(voutn)=0.7726
-.ic v(xdut.sxp)=0.4842 v(xdut.sxn)=0.5013 v(xdut.bcsxp)=0.5993 v(xdut.bcsxn)=0.5971
-.ic v(xdut.xboost.en)=0 v(xdut.xboost.enb)={vdd} v(xdut.xboost.n1)=1.602 v(xdut.xboost.n2)=1.102
-.ic v(xdut.xboost.xq_r.net5)={vdd} v(xdut.xboost.xq_r.net2)=0 v(xdut.xboost.xq_f.net5)=0 v(xdut.xboost.xq_f.net2)={vdd}
-* sequencer: RUN and READY set, count at 11, clock gate closed
-.ic v(xdut.xseq.x_40_.net5)={vddd} v(xdut.xseq.x_40_.net2)=0 v(xdut.xseq.x_41_.net5)={vddd} v(xdut.xseq.x_41_.net2)=0
-.ic v(xdut.xseq.x_34_.net5)={vddd} v(xdut.xseq.x_34_.net2)=0
-.ic v(xdut.xseq.x_35_.net5)={vddd} v(xdut.xseq.x_35_.net2)=0 v(xdut.xseq.x_36_.net5)={vddd} v(xdut.xseq.x_36_.net2)=0
-.ic v(xdut.xseq.x_37_.net5)=0 v(xdut.xseq.x_37_.net2)={vddd} v(xdut.xseq.x_38_.net5)={vddd} v(xdut.xseq.x_38_.net2)=0
-.ic v(xdut.xseq.x_39_.net5)=0 v(xdut.xseq.x_39_.net2)={vddd} v(xdut.xseq.gate_enable)=0
-* kb_phases: divider with bank X processed, ready retimed three times
-.ic v(xdut.xphases.x2.net5)={vddd} v(xdut.xphases.x2.net2)=0 v(xdut.xphases.x3.net5)={vddd} v(xdut.xphases.x3.net2)=0
-.ic v(xdut.xphases.x84.net5)={vddd} v(xdut.xphases.x84.net2)=0
-.ic v(xdut.xphases.x85.net5)={vddd} v(xdut.xphases.x85.net2)=0
-* comparators: in reset at the CLK rise
-.ic v(xdut.xcomp1.xl)=0 v(xdut.xcomp1.xr)=0 v(xdut.xcomp2.xl)=0 v(xdut.xcomp2.xr)=0
-.ic v(xdut.xcomp3.xl)=0 v(xdut.xcomp3.xr)=0 v(xdut.xcomp4.xl)=0 v(xdut.xcomp4.xr)=0
-.ic v(xdut.xcomp5.xl)=0 v(xdut.xcomp5.xr)=0 v(xdut.xcomp6.xl)=0 v(xdut.xcomp6.xr)=0
+* The mismatch bench's preset (bench/settled_state.spice, written by tools/settled_state.py): the
+* state of a tt wake-up at a CLK rise where bank X ends its amplify, with the line at 470 mV. At other
+* corners the first conversion also pulls the state to that corner, so the model is compared from
+* the second on.
+.include bench/settled_state.spice
 
-* Same solver settings as the mismatch bench (KLU with rshunt, gear, TMAX 0.5 ns).
+* KLU with rshunt, gear and TMAX 0.5 ns, as the mismatch bench had until KLU stopped one of its 30
+* samples (see the design notes; the mismatch bench now uses the default solver).
 .option method=gear klu rshunt=1e12
 .tran 0.1n 430n 0 0.5n
 .control
