@@ -90,8 +90,11 @@ levels over every code after READY, reaching +-0.49 V), "loop" the ac loop
 bench with its loops closed through kb_banks (``bench/loop.spice``),
 "mismatch" 30 fixed-seed samples at tt from the settled state
 (``bench/mismatch.spice``). The figures come from the clean-clone sign-off
-run of 21 December 2026, recorded in ``runs/signoff/``. The rows marked
-unmet stand in ``signoff/pending``.
+run of 21 December 2026, recorded in ``runs/signoff/``, except the mismatch
+rows, which come from ``make mismatch`` on the same netlists with the
+bench's generated settled-state preset (22 December 2026), recorded in
+``runs/mismatch_tt.txt``. The rows marked unmet stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -172,14 +175,14 @@ unmet stand in ``signoff/pending``.
      - loop, schematic
    * - gain_match
      - 0.1%, mean and 3 sigma
-     - +0.86%, -0.56% (29 samples, unmet)
+     - +0.069%, -0.063% (30 samples)
      - 
      - 
      - 
      - mismatch, schematic
    * - offset_match
      - 4 mV, mean and 3 sigma
-     - +2.98 mV, -4.80 mV (29 samples, unmet)
+     - +2.65 mV, -3.04 mV (30 samples)
      - 
      - 
      - 
@@ -200,7 +203,7 @@ unmet stand in ``signoff/pending``.
      - model bench
    * - sndr, sfdr (stretch)
      - 58 dB, 64 dBc
-     - 47.6 dB, 47.8 dBc (worst sample)
+     - 60.6 dB, 72.6 dBc (worst sample)
      - 
      - 
      - 

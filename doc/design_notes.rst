@@ -623,6 +623,94 @@ Stage
   extracted is known only for the last. The circuit is unchanged: the
   datasheet's Power-down and wake-up section states when EN may rise and
   that READY can rise before the residue is valid otherwise.
+- The extra residue of bank X in the mismatch bench came from the bench's
+  hand-typed settled-state preset, not from the circuit. Sample 5 (the
+  worst, +0.81%) was run for ten periods with the line pattern repeated, so
+  each of the four used conversions has a twin 200 ns later. Bank X's first
+  conversion (sampled at the second CLK rise, 50 ns, at 360 mV) was 3.54 mV
+  below its twin, while the conversion it samples at the fourth rise matched
+  its twin within 0.01 mV; the first one tilts bank X's two-point line,
+  which read as a gain error (the earlier note named the wrong conversion of
+  the two). The 3.54 mV is four times a hold error: at the end of that hold
+  the output was 0.88 mV off while the summing nodes and CS plates of bank X
+  matched the twin, and amplify multiplies a hold error by four. The charge
+  came from the op-amp's X path, whose pair source (srcx) and drains (dxp,
+  dxn) float while bank X samples. In the settled run all three meet at
+  0.376 V. At the old preset's release the output jumped by 0.74 V
+  differential and bank X's summing nodes swung to 0.72 and 0.41 V in the
+  2 ns before the path went idle, and at the end of sampling the three sat
+  at 0.434, 0.425 and 0.488 V: the drains 63 mV apart, and still moving.
+  When the path switches on at hold start, that charge enters the summing
+  nodes through the pair. Its side-to-side part depends on how far apart
+  the drains were left and on the sample's pair mismatch: in sample 1 the
+  drains were 2.6 mV apart and the first conversion was 0.14 mV off its
+  twin. Holding srcx at its settled value for the 11 ns before that hold
+  took 2.1 mV of the 3.54 mV away; holding it at the spoiled value before a
+  later hold, with the drains settled, moved nothing, so the drains carry
+  the error. The old preset came from the op-amp before that of
+  21 December 2026 with VCMI at 0.6 V and held only 53 nodes, so the op-amp,
+  the CMFB and the regulator started far from their switched operating
+  point.
+- The preset is now generated: ``tools/settled_state.py`` (``make
+  settled-state``) runs a tt wake-up of the netlists that the sign-off
+  configuration names, from the operating point with EN low (no hand-typed
+  start), with the line at the mismatch bench's first level, and writes
+  ``bench/settled_state.spice`` with an .ic for each of the 1128 nodes that
+  ngspice builds from them (all but ground and the nodes a source holds),
+  read at the last CLK rise of a 1.5 us run where bank X ends its amplify
+  with READY high (1450 ns). Against the same phase two periods earlier the
+  op-amp's nodes repeat within 1.6 mV (the idle pair's drains) and the
+  banks' within 0.25 mV; the booster's regulation decides cycle by cycle,
+  so its latches and VBST (12 mV) do not repeat. The file records the
+  netlists' hashes, and a test fails once they change. The run takes about
+  10 CPU-minutes. The mismatch bench and ``bench/model_sweep.spice`` include
+  it. With it, sample 5's first conversion of bank X matches its twin
+  within 1 uV, and its gain difference is +0.011% over the used
+  conversions and over their twins (+0.81% before); sample 2 went from
+  +0.647% to +0.002%. The ten-period run of sample 5 took 242 s of CPU
+  against 362 s from the old preset (both with KLU), since the operating
+  point with every node held is found at once and the run no longer starts
+  with a jump.
+- Sample 11, which found no operating point from the old preset, runs from
+  the generated one with no option changed (gain difference -0.002%). With
+  KLU (``make mismatch``, kept as ``runs/mismatch_tt_klu.txt``), 29 samples
+  ran and sample 20 stopped with 'timestep too small' at vrefp at
+  175.8 ns: 0.8 ns after a CLK fall the booster's regulation comparator
+  resolved from nearly balanced inputs (its outputs within 10 mV of each
+  other 0.4 ns after the strobe), the step fell from 30 ps to 6e-22 s, and
+  Newton failed at vrefp, which sits behind the 55 mOhm of its 10 pF
+  cap_cmim (about 0.55 ps). The same sample runs through with TMAX at 0.4 ns
+  instead of 0.5 ns, which only moves the time points, and with the default
+  sparse solver, which the mismatch bench now uses; no tolerance changed.
+  Over the 29 samples that both ran, the two solvers' figures agree within
+  0.0003% of gain difference and 0.0011 mV of offset difference, and
+  the sparse solver takes 187 s of CPU per sample against
+  147 s with KLU (each with its post and model run, three samples at a
+  time on a busy machine). The model sweep keeps KLU.
+- With the generated preset and the sparse solver all 30 samples of the
+  locked draw ran (``make mismatch``, ``runs/mismatch_tt.txt``, tt,
+  schematic): the bank gain difference is +0.0031% on average with a sigma
+  of 0.0221%, +0.069% and -0.063% at mean and three sigma, and the offset
+  difference -0.20 mV with a sigma of 0.95 mV, +2.65 and -3.04 mV; both
+  rows are met, gain_match within DR35's 0.07% and offset_match within the
+  plan's 3 mV of three sigma. The worst samples are 30 (+0.043%) and 17
+  (-2.83 mV). Each bank's gain spreads by 0.014% sigma, and the two banks'
+  gains are uncorrelated (-0.19). An operating-point copy of each sample's
+  deck that prints the 20 bank capacitances (run outside ``make mismatch``,
+  not recorded in ``runs/``) gives the gain difference of the capacitor
+  ratios alone (CS over CF1 a side): +0.066% and -0.063% at mean and three
+  sigma, correlated 0.985 with the measured one. What the circuit adds
+  (settling, finite gain, injection) is +0.0014% on average with a sigma of
+  0.0039%, and 0.005% and 0.003% sigma on each bank's own gain, so the
+  unfinished settling that DR35 saw no longer spreads the bank gains. The
+  worst sample, 30, owes +0.040% of its +0.043% to its capacitors: in
+  bank Y the feedback unit CF1 lies 0.034% (positive side) and 0.022%
+  (negative side) above the mean of its four sampling units, which puts
+  bank Y's ratio 0.030% below the draw's average bank (0.033% in the
+  measured gain) and bank X's 0.008% above it. The
+  output's movement over the last 5 ns of amplify, now printed for each
+  bank, is 0.42 to 0.56 mV for bank X and 0.45 to 0.59 mV for bank Y.
+  The model gives 60.6 dB of SNDR and 72.6 dBc of SFDR at the worst sample.
 
 Noise
 -----

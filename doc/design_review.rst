@@ -349,11 +349,16 @@ Review of the whole stage with its drawn core
        draw, because unfinished settling spread each bank's gain.
      - blocks gain_match on another draw
      - The output's movement over the last 5 ns of amplify is printed by
-       the stage and mismatch posts (amp_drift_mv), with each bank's gain.
-       It is at most 0.59 mV in the mismatch samples. gain_match is not
-       met on the new op-amp (+0.86% and -0.56%): one conversion of bank X
-       carries extra residue in ten samples, see the design notes.
-     - pending: mismatch bench at tt (gain_match, offset_match)
+       the stage and mismatch posts (amp_drift_mv), and by the mismatch
+       post for each bank (amp_drift_x_mv, amp_drift_y_mv) with each
+       bank's gain: 0.42 to 0.59 mV. The extra residue of bank X on the
+       new op-amp came from the bench's hand-typed preset, which is now
+       generated (``make settled-state``). On the locked draw gain_match
+       gives +0.069% and -0.063% at mean and three sigma, each bank's gain
+       spreads by 0.014% sigma, and the circuit adds 0.0039% sigma to the
+       capacitor ratios' difference; the worst sample is explained in the
+       design notes.
+     - mismatch bench at tt (``make mismatch``, ``runs/mismatch_tt.txt``)
    * - S1
      - Extracted core: the banks' residues carry different offsets and
        one level's residue varies between conversions, so per-bank offset

@@ -32,7 +32,7 @@ The circuit runs from 1.14 to 1.26 V over -40 to 85 C on sg13_lv devices. Refere
 
 ## Results
 
-The figures below come from the schematic (the xschem leaf cells with estimated wire loads, inside the hand-written stage netlist), except the rows of the drawn op-amp and banks, which come from their extracted layouts with the other block as its schematic. The stage, loop, mismatch, power-down and op-amp bench figures come from the clean-clone sign-off run of this landing (21 December 2026), recorded in `runs/signoff/` by `tools/record_signoff.py`; its time is below. Block decks are recorded in `runs/blocks.txt` and the crossed corners in `runs/crossed.txt`.
+The figures below come from the schematic (the xschem leaf cells with estimated wire loads, inside the hand-written stage netlist), except the rows of the drawn op-amp and banks, which come from their extracted layouts with the other block as its schematic. The stage, loop, power-down and op-amp bench figures come from the clean-clone sign-off run of this landing (21 December 2026), recorded in `runs/signoff/` by `tools/record_signoff.py`; its time is below. The mismatch rows (gain_match, offset_match, sndr, sfdr) come from the mismatch bench's 30 samples at tt run by `make mismatch` on the same netlists after its settled-state preset became generated and its solver changed (22 December 2026), recorded in `runs/mismatch_tt.txt`; `runs/signoff/mismatch_tt.txt` still holds the sign-off run's samples from the old preset. Block decks are recorded in `runs/blocks.txt` and the crossed corners in `runs/crossed.txt`.
 
 With the drawn core the stage fails. In stage runs with kb_opamp and kb_banks extracted and every other block as its schematic (the stage bench's conditions, run outside the sign-off run and not recorded in `runs/`), the stage fails residue_error: 5.83 mV at tt, 7.63 mV at ff_hot and 5.70 mV at ss_hot against 1.5 mV. The two banks' residues carry different offsets, and beyond that the residue of one level varies from one conversion to the next, so the row fails also when a separate offset is removed for each bank. The residue then never settles within 1.5 mV, so wake_time fails too. At ss_cold and ss_hot it also fails function, because the output common mode at the comparators' decision is higher than with the schematic (0.627 against 0.607 V at ss_cold) and the outer thresholds move past the redundancy. These rows stay pending under `extracted_runs`.
 
@@ -54,17 +54,17 @@ With the drawn core the stage fails. In stage runs with kb_opamp and kb_banks ex
 | vbc_dip, pair_headroom (own rows) | 10 mV, at least 200 mV | 5.8 to 6.4 mV; 214 mV at ss_hot | switched op-amp deck |
 | opamp_pm_hold (own row, extracted op-amp) | at least 60 deg | 65.7 deg worst (ff_hot); DRC clean, LVS match | `signoff/kb_opamp.toml` |
 | banks_pm_hold (own row, extracted banks) | at least 60 deg | 64.8 deg worst (ff_hot); DRC clean, LVS match, layout fault caught | `signoff/kb_banks.toml` |
-| gain_match | 0.1% (mean and 3 sigma, 30 samples) | +0.86% and -0.56% (mean and 3 sigma) over 29 samples, one without an operating point (unmet) | mismatch bench at tt |
-| offset_match | 4 mV (mean and 3 sigma, 30 samples) | +2.98 and -4.80 mV over the same 29 samples (unmet) | mismatch bench at tt |
+| gain_match | 0.1% (mean and 3 sigma, 30 samples) | +0.069% and -0.063% (mean and 3 sigma) over all 30 samples, worst sample +0.043% | mismatch bench at tt, `make mismatch` |
+| offset_match | 4 mV (mean and 3 sigma, 30 samples) | +2.65 and -3.04 mV over the same 30 samples, worst sample -2.83 mV | mismatch bench at tt, `make mismatch` |
 | powerdown_current | 5 uA at ff_hot | 4.31 uA (VDD 2.15, VDDD 1.10, VCMI 1.02) | power-down deck at ff_hot |
 | sequencer_cosim (own row) | 0 cycles | 0 at every corner | wake-up bench |
 | sequencer_bench | 0 failures | 0 | sequencer bench in Icarus |
 | flow rows | slack at least 0, derate at least 5% | setup 24.15 and 24.58 ns, hold 0.289 and 0.122 ns (slow, fast), 5% derate, 0 routing violations | flow bench |
 | model_agreement | 0.5 mV rms | the model bench is not in the sign-off run yet (unmet) | none |
-| sndr, sfdr (stretch) | 58 dB, 64 dBc | 47.6 dB and 47.8 dBc worst, from the samples with the gain error | mismatch bench, model with each sample's bank figures |
+| sndr, sfdr (stretch) | 58 dB, 64 dBc | 60.6 dB and 72.6 dBc worst (sample 30) | mismatch bench (`make mismatch`), model with each sample's bank figures |
 | noise (estimate, no row) | about 80 uV in the plan | 91.7 uV rms input-referred at tt, 96.9 at ss_hot | `kb_stage_noise` block deck, `.noise` |
 
-The op-amp now settles at every corner. Its cascode bias vbc comes from a regulator (kb_vbcreg) with about 100 pF of decoupling, so the switched cascode gates no longer pull it down, and VCMI is 0.50 V, which gives the input pair 0.21 V of Vds at ss_hot in operation. The second stage carries 1.5 times its former current, so the hold slews out of a full-scale residue of the other sign at ss_cold, and a smaller Miller capacitor with a smaller nulling resistor removes a slow pole-zero pair from amplify. The op-amp's DC gain stays under 80 dB over the swing at the hot corners after three attempts; the residue error above includes it. The bank matching is worse than in the previous landing (+0.079% and -0.070% then): in ten of the mismatch samples one conversion of bank X carries up to 3.1 mV of extra residue, and the bench's settled-state preset still comes from the previous op-amp, which is the first suspect. `doc/design_notes.rst` gives each failure on the way, and every row that is not met stands in `signoff/pending` with its figure.
+The op-amp now settles at every corner. Its cascode bias vbc comes from a regulator (kb_vbcreg) with about 100 pF of decoupling, so the switched cascode gates no longer pull it down, and VCMI is 0.50 V, which gives the input pair 0.21 V of Vds at ss_hot in operation. The second stage carries 1.5 times its former current, so the hold slews out of a full-scale residue of the other sign at ss_cold, and a smaller Miller capacitor with a smaller nulling resistor removes a slow pole-zero pair from amplify. The op-amp's DC gain stays under 80 dB over the swing at the hot corners after three attempts; the residue error above includes it. The bank matching seemed worse than in the previous landing (+0.86% and -0.56% of gain difference against +0.079% and -0.070%), but the mismatch bench's hand-typed settled-state preset was the cause: it came from the previous op-amp, and at its release the op-amp's X path went idle with its pair's source and drains far from their settled values and up to 63 mV apart, a charge that entered bank X's first hold when the path switched on and, with each sample's pair mismatch, spoiled that conversion by up to 3.5 mV. The preset is now generated from a wake-up of the current netlists (`make settled-state`, which a change to any netlist calls for again), every sample finds its operating point, and the bench uses the default solver, since KLU stopped one sample on a near-balanced decision of the booster's regulation comparator. The gain difference now follows the capacitor ratios alone (correlated 0.985 with them, 0.0039% sigma added by the circuit, from an operating-point run that prints each sample's bank capacitances, not recorded in `runs/`). `doc/design_notes.rst` gives each failure on the way, and every row that is not met stands in `signoff/pending` with its figure.
 
 The residue transfer and its error after the common offset at tt, made by `tools/plot_stage.py` from the tt stage record:
 
@@ -93,6 +93,8 @@ There are three configurations. `signoff/kombank.toml` (kind models) judges ever
 | `make layout-plots` | the layout pictures in `doc/`, with `$PYTHON_EXE` (Python with the klayout module) |
 | `make blocks DECKS=kb_stage_noise` | the noise estimate of the stage in hold and amplify at tt and ss_hot, recorded in `runs/blocks.txt` |
 | `make blocks DECKS=kb_opamp_switched` | the op-amp switched as in the stage with both banks, at every corner: residue and hold errors, the last 5 ns of amplify, vbc's step and the pair's Vds |
+| `make settled-state` | writes `bench/settled_state.spice`, the settled-state preset (.ic of every node) that the mismatch bench and the model sweep include, from a tt wake-up of the netlists (about 10 CPU-minutes); run it after any change to a netlist, since a test fails while the netlists it records differ |
+| `make mismatch JOBS=3` | the mismatch bench's 30 samples at tt through `signoff sim` on JOBS cores, recorded in `runs/mismatch_tt.txt` with the statistics of gain_match and offset_match, the samples without figures and the CPU time |
 | `make crossed` | each block's shortest deck at the crossed corners of `bench/crossed_corners.toml` (ss at -40 C with bcs passives, ff at 85 C and 1.14 V, ff at 85 C with wcs passives), recorded in `runs/crossed.txt` |
 
 The files under `signoff/*.limits.toml` are the specification's locked limits and are never edited. `tools/record_signoff.py` copies the figures of the last sign-off run into `runs/signoff/`, and `tools/compare_tolerance.py` writes `runs/tolerance.txt` from two stage records.
@@ -104,11 +106,11 @@ The files under `signoff/*.limits.toml` are the specification's locked limits an
 | `xschem/` | leaf cells, one schematic and symbol each |
 | `stage/` | the stage netlist and the d_cosim wrapper of the sequencer's RTL |
 | `rtl/` | the wake-up sequencer |
-| `bench/` | ngspice decks run by signoff, the sequencer testbench, and block decks in `bench/blocks/` |
+| `bench/` | ngspice decks run by signoff, the generated settled-state preset, the sequencer testbench, and block decks in `bench/blocks/` |
 | `measure/` | the Python measurements run after each deck |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints and the script that reads its reports |
 | `layout/` | the layout generators of the op-amp and the banks, the generated `.mag` files, and the DRC, LVS and extraction script |
 | `tests/` | pytest tests of the measurements and the flow script, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `tools/` | block-deck runner and recorder, the sequencer's synthesis script and netlist writer, run recorders |
+| `tools/` | block-deck runner and recorder, the sequencer's synthesis script and netlist writer, the settled-state generator, run recorders |
 | `doc/` | block interfaces, the design review table, the design notes and the datasheet |
 | `runs/` | recorded results of sweeps too long for CI |
