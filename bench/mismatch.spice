@@ -31,9 +31,9 @@ Vinn vinn_s 0 pwl(0 0.365 8n 0.365 8.5n 0.42 108n 0.42 108.5n 0.365 208n 0.365) 
 
 * The default sparse solver, not KLU. From the generated preset KLU ran 29 of the 30 samples at tt,
 * but stopped sample 20 with 'timestep too small' at vrefp at 175.8 ns, while the booster's
-* regulation comparator resolved from nearly balanced inputs (VBST within a hair of its target at the
-* strobe); the default solver runs that sample through at about 30% more CPU time per sample (see
-* the design notes). rshunt puts 1e12 ohm from every node to ground (about 1 pA each), which moved
+* regulation comparator resolved from nearly balanced inputs (its outputs within 10 mV of each other
+* 0.4 ns after the strobe). The default solver runs every sample, with the figures of the others
+* within 0.0003% and 0.0011 mV of KLU's, at 187 against 147 s of CPU per sample (see the design notes). rshunt puts 1e12 ohm from every node to ground (about 1 pA each), which moved
 * idd_ua at ff_hot by 0.007 uA, so that nodes with only capacitors on them do not float at DC.
 * trtol stays at ngspice's 7. At 15 a sample took 29% less CPU time, but three of 30 samples at tt
 * stopped with 'timestep too small'.

@@ -7,15 +7,16 @@ kombank residue sweep for the model: one level in each code, from the settled st
 Ven en 0 {vddd}
 
 * LINE
-* The run starts at +30 mV, which bank Y samples at the first CLK rise; the preset below holds bank Y
-* tracking 470 mV, so that conversion is left out of the comparison.
+* The run starts at +470 mV, the line of the preset below, which bank Y tracks and samples at the
+* first CLK rise; that conversion is left out of the comparison. (At +30 mV, as before the preset was
+* generated, bank Y's first sample did not settle from 470 mV and its residue left the range.)
 * Each of the seven levels, one in each code, then changes 8 ns after a CLK rise and is sampled at
 * the next one, so the banks take them in turn (X first). The comparators' thresholds follow the
 * output common mode (about 14% smaller at ss_hot than at tt), so each level sits at least 23 mV
 * from the thresholds of the block deck at ss_hot and ff_hot. The residues reach +-0.38 V.
 Vinp vinp_s 0 pwl(
-+ 0 0.6150
-+ 8n 0.6150 8.5n 0.3650
++ 0 0.8350
++ 8n 0.8350 8.5n 0.3650
 + 58n 0.3650 58.5n 0.8350
 + 108n 0.8350 108.5n 0.6100
 + 158n 0.6100 158.5n 0.4900
@@ -23,8 +24,8 @@ Vinp vinp_s 0 pwl(
 + 258n 0.7075 258.5n 0.5550
 + 308n 0.5550 308.5n 0.6550)
 Vinn vinn_s 0 pwl(
-+ 0 0.5850
-+ 8n 0.5850 8.5n 0.8350
++ 0 0.3650
++ 8n 0.3650 8.5n 0.8350
 + 58n 0.8350 58.5n 0.3650
 + 108n 0.3650 108.5n 0.5900
 + 158n 0.5900 158.5n 0.7100

@@ -711,6 +711,17 @@ Stage
   output's movement over the last 5 ns of amplify, now printed for each
   bank, is 0.42 to 0.56 mV for bank X and 0.45 to 0.59 mV for bank Y.
   The model gives 60.6 dB of SNDR and 72.6 dBc of SFDR at the worst sample.
+- ``bench/model_sweep.spice`` includes the same preset. Its line started at
+  +30 mV, which bank Y samples at the first rise; from the generated
+  preset, where bank Y tracks 470 mV, that sample did not settle and its
+  residue left the range (+0.536 V). The sweep now starts at 470 mV, the
+  preset's line; the model bench leaves that conversion out as before, and
+  the other code-0 level stays. In the tt sweep (schematic, nominal models,
+  run alone with ``tools/runblock.py``, not recorded in ``runs/``) the
+  seven compared residues' errors moved by at most 0.02 mV against the old
+  preset, except bank X's first conversion (-470 mV), whose error went
+  from +0.13 to +0.44 mV: the old preset's spoiled first conversion of
+  bank X, as in the mismatch bench. The model bench was not run.
 
 Noise
 -----
