@@ -124,7 +124,7 @@ blocks: netlist sequencer build/layout/kb_opamp_sim.spice build/layout/kb_banks_
 # bench/settled_state.spice is generated and committed: a tt wake-up of the netlists below, read at a
 # CLK rise where bank X ends its amplify, gives every node its .ic. Run it again after any change to
 # a netlist, the stage netlist or the harness; a test fails while the recorded netlists differ.
-settled-state: netlist sequencer
+settled-state: netlist sequencer build/layout/kb_opamp_sim.spice build/layout/kb_banks_sim.spice
 	$(PYTHON) tools/settled_state.py
 
 # MISMATCH BENCH AT TT, RECORDED IN runs/mismatch_tt.txt

@@ -912,6 +912,37 @@ Layout
   are labelled in the layouts, so the extracted netlists carry the
   schematic's names. The merged and unmerged op-amp gave residues within
   0.15 mV of each other in the split deck.
+- Magic writes the capacitances of one layout in a different order from
+  run to run, so the settled-state preset's hash of the netlist changed
+  with every extraction. The merged netlist now sorts and renumbers its
+  passives and capacitances.
+- With the core drawn, the output common mode at the comparators'
+  decision rose with the differential output: at tt 15 mV plus 29 mV per
+  volt of held value, and at ss_cold up to 60 mV, where the outer
+  comparators then tripped up to 77 mV early and one conversion went out of
+  range (stage deck with the op-amp extracted, the new figure
+  ``cm_decision_mv``). The flying capacitors of the switched-capacitor
+  common-mode loop had plate couplings as large as themselves to unrelated
+  nets (25 fF from gbp to voutn, 27 fF from gap to vcm, 24 fF from gap to
+  pd, against 150 fF units), and voutp had 30 fF to cm2_b against 4 fF on
+  voutn. The outputs, the flying-capacitor nets and vnom now run between
+  vss shields like cmsense. The common mode at the decision is then within
+  10 mV at tt and 19 mV at ss_cold, and function passed at ss_cold.
+- The residue error with the drawn op-amp stays at about 3 mV at tt and
+  2.4 mV at ss_cold (stage deck), with an error of about -4.9 mV per volt
+  of input and a sign term, half of it from the hold (-1.26 mV per volt at
+  the CLK fall). The switched op-amp deck reproduces it (hold error
+  0.58 mV against 0.03 mV, residue error 1.75 against 0.49 mV at tt).
+  Moving every extracted coupling to ground leaves it, removing all
+  extracted capacitance removes it, and of the nets tried alone only the
+  capacitance on the tail-steering and cascode-gate control lines (tx, ty,
+  ext and their inverted copies txb, tyb, extb, about 0.15 pF each) brings
+  it back (hold error 0.37 mV). Driving txb, tyb and extb from inv_4
+  instead of inv_1 made it worse (0.78 mV), so the edge rate alone is not
+  the cause, and that change was not kept. The timing of these lines
+  against each other in the drawn op-amp is the next thing to look at.
+  These runs were made outside the sign-off run on copies of the netlists
+  and are not recorded in ``runs/``.
 
 Crossed corners
 ---------------

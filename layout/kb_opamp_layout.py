@@ -27,9 +27,11 @@ LYING = 40.0       # longest resistor drawn upright
 # The cascode gates are charged from vbc at every hold start, so vbc runs on tracks as wide as a supply's.
 HEAVY = ("vbc",)
 
-# High-impedance nets that a switched line beside them would kick: the first-stage outputs and the
-# common-mode sense and control nodes. Their tracks and spines lie between vss shields.
-GUARDED = [["o1n", "o1p"], ["cmsense", "cmctl"]]
+# Nets that a switched line beside them would kick, or that must load both sides alike: the
+# first-stage outputs, the outputs, and the switched-capacitor common-mode loop with its reference.
+# Their tracks and spines lie between vss shields.
+GUARDED = [["o1n", "o1p"], ["voutp", "voutn"], ["cmsense", "cmctl"], ["fap", "fan"], ["fbp", "fbn"],
+           ["gap", "gan"], ["gbp", "gbn"], ["vnom"]]
 
 # MOS FOOTPRINT, FROM THE RAIL'S TOP EDGE
 STRAP_A = (0.5, 0.88)

@@ -157,15 +157,24 @@ def main():
                              f"schematic {least} with {expected * 1e12:.1f} um2")
 
     # CAPACITANCE AND PASSIVES
+    # Magic writes these in an order that varies from run to run, so they are sorted and renumbered,
+    # which makes the netlist the same for the same layout.
     nets = set(ports) | {"0"}
     for line in body:
         nets |= set(line.split()[1:5])
+    passives, capacitances = [], []
     for words in others:
-        if words[0][0] in "cC" and number(words[3]) == 0:
+        if words[0][0] in "cC":
+            if number(words[3]) != 0:
+                capacitances.append((*sorted(n.lower() for n in words[1:3]), number(words[3]), words[3]))
             continue
-        body.append(" ".join(words))
-        if words[0][0] not in "cC":
-            nets |= {n.lower() for n in plain(words[1:])[:-1]}
+        terminals = [n.lower() for n in plain(words[1:])[:-1]]
+        passives.append((terminals, words[len(terminals) + 1:]))
+        nets |= set(terminals)
+    for k, (terminals, rest) in enumerate(sorted(passives)):
+        body.append(" ".join([f"XP{k}"] + terminals + rest))
+    for k, (a, b, _, value) in enumerate(sorted(capacitances)):
+        body.append(f"C{k} {a} {b} {value}")
     floating = sorted({n.lower() for words in others if words[0][0] in "cC" for n in words[1:3]} - nets)
     # Conductors that touch no device get a DC path, or the operating point is singular.
     body += [f"Rfloat{k} {net} 0 {FLOATING_OHMS:g}" for k, net in enumerate(floating)]
@@ -173,6 +182,12 @@ def main():
     text = [f"* {name}: Magic's extraction with each drawn transistor's fingers merged "
             f"(written by layout/merge_fingers.py)",
             f".subckt {name} {' '.join(ports)}"] + body + [f".ends {name}"]
+
+    # The schematic's other subcircuits, which benches may use on their own (the vbc regulator).
+    for other, (other_ports, lines) in subcircuits(args.schematic).items():
+        if other != name:
+            text += ["", f"* {other}, as in the schematic", f".subckt {other} {' '.join(other_ports)}"]
+            text += [" ".join(words) for words in lines] + [f".ends {other}"]
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text("\n".join(text) + "\n")
     count = sum(1 for line in body if line.startswith("X"))

@@ -38,7 +38,8 @@ def test_mim_units_capacitance_and_header(tmp_path):
     text = out.read_text()
     assert ".subckt cell inp inn out vdd vss" in text
     assert sum(1 for words in instances(text) if words[-1].startswith("w=") and "cap_cmim" in words) == 2
-    assert "C0 out inp 1.5f" in text and "C1 inn out 0" not in text
+    capacitances = [line.split()[1:] for line in text.splitlines() if line.startswith("C")]
+    assert capacitances == [["a_10_20#", "out", "0.2f"], ["inp", "out", "1.5f"]]
     assert "Rfloat0 a_10_20# 0 1e+15" in text
 
 

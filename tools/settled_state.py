@@ -12,9 +12,9 @@ to a netlist (the synthesized sequencer, a drawn block) the preset is written ag
 the largest change in each instance of the stage in the file's header, as a measure of how settled
 the state is (the booster's regulation decides cycle by cycle, so its nodes do not repeat).
 
-The netlists are those of the sign-off configuration's [library]. Once the benches simulate a drawn
-block's extraction, whose inner nets have other names, --cell kb_opamp=PATH takes that netlist
-instead. With --check the netlists are hashed (comments left out) and compared with those that the
+The netlists are those of the sign-off configuration's [library], and for a drawn block the
+extraction that its [[cell]] entry names, as the benches simulate it; --cell kb_opamp=PATH takes
+another netlist instead. With --check the netlists are hashed (comments left out) and compared with those that the
 preset records, and nothing is simulated; tests/test_settled_state.py does the same.
 """
 import argparse
@@ -54,8 +54,11 @@ SWITCHED = 0.1          # share of VDD from which a node's change counts as a ch
 def netlists(config=CONFIG, replaced=None):
     """The leaf cells' netlists as the sign-off configuration names them, then the sequencer. replaced
     maps a cell to another netlist of it, for example an extraction that the benches simulate."""
-    library = tomllib.loads(config.read_text())["library"]
-    replaced = replaced or {}
+    settings = tomllib.loads(config.read_text())
+    library = settings["library"]
+    # A drawn block that the configuration simulates from its own extraction takes that netlist.
+    drawn = {cell["name"]: ROOT / cell["extracted"] for cell in settings.get("cell", []) if "extracted" in cell}
+    replaced = {**drawn, **(replaced or {})}
     unknown = set(replaced) - set(library["cells"])
     if unknown:
         raise SystemExit(f"not a cell of {config.name}: {', '.join(sorted(unknown))}")

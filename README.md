@@ -32,9 +32,9 @@ The circuit runs from 1.14 to 1.26 V over -40 to 85 C on sg13_lv devices. Refere
 
 ## Results
 
-The figures below come from the schematic (the xschem leaf cells with estimated wire loads, inside the hand-written stage netlist), except the rows of the drawn op-amp and banks, which come from their extracted layouts with the other block as its schematic. The stage, loop, power-down and op-amp bench figures come from the clean-clone sign-off run of this landing (21 December 2026), recorded in `runs/signoff/` by `tools/record_signoff.py`; its time is below. The mismatch rows (gain_match, offset_match, sndr, sfdr) come from the mismatch bench's 30 samples at tt run by `make mismatch` on the same netlists after its settled-state preset became generated and its solver changed (22 December 2026), recorded in `runs/mismatch_tt.txt`; `runs/signoff/mismatch_tt.txt` still holds the sign-off run's samples from the old preset. Block decks are recorded in `runs/blocks.txt` and the crossed corners in `runs/crossed.txt`.
+Every bench of the sign-off run now simulates the drawn op-amp and banks from their extracted layouts (Magic's extraction with each drawn transistor's fingers merged, `layout/merge_fingers.py`, built by `make build`); every other block is its schematic (the xschem leaf cells with estimated wire loads, inside the hand-written stage netlist). The figures below come from the clean-clone sign-off run of this landing (22 December 2026), recorded in `runs/signoff/` by `tools/record_signoff.py`; its time is below. Block decks are recorded in `runs/blocks.txt` and the crossed corners in `runs/crossed.txt`; `runs/mismatch_tt.txt` holds the 30 mismatch samples of the schematic core from `make mismatch`.
 
-With the drawn core the stage fails. In stage runs with kb_opamp and kb_banks extracted and every other block as its schematic (the stage bench's conditions, run outside the sign-off run and not recorded in `runs/`), the stage fails residue_error: 5.83 mV at tt, 7.63 mV at ff_hot and 5.70 mV at ss_hot against 1.5 mV. The two banks' residues carry different offsets, and beyond that the residue of one level varies from one conversion to the next, so the row fails also when a separate offset is removed for each bank. The residue then never settles within 1.5 mV, so wake_time fails too. At ss_cold and ss_hot it also fails function, because the output common mode at the comparators' decision is higher than with the schematic (0.627 against 0.607 V at ss_cold) and the outer thresholds move past the redundancy. These rows stay pending under `extracted_runs`.
+On the drawn core the stage misses residue_error at every corner, so wake_time is not measured, and function fails at ff_hot. The layout now keeps every summing node, first-stage output, output and net of the common-mode loop between grounded shields with mirrored neighbours, which removed the banks' offset split (3.0 and 1.2 mV from the banks and the op-amp, now 0.1 to 0.3 mV in `bench/blocks/kb_core_split.spice`) and most of the common-mode error at the comparators' decision. The error left is about -4.9 mV per volt of input at tt, half of it from the hold, and a block deck traces it to the capacitance on the op-amp's tail-steering and cascode-gate control lines. The common mode at the decision still sits 36 mV below VCM at ff_hot, where the outer comparators trip early. These rows stand in `signoff/pending` with their figures, and `doc/design_notes.rst` gives the runs.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
