@@ -10,27 +10,20 @@ Six comparators resolve 2.5 bits while the held value is on the output. Each
 bank runs at 10 MS/s and there is no separate reset phase. The main figure is
 the gain matching between the two banks.
 
-Figures come from the schematic (xschem leaf cells with estimated wire loads
-inside the hand-written stage netlist) unless a row says otherwise. The
-op-amp and the capacitor banks are drawn and extracted, and their own rows
-are judged on the extracted netlists; the sign-off run's stage rows simulate
-the schematics.
+The op-amp and the capacitor banks are drawn, and every figure of the
+stage's own benches comes from their extracted layouts (Magic's extraction
+with each drawn transistor's fingers merged) with every other block as its
+schematic (xschem leaf cells with estimated wire loads inside the
+hand-written stage netlist), unless a row says otherwise.
 
-With the drawn core the stage fails. A stage run with kb_opamp and kb_banks
-extracted from their layouts and every other block as its schematic (the stage
-bench's conditions, 32 levels from -0.495 to +0.495 V; run outside the
-sign-off run and not recorded in ``runs/``) fails residue_error: 5.83 mV at
-tt, 7.63 mV at ff_hot and 5.70 mV at ss_hot against 1.5 mV. The residues of
-the two banks carry different offsets, and beyond that the residue of one
-level varies from one conversion to the next, so the row fails also when a
-separate offset is removed for each bank. The residue then never settles
-within 1.5 mV, so wake_time fails too. At ss_cold and ss_hot the stage also
-fails function: the output common mode at the comparators' decision is higher
-than with the schematic (0.627 against 0.607 V at ss_cold, 0.64 against
-0.610 V at ss_hot), the comparators' thresholds move with it, and the outer
-thresholds move past the 62.5 mV redundancy, so inputs of +0.2395 and
--0.2395 V are coded +3 and -3 and their residues leave the back end's 0.5 V.
-These rows stay pending.
+On the drawn core the stage does not yet meet its residue error. The
+residue carries an error of about -4.9 mV per volt of input at tt, half of
+it from the hold, which the design notes trace to the capacitance on the
+op-amp's tail-steering and cascode-gate control lines, so no residue stays
+within 1.5 mV and the wake-up time is not measured. At ff_hot the output
+common mode at the comparators' decision sits about 36 mV below VCM, the
+outer comparators trip early and one level leaves the back end's 0.5 V. The
+two banks' offsets now agree within 0.1 to 0.3 mV. These rows stay pending.
 
 Pins
 ----

@@ -1044,3 +1044,11 @@ Model
   project, ``signoff sim`` at ss_hot and the bench run alone at tt). That
   slip is the planted fault of model_agreement.
 
+- On the drawn core the model bench gives 1.52 mV at tt and 318 mV at
+  ff_hot (run alone on the sign-off netlists with the extracted op-amp and
+  banks). At tt the transistor residues carry the drawn op-amp's error of
+  about -4.9 mV per volt of input (Layout), which none of the model's
+  parameters holds. At ff_hot three of seven levels get another code in the
+  model: it takes the comparators' thresholds at the loop bench's output
+  common mode, while the stage's sits 36 mV lower at the decision. Not
+  fixed; the row stands in the pending list.

@@ -331,9 +331,13 @@ Review of the whole stage with its drawn core
      - Merging separate instances in an extracted netlist merges their
        mismatch draws.
      - risks gain_match
-     - Not built yet: the stage's rows still simulate the schematics.
-     - pending: extracted_runs, with the instance count printed by the
-       mismatch bench
+     - The benches simulate the drawn blocks from Magic's extraction with
+       only the fingers of each drawn transistor merged, one instance for
+       each schematic instance. ``layout/merge_fingers.py`` stops if a
+       MIM unit is merged with another or a schematic transistor has no
+       drawn fingers, and prints the instance count.
+     - ``make build``, ``tests/test_layout.py``, mismatch bench at tt on
+       the extracted core
    * - DR33
      - The stage bench read the residue across the next stage's
        capacitors after its bottom-plate switch had added its own charge.
@@ -367,5 +371,10 @@ Review of the whole stage with its drawn core
        removal fails too; higher output common mode moves ss_cold and
        ss_hot thresholds.
      - blocks residue_error, wake_time and function
-     - None yet.
-     - pending: extracted_runs
+     - Summing nodes, first-stage outputs, outputs and the common-mode
+       loop's nets routed between vss shields with mirrored neighbours.
+       Bank split 0.1 to 0.3 mV; an error proportional to the input
+       (about -4.9 mV/V at tt) and a common mode 36 mV low at ff_hot
+       remain.
+     - stage bench at every corner, ``kb_core_split`` block deck; pending:
+       residue_error, wake_time, function, model_agreement
