@@ -82,12 +82,12 @@ which it is judged. "stage" is the stage bench (``bench/stage.spice``, 32
 levels over every code after READY, reaching +-0.49 V), "loop" the ac loop
 bench with its loops closed through kb_banks (``bench/loop.spice``),
 "mismatch" 30 fixed-seed samples at tt from the settled state
-(``bench/mismatch.spice``). The figures come from the clean-clone sign-off
-run of 21 December 2026, recorded in ``runs/signoff/``, except the mismatch
-rows, which come from ``make mismatch`` on the same netlists with the
-bench's generated settled-state preset (22 December 2026), recorded in
-``runs/mismatch_tt.txt``. The rows marked unmet stand in
-``signoff/pending``.
+(``bench/mismatch.spice``). "Drawn core" means the op-amp and the banks
+from their extracted layouts with every other block as its schematic. The
+figures come from the clean-clone sign-off run of 22 December 2026,
+recorded in ``runs/signoff/``; the schematic-core mismatch figures come from
+``make mismatch`` (``runs/mismatch_tt.txt``). The rows marked pending stand
+in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -105,103 +105,106 @@ bench's generated settled-state preset (22 December 2026), recorded in
      - 0
      - 0
      - 0
-     - 0
-     - stage, schematic; fails at ss_cold and ss_hot with the op-amp and
-       banks extracted (see above, pending)
+     - 1
+     - stage, drawn core (pending at ff_hot)
    * - residue_error
      - 1.5 mV
-     - 0.49 mV
-     - 0.64 mV
-     - 0.74 mV
-     - 0.74 mV
-     - stage, schematic; fails with the op-amp and banks extracted (see
-       above, pending)
+     - 3.06 mV
+     - 2.39 mV
+     - 2.08 mV
+     - 4.03 mV
+     - stage, drawn core (pending)
    * - wake_time
      - 2 us
-     - 0.79 us
-     - 0.79 us
-     - 0.79 us
-     - 0.74 us
-     - stage, schematic; fails with the op-amp and banks extracted (see
-       above, pending)
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - stage, drawn core (pending)
    * - active_power
      - 5 mW at tt
-     - 4.20 mW
+     - 4.28 mW
      - 
      - 
-     - 5.62 mW
-     - stage, schematic
+     - 5.71 mW
+     - stage, drawn core
+   * - output common mode at the decision (printed)
+     - 
+     - -10.8 mV
+     - +19.1 mV
+     - +26.0 mV
+     - -35.6 mV
+     - stage, drawn core
    * - pm_hold
      - 60 deg
-     - 69.2 deg
-     - 73.0 deg
-     - 73.5 deg
-     - 65.2 deg
-     - loop, schematic
-   * - pm_hold, extracted op-amp
+     - 70.5 deg
+     - 74.2 deg
+     - 74.6 deg
+     - 66.5 deg
+     - loop, drawn core
+   * - pm_hold, op-amp alone drawn
      - 60 deg
      - 68.9 deg
      - 71.9 deg
      - 72.3 deg
      - 65.7 deg
-     - ``signoff/kb_opamp.toml``, extracted
-   * - pm_hold, extracted banks
+     - ``signoff/kb_opamp.toml``, before the shields of this landing
+   * - pm_hold, banks alone drawn
      - 60 deg
      - 68.8 deg
      - 72.5 deg
      - 73.0 deg
      - 64.8 deg
-     - ``signoff/kb_banks.toml``, extracted
+     - ``signoff/kb_banks.toml``, before the shields of this landing
    * - pm_amplify
      - 60 deg
-     - 88.5 deg
-     - 91.0 deg
-     - 91.5 deg
-     - 85.6 deg
-     - loop, schematic
+     - 88.8 deg
+     - 91.3 deg
+     - 91.7 deg
+     - 85.8 deg
+     - loop, drawn core
    * - pm_common_mode
      - 45 deg
-     - 59.7 deg
-     - 62.2 deg
-     - 62.6 deg
-     - 57.5 deg
-     - loop, schematic
+     - 62.4 deg
+     - 63.9 deg
+     - 63.5 deg
+     - 61.4 deg
+     - loop, drawn core
    * - gain_match
      - 0.1%, mean and 3 sigma
-     - +0.069%, -0.063% (30 samples)
+     - +0.103%, -0.106% (29 samples; pending)
      - 
      - 
      - 
-     - mismatch, schematic
+     - mismatch, drawn core; +0.069%, -0.063% over 30 samples on the schematic core
    * - offset_match
      - 4 mV, mean and 3 sigma
-     - +2.65 mV, -3.04 mV (30 samples)
+     - +3.40 mV, -3.06 mV (29 samples; pending)
      - 
      - 
      - 
-     - mismatch, schematic
+     - mismatch, drawn core; +2.65 mV, -3.04 mV on the schematic core
    * - powerdown_current
      - 5 uA at ff_hot
      - 
      - 
      - 
-     - 4.31 uA
-     - ``bench/powerdown.spice``, schematic
+     - 4.27 uA
+     - ``bench/powerdown.spice``, drawn core
    * - model_agreement
      - 0.5 mV rms
-     - 0.077 mV
-     - 0.059 mV
-     - 0.043 mV
-     - 0.047 mV
-     - model bench against the schematic, ``signoff sim`` at each corner
-       (``runs/signoff/model_*.txt``)
+     - 1.52 mV
+     - 1.08 mV
+     - 1.06 mV
+     - 318 mV
+     - model bench, drawn core (pending); 0.043 to 0.077 mV on the schematic core
    * - sndr, sfdr (stretch)
      - 58 dB, 64 dBc
-     - 60.6 dB, 72.6 dBc (worst sample)
+     - not measured (sample 21)
      - 
      - 
      - 
-     - model, with each mismatch sample's bank figures
+     - model, with each mismatch sample's bank figures; 60.6 dB, 72.6 dBc worst on the schematic core
    * - sequencer bench
      - 0 failures
      - 0

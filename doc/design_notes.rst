@@ -943,6 +943,15 @@ Layout
   against each other in the drawn op-amp is the next thing to look at.
   These runs were made outside the sign-off run on copies of the netlists
   and are not recorded in ``runs/``.
+- In the clean-clone sign-off run of the drawn core (22 December 2026)
+  the mismatch bench gave +0.103% and -0.106% of bank gain difference and
+  +3.40 and -3.06 mV of offset difference over 29 samples, against +0.069%
+  and -0.063% on the schematic core. Sample 21 gave no value: its
+  comparators coded one of a bank's two 360 mV conversions +2 and the other
+  +3, although the level sits 47.5 mV above the threshold, which is the
+  common-mode shift at the decision on top of that sample's comparator
+  offset. The model bench on the same netlists could not catch its planted
+  fault, since its row already fails. Not fixed.
 
 Crossed corners
 ---------------

@@ -3,6 +3,7 @@
 import argparse
 import pathlib
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
@@ -19,6 +20,15 @@ def figures(folder):
         if log.is_file():
             found += [m.groups() for m in map(FIGURE.match, log.read_text(errors="replace").splitlines()) if m]
     return found
+
+
+def netlists():
+    """What the sign-off configuration simulates: schematics, and the drawn blocks it names."""
+    settings = tomllib.loads((ROOT / "signoff/kombank.toml").read_text())
+    drawn = sorted(cell["name"] for cell in settings.get("cell", []) if "layout" in cell)
+    if not drawn:
+        return "schematic netlists"
+    return f"schematic netlists, {' and '.join(drawn)} from their extracted layouts"
 
 
 def main(argv):
@@ -40,7 +50,7 @@ def main(argv):
             continue
         corners = sorted({f.name.split("_sample_")[0] for f in folders})
         for corner in corners:
-            lines = [f"# Written by tools/record_signoff.py from {source}/{bench}/ (schematic netlists)."]
+            lines = [f"# Written by tools/record_signoff.py from {source}/{bench}/ ({netlists()})."]
             for folder in folders:
                 if folder.name.split("_sample_")[0] != corner:
                     continue

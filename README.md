@@ -39,29 +39,29 @@ On the drawn core the stage misses residue_error at every corner, so wake_time i
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | function_tt | 0 levels wrong at tt | 0 | stage deck at tt |
-| function | 0 levels wrong, every corner | 0 at every corner; fails at ss_cold and ss_hot with the op-amp and banks extracted (above) | stage deck |
-| residue_error | 1.5 mV after a common offset | 0.49 mV at tt, 0.64 at ss_cold, 0.74 at ss_hot and ff_hot; fails with the op-amp and banks extracted (above) | stage deck |
-| wake_time | 2 us | 0.79 us at tt and ss_hot, 0.74 at ff_hot, 0.79 at ss_cold; fails with the op-amp and banks extracted (above) | stage deck |
-| active_power | 5 mW at tt | 4.20 mW (5.62 mW at ff_hot, no limit there) | stage deck |
-| boost_max (own row) | 1.65 V | 1.603 V at tt, 1.607 at ss_hot, 1.628 at ff_hot, 1.610 at ss_cold, above the 1.6 V at which the kit's model cards rate sg13_lv devices | stage deck |
-| hold margin (printed, no row) | about 1 ns | 1.75 ns at tt, 2.10 at ss_cold, 2.38 at ss_hot, 1.65 at ff_hot | stage deck |
-| pm_hold | at least 60 deg | 65.2 deg worst (ff_hot), the next stage's switch open in hold | loop bench |
-| pm_amplify | at least 60 deg | 85.6 deg worst (ff_hot) | loop bench |
-| pm_common_mode | at least 45 deg | 57.5 deg worst (ff_hot) | loop bench |
-| opamp_a0 (own row) | at least 80 dB over +-0.5 V | 72.7 dB at ss_hot and ff_hot, 81.1 at ss_cold (unmet) | `bench/opamp_dc.spice` |
-| vbcreg_pm_low, vbcreg_pm_high (own rows) | at least 60 deg | 86.0 and 81.2 deg worst (ss_cold) | `bench/vbcreg.spice` |
-| vbcreg_startup (own row) | 450 ns | 275 to 329 ns | `bench/vbcreg.spice` |
-| vbc_dip, pair_headroom (own rows) | 10 mV, at least 200 mV | 5.8 to 6.4 mV; 214 mV at ss_hot | switched op-amp deck |
+| function | 0 levels wrong, every corner | 0 at tt, ss_cold and ss_hot, 1 at ff_hot (unmet; output common mode 36 mV below VCM at the decision) | stage deck |
+| residue_error | 1.5 mV after a common offset | 3.06 mV at tt, 2.39 at ss_cold, 2.08 at ss_hot, 4.03 at ff_hot (unmet; 0.49 to 0.74 mV on the schematic core) | stage deck |
+| wake_time | 2 us | not measured, no residue stays within 1.5 mV (unmet; 0.74 to 0.79 us on the schematic core) | stage deck |
+| active_power | 5 mW at tt | 4.28 mW (5.71 mW at ff_hot, no limit there) | stage deck |
+| boost_max (own row) | 1.65 V | 1.623 V at tt, 1.597 at ss_cold, 1.598 at ss_hot, 1.608 at ff_hot, above the 1.6 V at which the kit's model cards rate sg13_lv devices at tt and ff_hot | stage deck |
+| hold margin, common mode at the decision (printed, no rows) | about 1 ns | 1.75 ns at tt, 2.10 at ss_cold, 2.38 at ss_hot, 1.65 at ff_hot; common mode -10.8, +19.1, +26.0 and -35.6 mV from VCM | stage deck |
+| pm_hold | at least 60 deg | 66.5 deg worst (ff_hot), the next stage's switch open in hold | loop bench |
+| pm_amplify | at least 60 deg | 85.8 deg worst (ff_hot) | loop bench |
+| pm_common_mode | at least 45 deg | 61.4 deg worst (ff_hot) | loop bench |
+| opamp_a0 (own row) | at least 80 dB over +-0.5 V | 72.8 dB at ss_hot, 73.0 at ff_hot, 80.7 at ss_cold (unmet) | `bench/opamp_dc.spice` |
+| vbcreg_pm_low, vbcreg_pm_high (own rows) | at least 60 deg | 86.0 and 81.6 deg worst; the regulator's schematic against the drawn op-amp's references | `bench/vbcreg.spice` |
+| vbcreg_startup (own row) | 450 ns | 276 to 333 ns | `bench/vbcreg.spice` |
+| vbc_dip, pair_headroom (own rows) | 10 mV, at least 200 mV | 6.7 to 7.9 mV; 248 mV at ss_hot | switched op-amp deck |
 | opamp_pm_hold (own row, extracted op-amp) | at least 60 deg | 65.7 deg worst (ff_hot); DRC clean, LVS match | `signoff/kb_opamp.toml` |
 | banks_pm_hold (own row, extracted banks) | at least 60 deg | 64.8 deg worst (ff_hot); DRC clean, LVS match, layout fault caught | `signoff/kb_banks.toml` |
-| gain_match | 0.1% (mean and 3 sigma, 30 samples) | +0.069% and -0.063% (mean and 3 sigma) over all 30 samples, worst sample +0.043% | mismatch bench at tt, `make mismatch` |
-| offset_match | 4 mV (mean and 3 sigma, 30 samples) | +2.65 and -3.04 mV over the same 30 samples, worst sample -2.83 mV | mismatch bench at tt, `make mismatch` |
-| powerdown_current | 5 uA at ff_hot | 4.31 uA (VDD 2.15, VDDD 1.10, VCMI 1.02) | power-down deck at ff_hot |
+| gain_match | 0.1% (mean and 3 sigma, 30 samples) | +0.103% and -0.106% over the 29 samples with a value; sample 21 gives none (unmet; +0.069% and -0.063% over 30 samples on the schematic core, `runs/mismatch_tt.txt`) | mismatch bench at tt |
+| offset_match | 4 mV (mean and 3 sigma, 30 samples) | +3.40 and -3.06 mV over the same 29 samples (unmet, no statistic of 30) | mismatch bench at tt |
+| powerdown_current | 5 uA at ff_hot | 4.27 uA (VDD 2.14, VDDD 1.10, VCMI 0.99) | power-down deck at ff_hot |
 | sequencer_cosim (own row) | 0 cycles | 0 at every corner | wake-up bench |
 | sequencer_bench | 0 failures | 0 | sequencer bench in Icarus |
 | flow rows | slack at least 0, derate at least 5% | setup 24.15 and 24.58 ns, hold 0.289 and 0.122 ns (slow, fast), 5% derate, 0 routing violations | flow bench |
-| model_agreement | 0.5 mV rms | 0.077 mV at tt, 0.059 at ss_cold, 0.043 at ss_hot, 0.047 at ff_hot | model bench against the schematic, `signoff sim` at each corner (`runs/signoff/model_*.txt`) |
-| sndr, sfdr (stretch) | 58 dB, 64 dBc | 60.6 dB and 72.6 dBc worst (sample 30) | mismatch bench (`make mismatch`), model with each sample's bank figures |
+| model_agreement | 0.5 mV rms | 1.52 mV at tt, 1.08 at ss_cold, 1.06 at ss_hot, 318 mV at ff_hot (unmet; 0.043 to 0.077 mV on the schematic core) | model bench |
+| sndr, sfdr (stretch) | 58 dB, 64 dBc | not measured, sample 21 gives no value; 60.6 dB and 72.6 dBc worst on the schematic core | mismatch bench, model with each sample's bank figures |
 | noise (estimate, no row) | about 80 uV in the plan | 91.7 uV rms input-referred at tt, 96.9 at ss_hot | `kb_stage_noise` block deck, `.noise` |
 
 The op-amp now settles at every corner. Its cascode bias vbc comes from a regulator (kb_vbcreg) with about 100 pF of decoupling, so the switched cascode gates no longer pull it down, and VCMI is 0.50 V, which gives the input pair 0.21 V of Vds at ss_hot in operation. The second stage carries 1.5 times its former current, so the hold slews out of a full-scale residue of the other sign at ss_cold, and a smaller Miller capacitor with a smaller nulling resistor removes a slow pole-zero pair from amplify. The op-amp's DC gain stays under 80 dB over the swing at the hot corners after three attempts; the residue error above includes it. The bank matching seemed worse than in the previous landing (+0.86% and -0.56% of gain difference against +0.079% and -0.070%), but the mismatch bench's hand-typed settled-state preset was the cause: it came from the previous op-amp, and at its release the op-amp's X path went idle with its pair's source and drains far from their settled values and up to 63 mV apart, a charge that entered bank X's first hold when the path switched on and, with each sample's pair mismatch, spoiled that conversion by up to 3.5 mV. The preset is now generated from a wake-up of the current netlists (`make settled-state`, which a change to any netlist calls for again), every sample finds its operating point, and the bench uses the default solver, since KLU stopped one sample on a near-balanced decision of the booster's regulation comparator. The gain difference now follows the capacitor ratios alone (correlated 0.985 with them, 0.0039% sigma added by the circuit, from an operating-point run that prints each sample's bank capacitances, not recorded in `runs/`). `doc/design_notes.rst` gives each failure on the way, and every row that is not met stands in `signoff/pending` with its figure.
@@ -88,7 +88,8 @@ There are three configurations. `signoff/kombank.toml` (kind models) judges ever
 | `make blocks DECKS="kb_edges kb_boost"` | block decks at their corners, recorded in `runs/blocks.txt` (all decks without DECKS) |
 | `make sequencer-bench` | the sequencer's self-checking testbench in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow for ihp-sg13g2, printing slack at the slow and fast corners, the derate and the routing violations |
-| `make layout` | regenerates `layout/kb_opamp.mag`, `layout/kb_banks.mag` and the loop bench's nodesets for the extracted op-amp |
+| `make layout` | regenerates `layout/kb_opamp.mag`, `layout/kb_banks.mag` and the loop bench's nodesets for the extracted op-amp; `make build` then extracts both (`build/layout/kb_opamp_sim.spice`, `build/layout/kb_banks_sim.spice`), the netlists that every bench simulates |
+| `make blocks DECKS=kb_core_split` | both banks converting one level on the extracted op-amp and banks, at tt, ss_hot and ff_hot: each bank's residue error and their difference |
 | `make layout-check` | DRC, LVS and extraction of both drawn blocks outside signoff, into `build/layout/` |
 | `make layout-plots` | the layout pictures in `doc/`, with `$PYTHON_EXE` (Python with the klayout module) |
 | `make model-params` | the model's parameter file of each corner from its block decks, into `model/params/` |
