@@ -72,7 +72,7 @@ The residue transfer and its error after the common offset at tt, made by `tools
 
 ## Sign-off run time
 
-The stage deck sets the floor of the run, with a 0.5 ns maximum step. The booster's regulation comparator is now strobed from kb_phases' own delay chain instead of ten delay cells of its own, which took 31% off the CPU time of the first 700 ns of the stage deck at tt (381 against 549 s, the two netlists run side by side). The clean-clone CI run of this landing (`.ci/run` in a fresh clone of commit deaf000, which changes only documents, empty HOME, 21 December 2026) took 1780 s, about 30 minutes, on the eight cores of this machine with nothing else running, and ended SIGNOFF OPEN for `kombank` and SIGNOFF PASS for `kb_opamp` and `kb_banks`; `tools/record_signoff.py` run on its build wrote the same `runs/signoff/` files as those committed. Its stage decks took about 20 to 23 minutes each with every core busy. The same netlists took 2270 s in a clean clone of commit 3b719d3 an hour earlier, and 3162 s and 3567 s in the previous two landings' runs (stage decks of about 41 to 47 minutes); why the time varies by a factor of two was not looked into. Two of these four runs missed the 50 minutes aimed at, so `ci_time` stays in `signoff/pending`. The model bench was added to the sign-off run after these four runs. Alone it takes 6.2 to 6.9 CPU-minutes at a corner (block decks, the settling deck twice and the 430 ns sweep, `signoff sim` on this machine with other runs beside it), about 26 in all, and its planted fault reruns it at every corner for about as much again.
+The stage deck sets the floor of the run, with a 0.5 ns maximum step. With the drawn op-amp and banks in every bench, the stage deck took 18 to 27 minutes a corner beside other runs, about what the schematic took, because the merged extraction keeps one instance for each schematic device. The clean-clone CI run of commit d6e9d08 (`.ci/run` in a fresh clone, empty HOME, 22 December 2026) took 3600 s, 60 minutes, from the build to the end of the sign-off on the eight cores of this machine, with another worktree's simulations running beside it for most of that time. It ended SIGNOFF FAIL for `kombank` on three items that were then added to `signoff/pending` (gain_match and offset_match, which mismatch sample 21 left without a value, and the model's planted fault, whose row fails without it), and SIGNOFF PASS for `kb_opamp` and `kb_banks`; `.ci/run` printed no time, since the test command failed. The commit with those rows was not run again, and earlier runs of one set of netlists took from 1707 s to 3567 s, so `ci_time` stays in `signoff/pending`. The model bench and its planted fault add about 26 CPU-minutes each over the four corners.
 
 ## Building and testing
 
