@@ -157,10 +157,11 @@ def test_boosted_rail_peak_in_either_order(peaks):
     assert figures["vbst_max"] == pytest.approx(1.64, abs=1e-9)
 
 
-def test_missing_boosted_rail_fails():
+@pytest.mark.parametrize("name", ["vbst", "vcmout", "vcm"])
+def test_missing_stage_column_fails(name):
     residues, codes = waves.ideal(LEVELS)
-    data = stage_case("novbst.txt", residues, codes)
-    del data["vbst"]
+    data = stage_case(f"no_{name}.txt", residues, codes)
+    del data[name]
     with pytest.raises(MeasureError):
         stage.measure(data)
 
@@ -178,14 +179,6 @@ def test_common_mode_away_from_decisions_is_not_read():
     residues, codes = waves.ideal(LEVELS)
     figures = stage.measure(stage_case("cm_away.txt", residues, codes, cm_steps=((1010e-9, 0.050),)))
     assert figures["cm_decision_mv"] == pytest.approx(0.0, abs=1e-6)
-
-
-def test_missing_common_mode_fails():
-    residues, codes = waves.ideal(LEVELS)
-    data = stage_case("nocm.txt", residues, codes)
-    del data["vcmout"]
-    with pytest.raises(MeasureError):
-        stage.measure(data)
 
 
 def test_hold_margin_known_answer():
