@@ -786,8 +786,8 @@ Layout
   the end), the input pairs (32 units of 4 x 11 um in a common-centroid
   order, XP XN YP YN YN YP XN XP four times, with two dummies at each end
   and a tap ring), the cascodes and second-stage sinks mirrored about the
-  middle, the PMOS row, and the Miller capacitors and nulling resistors
-  above the second stage. The cell is 351 x 269 um.
+  middle, the PMOS row, the regulator's two NMOS rows, and two rows of
+  capacitors and resistors. The cell is 359 x 389 um.
 - Magic's ``load`` reopened the previous .mag, so each run painted over the
   last one. The generator deletes its old output first.
 - The kit's generators draw at the origin, and the capacitor generator
@@ -827,15 +827,24 @@ Layout
   above it: the error amplifier, its tail and the bleed (MA, MB, MT, MBL)
   with one half of MDC, then the other half. vbc runs on 2 um tracks, and
   the gate bar of each MDC half is tapped every 20 um (14 drops a half).
+- The two regulator rows have 20 um fingers, whose upper ends lie up to
+  22 um from the tap of the rail below. The kit allows 20 um from any part
+  of an n+ diffusion to a substrate tie (LU.b), so each of these rows
+  carries a tap ring as the input pairs and the PMOS row do. The kit's
+  KLayout deck flags only an n+ diffusion that no tie reaches at all, so
+  neither layout/check.sh nor the sign-off's DRC tests the distance of
+  each part. That was measured once on the GDS with a KLayout region script
+  (each n+ diffusion outside NWell less the substrate ties grown by 20 um),
+  run here and not kept in the project: no part of kb_opamp or kb_banks is
+  out of reach.
 - MDC (2500 x 4 um, 125 fingers) would be 548 um long in one piece. It is
   drawn as two parallel halves of 63 and 62 fingers with the schematic's
   20 um finger width.
 - RL (0.5 x 91 um) is turned to lie along the top passive row, so that row
   stays as low as its capacitors. It is one device with the schematic's
   length (90.99999 um extracted).
-- The cell is 350.9 x 343.3 um (351 x 269 um before). LVS matches 137
-  devices and 81 nets after parallel merging. The KLayout decks report no
-  errors.
+- LVS matches 137 devices and 81 nets after parallel merging. The KLayout
+  decks report no errors.
 - Magic crashed in extraction (extOutputDevices, substrate node "error").
   Each device was moved with a selection box of +-40 um around the origin,
   so the outer fingers of the 277 um wide MDC halves stayed behind at the

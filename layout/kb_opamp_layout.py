@@ -380,9 +380,11 @@ def floorplan(devices):
             ["XMPB", "XMPR1", "XMPR2", "XMPR3", "XMPR4", "XMPCR", "XMR1", "XMGX2", "XMGY2", "XMGE2",
              "XREG_XMP", "XREG_XMX", "XMPDP_vpb", "XMPDP_vpl", "XMPDP_vpc", "x1_XP0", "x2_XP0", "x3_XP0", "x4_XP0"],
         ], target=10.0, gap=4.0, ring=True),
+        # Fingers 20 um wide reach more than 20 um above the rail's tap, the kit's limit from any part
+        # of an n+ diffusion to a substrate tie (latch-up), so these rows carry a tap ring.
         Band("nmos", "vss", [["XREG_XMT", "XREG_XMA", "XREG_XMB", "XREG_XMBL"], ["XREG_XMDC_1"]],
-             target=20.0, gap=4.0),
-        Band("nmos", "vss", [["XREG_XMDC_2"]], target=20.0),
+             target=20.0, gap=4.0, ring=True),
+        Band("nmos", "vss", [["XREG_XMDC_2"]], target=20.0, ring=True),
         Band("passive", "", [["XRZP", "XCCP", "XCCN", "XRZN"],
                              ["XCSEP", "XCSEN", "XCFAP", "XCFAN", "XCFBP", "XCFBN", "XRG"]], gap=4.0),
         Band("passive", "", [["XCDBC", "XCDNB", "XCDCS", "XCDPC"], ["XRSV", "XRPC", "XRC1", "XREG_XRL"]], gap=4.0),
