@@ -986,6 +986,21 @@ Crossed corners
 Sign-off run time
 -----------------
 
+- The stage deck at ss_hot with a 0.5 ns TMAX stopped with 'timestep too
+  small' at vrefp, at 2330.6 ns with KLU (clean-clone CI run of commit
+  b3a7509, 24 December 2026) and at 1226.1 ns with the default solver
+  (``signoff sim`` at ss_hot). A copy of the second deck that saved every
+  node from 1218 ns shows the booster's regulation comparator, strobed
+  0.65 ns after the CLK fall, with its outputs still 35 mV apart at 0.55
+  and 0.58 V half a nanosecond later: it resolved from nearly balanced
+  inputs, as in mismatch sample 20 under KLU. With the transient iteration
+  limit at 50 (itl4) the default solver stopped at the same time, and with
+  a 0.4 ns TMAX the deck ran to its end with KLU (residue_error 2.078 mV,
+  26 CPU-minutes with four other runs beside it) and with the default
+  solver (2.104 mV, 30 minutes), copies of the signoff deck run outside
+  the project and not recorded in ``runs/``. The stage deck now takes
+  0.4 ns with KLU. Why Newton fails at that decision was not found, so a
+  shift of the time points can meet it again at another corner or netlist.
 - The stage deck takes about 50 CPU-minutes at a corner (3040 s at tt and
   ff_hot, 2975 s at ss_hot and 3262 s at ss_cold, with other runs beside
   it). The trapezoidal method stopped a mismatch sample at its first busy

@@ -167,7 +167,8 @@ Review of the first cut
        'timestep too small'.
      - blocks CI
      - The stop came from the booster's RC-delayed comparator clock, now a
-       chain of delay cells. The decks use a 0.5 ns maximum step, the stage
+       chain of delay cells. The stage deck uses a 0.4 ns maximum step and
+       the other decks of the stage 0.5 ns or more, the stage
        bench starts its 32 levels at the first conversion after READY, and
        the mismatch and power-down benches start from the settled state.
      - CI time recorded in the README; tolerance comparison in

@@ -72,7 +72,7 @@ The residue transfer and its error after the common offset at tt, made by `tools
 
 ## Sign-off run time
 
-The stage deck sets the floor of the run, with a 0.5 ns maximum step. With the drawn op-amp and banks in every bench, the stage deck took 18 to 27 minutes a corner beside other runs, about what the schematic took, because the merged extraction keeps one instance for each schematic device. The clean-clone CI run of commit d6e9d08 (`.ci/run` in a fresh clone, empty HOME, 22 December 2026) took 3600 s, 60 minutes, from the build to the end of the sign-off on the eight cores of this machine, with another worktree's simulations running beside it for most of that time. It ended SIGNOFF FAIL for `kombank` on three items that were then added to `signoff/pending` (gain_match and offset_match, which mismatch sample 21 left without a value, and the model's planted fault, whose row fails without it), and SIGNOFF PASS for `kb_opamp` and `kb_banks`; `.ci/run` printed no time, since the test command failed. A second clean-clone run, of commit 45089ee with those rows, judged the spec check OPEN (20 of 27 items passed, the other seven on the pending list); its faults and the two drawn-block configurations had not finished when this was written, so its time is not known. Earlier runs of one set of netlists took from 1707 s to 3567 s, so `ci_time` stays in `signoff/pending`. The model bench and its planted fault add about 26 CPU-minutes each over the four corners.
+The stage deck sets the floor of the run, with a 0.4 ns maximum step. With the drawn op-amp and banks in every bench, the stage deck took 18 to 27 minutes a corner beside other runs, about what the schematic took, because the merged extraction keeps one instance for each schematic device. The clean-clone CI run of commit d6e9d08 (`.ci/run` in a fresh clone, empty HOME, 22 December 2026) took 3600 s, 60 minutes, from the build to the end of the sign-off on the eight cores of this machine, with another worktree's simulations running beside it for most of that time. It ended SIGNOFF FAIL for `kombank` on three items that were then added to `signoff/pending` (gain_match and offset_match, which mismatch sample 21 left without a value, and the model's planted fault, whose row fails without it), and SIGNOFF PASS for `kb_opamp` and `kb_banks`; `.ci/run` printed no time, since the test command failed. A second clean-clone run, of commit 45089ee with those rows, judged the spec check OPEN (20 of 27 items passed, the other seven on the pending list); its faults and the two drawn-block configurations had not finished when this was written, so its time is not known. Earlier runs of one set of netlists took from 1707 s to 3567 s, so `ci_time` stays in `signoff/pending`. The model bench and its planted fault add about 26 CPU-minutes each over the four corners.
 
 ## Building and testing
 
