@@ -84,7 +84,7 @@ bench with its loops closed through kb_banks (``bench/loop.spice``),
 "mismatch" 30 fixed-seed samples at tt from the settled state
 (``bench/mismatch.spice``). "Drawn core" means the op-amp and the banks
 from their extracted layouts with every other block as its schematic. The
-figures come from the clean-clone sign-off run of 22 December 2026,
+figures come from the clean-clone sign-off run of 24 December 2026,
 recorded in ``runs/signoff/``; the schematic-core mismatch figures come from
 ``make mismatch`` (``runs/mismatch_tt.txt``). The rows marked pending stand
 in ``signoff/pending``.
@@ -109,10 +109,10 @@ in ``signoff/pending``.
      - stage, drawn core (pending at ff_hot)
    * - residue_error
      - 1.5 mV
-     - 3.06 mV
+     - 3.04 mV
      - 2.39 mV
      - 2.08 mV
-     - 4.03 mV
+     - 4.00 mV
      - stage, drawn core (pending)
    * - wake_time
      - 2 us
@@ -132,7 +132,7 @@ in ``signoff/pending``.
      - 
      - -10.8 mV
      - +19.1 mV
-     - +26.0 mV
+     - +26.1 mV
      - -35.6 mV
      - stage, drawn core
    * - pm_hold
@@ -144,18 +144,18 @@ in ``signoff/pending``.
      - loop, drawn core
    * - pm_hold, op-amp alone drawn
      - 60 deg
-     - 68.9 deg
-     - 71.9 deg
-     - 72.3 deg
-     - 65.7 deg
-     - ``signoff/kb_opamp.toml``, before the shields of this landing
+     - 67.5 deg
+     - 71.2 deg
+     - 71.7 deg
+     - 63.7 deg
+     - ``signoff/kb_opamp.toml``
    * - pm_hold, banks alone drawn
      - 60 deg
      - 68.8 deg
      - 72.5 deg
      - 73.0 deg
      - 64.8 deg
-     - ``signoff/kb_banks.toml``, before the shields of this landing
+     - ``signoff/kb_banks.toml``
    * - pm_amplify
      - 60 deg
      - 88.8 deg
@@ -172,14 +172,14 @@ in ``signoff/pending``.
      - loop, drawn core
    * - gain_match
      - 0.1%, mean and 3 sigma
-     - +0.103%, -0.106% (29 samples; pending)
+     - +0.102%, -0.108% (29 samples; pending)
      - 
      - 
      - 
      - mismatch, drawn core; +0.069%, -0.063% over 30 samples on the schematic core
    * - offset_match
      - 4 mV, mean and 3 sigma
-     - +3.40 mV, -3.06 mV (29 samples; pending)
+     - +3.41 mV, -3.06 mV (29 samples; pending)
      - 
      - 
      - 
@@ -193,9 +193,9 @@ in ``signoff/pending``.
      - ``bench/powerdown.spice``, drawn core
    * - model_agreement
      - 0.5 mV rms
-     - 1.52 mV
-     - 1.08 mV
-     - 1.06 mV
+     - 1.49 mV
+     - 1.07 mV
+     - 1.04 mV
      - 318 mV
      - model bench, drawn core (pending); 0.043 to 0.077 mV on the schematic core
    * - sndr, sfdr (stretch)

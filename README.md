@@ -32,7 +32,7 @@ The circuit runs from 1.14 to 1.26 V over -40 to 85 C on sg13_lv devices. Refere
 
 ## Results
 
-Every bench of the sign-off run now simulates the drawn op-amp and banks from their extracted layouts (Magic's extraction with each drawn transistor's fingers merged, `layout/merge_fingers.py`, built by `make build`); every other block is its schematic (the xschem leaf cells with estimated wire loads, inside the hand-written stage netlist). The figures below come from the clean-clone sign-off run of this landing (22 December 2026), recorded in `runs/signoff/` by `tools/record_signoff.py`; its time is below. Block decks are recorded in `runs/blocks.txt` and the crossed corners in `runs/crossed.txt`; `runs/mismatch_tt.txt` holds the 30 mismatch samples of the schematic core from `make mismatch`.
+Every bench of the sign-off run now simulates the drawn op-amp and banks from their extracted layouts (Magic's extraction with each drawn transistor's fingers merged, `layout/merge_fingers.py`, built by `make build`); every other block is its schematic (the xschem leaf cells with estimated wire loads, inside the hand-written stage netlist). The figures below come from the clean-clone sign-off run of this landing (24 December 2026), recorded in `runs/signoff/` by `tools/record_signoff.py`; its time is below. Block decks are recorded in `runs/blocks.txt` and the crossed corners in `runs/crossed.txt`; `runs/mismatch_tt.txt` holds the 30 mismatch samples of the schematic core from `make mismatch`.
 
 On the drawn core the stage misses residue_error at every corner, so wake_time is not measured, and function fails at ff_hot. The layout now keeps every summing node, first-stage output, output and net of the common-mode loop between grounded shields with mirrored neighbours, which removed the banks' offset split (3.0 and 1.2 mV from the banks and the op-amp, now 0.1 to 0.3 mV in `bench/blocks/kb_core_split.spice`) and most of the common-mode error at the comparators' decision. The error left is about -4.9 mV per volt of input at tt, half of it from the hold, and a block deck traces it to the capacitance on the op-amp's tail-steering and cascode-gate control lines. The common mode at the decision still sits 36 mV below VCM at ff_hot, where the outer comparators trip early. These rows stand in `signoff/pending` with their figures, and `doc/design_notes.rst` gives the runs.
 
@@ -40,11 +40,11 @@ On the drawn core the stage misses residue_error at every corner, so wake_time i
 |---|---|---|---|
 | function_tt | 0 levels wrong at tt | 0 | stage deck at tt |
 | function | 0 levels wrong, every corner | 0 at tt, ss_cold and ss_hot, 1 at ff_hot (unmet; output common mode 36 mV below VCM at the decision) | stage deck |
-| residue_error | 1.5 mV after a common offset | 3.06 mV at tt, 2.39 at ss_cold, 2.08 at ss_hot, 4.03 at ff_hot (unmet; 0.49 to 0.74 mV on the schematic core) | stage deck |
+| residue_error | 1.5 mV after a common offset | 3.04 mV at tt, 2.39 at ss_cold, 2.08 at ss_hot, 4.00 at ff_hot (unmet; 0.49 to 0.74 mV on the schematic core) | stage deck |
 | wake_time | 2 us | not measured, no residue stays within 1.5 mV (unmet; 0.74 to 0.79 us on the schematic core) | stage deck |
 | active_power | 5 mW at tt | 4.28 mW (5.71 mW at ff_hot, no limit there) | stage deck |
-| boost_max (own row) | 1.65 V | 1.623 V at tt, 1.597 at ss_cold, 1.598 at ss_hot, 1.608 at ff_hot, above the 1.6 V at which the kit's model cards rate sg13_lv devices at tt and ff_hot | stage deck |
-| hold margin, common mode at the decision (printed, no rows) | about 1 ns | 1.75 ns at tt, 2.10 at ss_cold, 2.38 at ss_hot, 1.65 at ff_hot; common mode -10.8, +19.1, +26.0 and -35.6 mV from VCM | stage deck |
+| boost_max (own row) | 1.65 V | 1.623 V at tt, 1.597 at ss_cold, 1.601 at ss_hot, 1.608 at ff_hot, above the 1.6 V at which the kit's model cards rate sg13_lv devices at tt, ss_hot and ff_hot | stage deck |
+| hold margin, common mode at the decision (printed, no rows) | about 1 ns | 1.75 ns at tt, 2.12 at ss_cold, 2.38 at ss_hot, 1.65 at ff_hot; common mode -10.8, +19.1, +26.1 and -35.6 mV from VCM | stage deck |
 | pm_hold | at least 60 deg | 66.5 deg worst (ff_hot), the next stage's switch open in hold | loop bench |
 | pm_amplify | at least 60 deg | 85.8 deg worst (ff_hot) | loop bench |
 | pm_common_mode | at least 45 deg | 61.4 deg worst (ff_hot) | loop bench |
@@ -52,15 +52,15 @@ On the drawn core the stage misses residue_error at every corner, so wake_time i
 | vbcreg_pm_low, vbcreg_pm_high (own rows) | at least 60 deg | 86.0 and 81.6 deg worst; the regulator's schematic against the drawn op-amp's references | `bench/vbcreg.spice` |
 | vbcreg_startup (own row) | 450 ns | 276 to 333 ns | `bench/vbcreg.spice` |
 | vbc_dip, pair_headroom (own rows) | 10 mV, at least 200 mV | 6.7 to 7.9 mV; 248 mV at ss_hot | switched op-amp deck |
-| opamp_pm_hold (own row, extracted op-amp) | at least 60 deg | 65.7 deg worst (ff_hot); DRC clean, LVS match | `signoff/kb_opamp.toml` |
+| opamp_pm_hold (own row, extracted op-amp) | at least 60 deg | 63.7 deg worst (ff_hot); DRC clean, LVS match | `signoff/kb_opamp.toml` |
 | banks_pm_hold (own row, extracted banks) | at least 60 deg | 64.8 deg worst (ff_hot); DRC clean, LVS match, layout fault caught | `signoff/kb_banks.toml` |
-| gain_match | 0.1% (mean and 3 sigma, 30 samples) | +0.103% and -0.106% over the 29 samples with a value; sample 21 gives none (unmet; +0.069% and -0.063% over 30 samples on the schematic core, `runs/mismatch_tt.txt`) | mismatch bench at tt |
-| offset_match | 4 mV (mean and 3 sigma, 30 samples) | +3.40 and -3.06 mV over the same 29 samples (unmet, no statistic of 30) | mismatch bench at tt |
+| gain_match | 0.1% (mean and 3 sigma, 30 samples) | +0.102% and -0.108% over the 29 samples with a value; sample 21 gives none (unmet; +0.069% and -0.063% over 30 samples on the schematic core, `runs/mismatch_tt.txt`) | mismatch bench at tt |
+| offset_match | 4 mV (mean and 3 sigma, 30 samples) | +3.41 and -3.06 mV over the same 29 samples (unmet, no statistic of 30) | mismatch bench at tt |
 | powerdown_current | 5 uA at ff_hot | 4.27 uA (VDD 2.14, VDDD 1.10, VCMI 0.99) | power-down deck at ff_hot |
 | sequencer_cosim (own row) | 0 cycles | 0 at every corner | wake-up bench |
 | sequencer_bench | 0 failures | 0 | sequencer bench in Icarus |
 | flow rows | slack at least 0, derate at least 5% | setup 24.15 and 24.58 ns, hold 0.289 and 0.122 ns (slow, fast), 5% derate, 0 routing violations | flow bench |
-| model_agreement | 0.5 mV rms | 1.52 mV at tt, 1.08 at ss_cold, 1.06 at ss_hot, 318 mV at ff_hot (unmet; 0.043 to 0.077 mV on the schematic core) | model bench |
+| model_agreement | 0.5 mV rms | 1.49 mV at tt, 1.07 at ss_cold, 1.04 at ss_hot, 318 mV at ff_hot (unmet; 0.043 to 0.077 mV on the schematic core) | model bench |
 | sndr, sfdr (stretch) | 58 dB, 64 dBc | not measured, sample 21 gives no value; 60.6 dB and 72.6 dBc worst on the schematic core | mismatch bench, model with each sample's bank figures |
 | noise (estimate, no row) | about 80 uV in the plan | 91.7 uV rms input-referred at tt, 96.9 at ss_hot | `kb_stage_noise` block deck, `.noise` |
 
@@ -72,7 +72,7 @@ The residue transfer and its error after the common offset at tt, made by `tools
 
 ## Sign-off run time
 
-The stage deck sets the floor of the run, with a 0.4 ns maximum step. With the drawn op-amp and banks in every bench, the stage deck took 18 to 27 minutes a corner beside other runs, about what the schematic took, because the merged extraction keeps one instance for each schematic device. The clean-clone CI run of commit d6e9d08 (`.ci/run` in a fresh clone, empty HOME, 22 December 2026) took 3600 s, 60 minutes, from the build to the end of the sign-off on the eight cores of this machine, with another worktree's simulations running beside it for most of that time. It ended SIGNOFF FAIL for `kombank` on three items that were then added to `signoff/pending` (gain_match and offset_match, which mismatch sample 21 left without a value, and the model's planted fault, whose row fails without it), and SIGNOFF PASS for `kb_opamp` and `kb_banks`; `.ci/run` printed no time, since the test command failed. A second clean-clone run, of commit 45089ee with those rows, judged the spec check OPEN (20 of 27 items passed, the other seven on the pending list); its faults and the two drawn-block configurations had not finished when this was written, so its time is not known. Earlier runs of one set of netlists took from 1707 s to 3567 s, so `ci_time` stays in `signoff/pending`. The model bench and its planted fault add about 26 CPU-minutes each over the four corners.
+The stage deck sets the floor of the run, with a 0.4 ns maximum step. With the drawn op-amp and banks in every bench, the four stage decks took 23 to 27 minutes each in the last clean-clone run, running side by side with the other benches, about what the schematic took, because the merged extraction keeps one instance for each schematic device. The clean-clone CI run of commit 6f65d96 (`.ci/run` in a fresh clone, empty HOME, 24 December 2026, nothing else running) printed `CI time: 3473 s on 8 cores`, 58 minutes from the build to the end of the sign-off, within the 70 minutes aimed at once the stage rows run on the extracted core; the spec check took 2167 s and the planted faults 875 s. It judged `kombank` SIGNOFF OPEN (20 of 27 spec items passed; the other seven and the model's planted fault stand in `signoff/pending`) and `kb_opamp` and `kb_banks` SIGNOFF PASS. The model bench and its planted fault add about 26 CPU-minutes each over the four corners.
 
 ## Building and testing
 
