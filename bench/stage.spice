@@ -99,12 +99,10 @@ Vinn vinn_s 0 pwl(
 .ic v(xdut.xboost.xct.1)={vdd} v(xdut.xboost.xcf1.1)={vdd} v(xdut.xboost.xcf2.1)={vdd}
 
 * The sequencer runs as its synthesized netlist, because d_cosim can stop a run with a time
-* reversal after ngspice rejects a step. TMAX is 0.4 ns: the busy edges set the step, and a larger
-* TMAX saved under 10% in a trial. At 0.5 ns the ss_hot run stopped with 'timestep too small'
-* where the booster's regulation comparator resolved from nearly balanced inputs, with KLU and
-* with the default solver; 0.4 ns moves the time points, and both ran through (design notes).
-* KLU with rshunt ran 10% faster than the default solver and agreed with it within 30 uV on the
-* residue.
+* reversal after ngspice rejects a step. TMAX is 0.4 ns: the busy edges set the step, and at 0.5 ns
+* the ss_hot run stops with 'timestep too small' at a nearly balanced decision of the booster's
+* regulation comparator (design notes, Sign-off run time). KLU with rshunt runs about 10% faster
+* than the default solver and agrees with it within 30 uV on the residue.
 .option method=gear klu rshunt=1e12
 .tran 0.1n 2440n 0 0.4n uic
 .control

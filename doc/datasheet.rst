@@ -84,7 +84,7 @@ bench with its loops closed through kb_banks (``bench/loop.spice``),
 "mismatch" 30 fixed-seed samples at tt from the settled state
 (``bench/mismatch.spice``). "Drawn core" means the op-amp and the banks
 from their extracted layouts with every other block as its schematic. The
-figures come from the clean-clone sign-off run of 24 December 2026,
+figures come from the clean-clone sign-off run of commit 6f65d96 (24 December 2026),
 recorded in ``runs/signoff/``; the schematic-core mismatch figures come from
 ``make mismatch`` (``runs/mismatch_tt.txt``). The rows marked pending stand
 in ``signoff/pending``.

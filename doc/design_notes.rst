@@ -787,7 +787,9 @@ Layout
   order, XP XN YP YN YN YP XN XP four times, with two dummies at each end
   and a tap ring), the cascodes and second-stage sinks mirrored about the
   middle, the PMOS row, the regulator's two NMOS rows, and two rows of
-  capacitors and resistors. The cell is 359 x 389 um.
+  capacitors and resistors. The cell is 359 x 389 um (139,700 um2 in
+  ``signoff run signoff/kb_opamp.toml`` of the clean-clone run of commit
+  6f65d96).
 - Magic's ``load`` reopened the previous .mag, so each run painted over the
   last one. The generator deletes its old output first.
 - The kit's generators draw at the origin, and the capacitor generator
