@@ -72,7 +72,7 @@ The residue transfer and its error after the common offset at tt, made by `tools
 
 ## Sign-off run time
 
-The stage deck sets the floor of the run, with a 0.4 ns maximum step. With the drawn op-amp and banks in every bench, the four stage decks took 23 to 27 minutes each in the last clean-clone run, running side by side with the other benches, about what the schematic took, because the merged extraction keeps one instance for each schematic device. The clean-clone CI run of commit 6f65d96 (`.ci/run` in a fresh clone, empty HOME, 24 December 2026, nothing else running) printed `CI time: 3473 s on 8 cores`, 58 minutes from the build to the end of the sign-off, within the 70 minutes aimed at once the stage rows run on the extracted core; the spec check took 2167 s and the planted faults 875 s. It judged `kombank` SIGNOFF OPEN (20 of 27 spec items passed; the other seven and the model's planted fault stand in `signoff/pending`) and `kb_opamp` and `kb_banks` SIGNOFF PASS. The model bench and its planted fault add about 26 CPU-minutes each over the four corners.
+The stage deck sets the floor of the run, with a 0.4 ns maximum step. With the drawn op-amp and banks in every bench, the four stage decks took 23 to 27 minutes each in the last clean-clone run, running side by side with the other benches, about what the schematic took, because the merged extraction keeps one instance for each schematic device. The clean-clone CI run of commit 6f65d96 (`.ci/run` in a fresh clone, empty HOME, 24 December 2026, nothing else running) printed `CI time: 3473 s on 8 cores`, 58 minutes from the build to the end of the sign-off, within the 70 minutes aimed at once the stage rows run on the extracted core; the spec check took 2167 s and the planted faults 875 s. It judged `kombank` SIGNOFF OPEN (20 of 27 spec items passed; the other seven and the model's planted fault stand in `signoff/pending`) and `kb_opamp` and `kb_banks` SIGNOFF PASS. A clean-clone run of commit fe823b4, which changed only comments and documents, printed `CI time: 3154 s on 8 cores` with the same verdicts and the same stage figures. The model bench and its planted fault add about 26 CPU-minutes each over the four corners.
 
 ## Building and testing
 
