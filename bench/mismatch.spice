@@ -29,17 +29,15 @@ Vinn vinn_s 0 pwl(0 0.365 8n 0.365 8.5n 0.42 108n 0.42 108.5n 0.365 208n 0.365) 
 * change to any netlist, write the preset again.
 .include bench/settled_state.spice
 
-* The default sparse solver, not KLU. From the generated preset KLU ran 29 of the 30 samples at tt,
-* but stopped sample 20 with 'timestep too small' at vrefp at 175.8 ns, while the booster's
-* regulation comparator resolved from nearly balanced inputs (its outputs within 10 mV of each other
-* 0.4 ns after the strobe). The default solver runs every sample, with the figures of the others
-* within 0.0003% and 0.0011 mV of KLU's, at 187 against 147 s of CPU per sample (see the design notes). rshunt puts 1e12 ohm from every node to ground (about 1 pA each), which moved
-* idd_ua at ff_hot by 0.007 uA, so that nodes with only capacitors on them do not float at DC.
+* The default sparse solver, not KLU, and TMAX 0.4 ns as in the stage bench. Both KLU and a 0.5 ns
+* TMAX stopped a sample with 'timestep too small' at vrefp, where the booster's regulation comparator
+* resolved from nearly balanced inputs (design notes, Stage). rshunt puts 1e12 ohm from every node
+* to ground (about 1 pA each), which moved idd_ua at ff_hot by 0.007 uA, so that nodes with only
+* capacitors on them do not float at DC.
 * trtol stays at ngspice's 7. At 15 a sample took 29% less CPU time, but three of 30 samples at tt
 * stopped with 'timestep too small'.
 .option method=gear rshunt=1e12
-* TMAX is 0.5 ns as in the stage bench: the busy edges set the step.
-.tran 0.1n {50n*periods - 20n} 0 0.5n
+.tran 0.1n {50n*periods - 20n} 0 0.4n
 .control
 set num_threads=1
 save v(clk_s) v(en) v(pha) v(bank) v(ready) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(voutp) v(voutn)

@@ -9,8 +9,9 @@ kombank stage: wake-up from power-down, then 32 levels that cover every code
 Ven en 0 pwl(0 0 {ten} 0 {ten+100p} {vddd})
 
 * LINE
-* READY rises after the CLK rise at 750 ns, and the first conversion samples at the next one. Each
-* level is held across one CLK rise and changes 8 ns after it, once the phases of the stage (2 to
+* READY rises about 2 ns after the CLK rise at 900 ns, just after PHA falls there, so the
+* conversion sampled at that rise is the first whose residue the back end takes with READY high.
+* The 32 judged levels are sampled from that rise on. Each level is held across one CLK rise and changes 8 ns after it, once the phases of the stage (2 to
 * 2.5 ns behind CLK) have moved, so the bank that starts sampling then tracks it for the rest of
 * the period.
 * The 32 levels reach +-0.49 V and take every code at least four times. In each code they are
@@ -21,70 +22,70 @@ Ven en 0 pwl(0 0 {ten} 0 {ten+100p} {vddd})
 * level. The PWL is written by tools/stage_levels.py.
 Vinp vinp_s 0 pwl(
 + 0 0.78100
-+ 808n 0.78100 808.5n 0.84500
-+ 858n 0.84500 858.5n 0.35500
-+ 908n 0.35500 908.5n 0.37100
-+ 958n 0.37100 958.5n 0.82900
-+ 1008n 0.82900 1008.5n 0.81300
-+ 1058n 0.81300 1058.5n 0.38700
-+ 1108n 0.38700 1108.5n 0.43500
-+ 1158n 0.43500 1158.5n 0.76500
-+ 1208n 0.76500 1208.5n 0.74750
-+ 1258n 0.74750 1258.5n 0.45250
-+ 1308n 0.45250 1308.5n 0.49750
-+ 1358n 0.49750 1358.5n 0.70250
-+ 1408n 0.70250 1408.5n 0.68500
-+ 1458n 0.68500 1458.5n 0.51500
-+ 1508n 0.51500 1508.5n 0.56000
-+ 1558n 0.56000 1558.5n 0.64000
-+ 1608n 0.64000 1608.5n 0.62250
-+ 1658n 0.62250 1658.5n 0.57750
-+ 1708n 0.57750 1708.5n 0.40300
-+ 1758n 0.40300 1758.5n 0.79700
-+ 1808n 0.79700 1808.5n 0.73250
-+ 1858n 0.73250 1858.5n 0.46750
-+ 1908n 0.46750 1908.5n 0.48250
-+ 1958n 0.48250 1958.5n 0.71750
-+ 2008n 0.71750 2008.5n 0.67000
-+ 2058n 0.67000 2058.5n 0.53000
-+ 2108n 0.53000 2108.5n 0.54500
-+ 2158n 0.54500 2158.5n 0.65500
-+ 2208n 0.65500 2208.5n 0.60750
-+ 2258n 0.60750 2258.5n 0.59250
-+ 2308n 0.59250 2308.5n 0.41900)
++ 908n 0.78100 908.5n 0.84500
++ 958n 0.84500 958.5n 0.35500
++ 1008n 0.35500 1008.5n 0.37100
++ 1058n 0.37100 1058.5n 0.82900
++ 1108n 0.82900 1108.5n 0.81300
++ 1158n 0.81300 1158.5n 0.38700
++ 1208n 0.38700 1208.5n 0.43500
++ 1258n 0.43500 1258.5n 0.76500
++ 1308n 0.76500 1308.5n 0.74750
++ 1358n 0.74750 1358.5n 0.45250
++ 1408n 0.45250 1408.5n 0.49750
++ 1458n 0.49750 1458.5n 0.70250
++ 1508n 0.70250 1508.5n 0.68500
++ 1558n 0.68500 1558.5n 0.51500
++ 1608n 0.51500 1608.5n 0.56000
++ 1658n 0.56000 1658.5n 0.64000
++ 1708n 0.64000 1708.5n 0.62250
++ 1758n 0.62250 1758.5n 0.57750
++ 1808n 0.57750 1808.5n 0.40300
++ 1858n 0.40300 1858.5n 0.79700
++ 1908n 0.79700 1908.5n 0.73250
++ 1958n 0.73250 1958.5n 0.46750
++ 2008n 0.46750 2008.5n 0.48250
++ 2058n 0.48250 2058.5n 0.71750
++ 2108n 0.71750 2108.5n 0.67000
++ 2158n 0.67000 2158.5n 0.53000
++ 2208n 0.53000 2208.5n 0.54500
++ 2258n 0.54500 2258.5n 0.65500
++ 2308n 0.65500 2308.5n 0.60750
++ 2358n 0.60750 2358.5n 0.59250
++ 2408n 0.59250 2408.5n 0.41900)
 Vinn vinn_s 0 pwl(
 + 0 0.41900
-+ 808n 0.41900 808.5n 0.35500
-+ 858n 0.35500 858.5n 0.84500
-+ 908n 0.84500 908.5n 0.82900
-+ 958n 0.82900 958.5n 0.37100
-+ 1008n 0.37100 1008.5n 0.38700
-+ 1058n 0.38700 1058.5n 0.81300
-+ 1108n 0.81300 1108.5n 0.76500
-+ 1158n 0.76500 1158.5n 0.43500
-+ 1208n 0.43500 1208.5n 0.45250
-+ 1258n 0.45250 1258.5n 0.74750
-+ 1308n 0.74750 1308.5n 0.70250
-+ 1358n 0.70250 1358.5n 0.49750
-+ 1408n 0.49750 1408.5n 0.51500
-+ 1458n 0.51500 1458.5n 0.68500
-+ 1508n 0.68500 1508.5n 0.64000
-+ 1558n 0.64000 1558.5n 0.56000
-+ 1608n 0.56000 1608.5n 0.57750
-+ 1658n 0.57750 1658.5n 0.62250
-+ 1708n 0.62250 1708.5n 0.79700
-+ 1758n 0.79700 1758.5n 0.40300
-+ 1808n 0.40300 1808.5n 0.46750
-+ 1858n 0.46750 1858.5n 0.73250
-+ 1908n 0.73250 1908.5n 0.71750
-+ 1958n 0.71750 1958.5n 0.48250
-+ 2008n 0.48250 2008.5n 0.53000
-+ 2058n 0.53000 2058.5n 0.67000
-+ 2108n 0.67000 2108.5n 0.65500
-+ 2158n 0.65500 2158.5n 0.54500
-+ 2208n 0.54500 2208.5n 0.59250
-+ 2258n 0.59250 2258.5n 0.60750
-+ 2308n 0.60750 2308.5n 0.78100)
++ 908n 0.41900 908.5n 0.35500
++ 958n 0.35500 958.5n 0.84500
++ 1008n 0.84500 1008.5n 0.82900
++ 1058n 0.82900 1058.5n 0.37100
++ 1108n 0.37100 1108.5n 0.38700
++ 1158n 0.38700 1158.5n 0.81300
++ 1208n 0.81300 1208.5n 0.76500
++ 1258n 0.76500 1258.5n 0.43500
++ 1308n 0.43500 1308.5n 0.45250
++ 1358n 0.45250 1358.5n 0.74750
++ 1408n 0.74750 1408.5n 0.70250
++ 1458n 0.70250 1458.5n 0.49750
++ 1508n 0.49750 1508.5n 0.51500
++ 1558n 0.51500 1558.5n 0.68500
++ 1608n 0.68500 1608.5n 0.64000
++ 1658n 0.64000 1658.5n 0.56000
++ 1708n 0.56000 1708.5n 0.57750
++ 1758n 0.57750 1758.5n 0.62250
++ 1808n 0.62250 1808.5n 0.79700
++ 1858n 0.79700 1858.5n 0.40300
++ 1908n 0.40300 1908.5n 0.46750
++ 1958n 0.46750 1958.5n 0.73250
++ 2008n 0.73250 2008.5n 0.71750
++ 2058n 0.71750 2058.5n 0.48250
++ 2108n 0.48250 2108.5n 0.53000
++ 2158n 0.53000 2158.5n 0.67000
++ 2208n 0.67000 2208.5n 0.65500
++ 2258n 0.65500 2258.5n 0.54500
++ 2308n 0.54500 2308.5n 0.59250
++ 2358n 0.59250 2358.5n 0.60750
++ 2408n 0.60750 2408.5n 0.78100)
 
 * START IN POWER-DOWN
 * The run starts from a cold supply (uic), because the operating point in power-down does not
@@ -104,7 +105,7 @@ Vinn vinn_s 0 pwl(
 * regulation comparator (design notes, Sign-off run time). KLU with rshunt runs about 10% faster
 * than the default solver and agrees with it within 30 uV on the residue.
 .option method=gear klu rshunt=1e12
-.tran 0.1n 2440n 0 0.4n uic
+.tran 0.1n 2540n 0 0.4n uic
 .control
 set num_threads=1
 save v(clk_s) v(en) v(pha) v(bank) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(voutp) v(voutn) v(vinp_s) v(vinn_s)

@@ -265,10 +265,13 @@ supply current is 4.31 uA at ff_hot (VDD 2.15, VDDD 1.10, VCMI 1.02, VCM
 regulator's pass device is stacked off in power-down. When EN rises the sequencer raises RUN after two cycles: the bias,
 the booster and the CMFB settle with both banks in reset and the op-amp
 parked at VCM. The park is released on the edge that starts the first hold,
-and READY rises one period later, so the first conversion after READY starts
-from a working op-amp. wake_time, from EN to the first conversion after which
-every residue stays within 1.5 mV, is 0.79 us at tt, ss_cold and ss_hot and
-0.74 us at ff_hot.
+and READY rises four periods later, 0.89 us after EN. The output common mode
+at the comparators' decision settles from the park state over those holds
+(at ff_hot 150 mV below VCM in the first and 46 mV in the second, which
+moves the outer thresholds beyond the redundancy), and the first residue
+taken with READY high is that of the fifth hold. wake_time, from EN to the
+first conversion after which every residue stays within 1.5 mV, is not
+measured on the drawn core, where no residue stays within 1.5 mV.
 
 The wake-up count assumes that VBST starts at VDD, where the park device
 holds it during a power-down, and the wake-up figures start from that state

@@ -722,6 +722,70 @@ Stage
   preset, except bank X's first conversion (-470 mV), whose error went
   from +0.13 to +0.44 mV: the old preset's spoiled first conversion of
   bank X, as in the mismatch bench. The model bench was not run.
+- At ff_hot on the drawn core the first residue that the back end took with
+  READY high could be wrong. ``bench/stage_ready.spice`` (row
+  function_ready, ff_hot) starts with the supplies up and every node at
+  0 V, raises EN 700 ns later and, from the conversion sampled at READY's
+  own CLK edge on, feeds levels 59.5 to 83.5 mV outside the outer
+  thresholds of both signs. With READY one period after the park release
+  it coded +0.396 V as +2 in that first conversion (residue +0.584 V, out
+  of the back end's range; ``signoff sim`` at ff_hot in a clone of commit
+  6393d51 with this deck and its post, not recorded in ``runs/``). The
+  output common mode at the comparators' decision lay 150 mV below VCM in
+  the first hold after the park release, 46 mV in the second, which was
+  that conversion's, then 36, 33 and 31 mV, about 30 mV in steady state.
+  The outer thresholds move out by about 2 mV for each mV of it, since the
+  comparator's signal and tap pairs then run at different overdrives.
+  kb_phases now raises READY four periods after the park release, from
+  three more flip-flops on its clock, so the first residue taken with
+  READY high is that of the fifth hold from park. The deck then converts
+  all 18 levels right, with the common mode 30.0 mV below VCM at the first
+  decision and 30.8 mV at the lowest (``signoff sim`` at ff_hot). READY
+  rises 0.89 us after EN instead of 0.74 us, and the deck takes about
+  18 CPU-minutes.
+- The stage bench judged its 32 levels from the conversion sampled one
+  CLK rise after READY's, so the first residue taken with READY high was
+  never judged, and that conversion carried the line's first level a
+  second time. Its levels now start at READY's own edge, as in the deck
+  above.
+- With READY later the stage bench's 32 levels fall 100 ns later, and the
+  residue error moved from 4.00 to 4.19 mV at ff_hot and from 3.04 to
+  3.19 mV at tt (``signoff sim``). The previous design with its levels
+  moved by the same 100 ns gave 4.16 mV at ff_hot (a clone of commit
+  6393d51, not recorded in ``runs/``), so the change comes from where the
+  levels fall in the booster's regulation cycle, not from READY's timing:
+  VBST steps between about 1.55 and 1.61 V from period to period, and the
+  worst level, +0.458 V in bank X, met 1.608 V at its sampling edge before
+  and 1.563 V now. The residue error row was already unmet.
+- The regenerated settled-state preset (the new flip-flops add 57 nodes)
+  moved mismatch sample 22 onto the booster comparator's near-balanced
+  decision, and it stopped with 'timestep too small' at vrefp at 275.8 ns
+  with a 0.5 ns TMAX. At 0.4 ns it ran through (+0.019%, -0.59 mV). The
+  mismatch bench now takes 0.4 ns, as the stage bench does. Sample 21, which
+  gave no value before, now codes both of its 360 mV conversions alike.
+- The common mode at the decision in steady state is set by the CMFB's
+  reference, and READY's timing leaves it as it was. In copies of the
+  switched op-amp deck with the extracted op-amp and banks (run outside
+  the sign-off run, not recorded in ``runs/``) it was 7.4 mV below VCM at
+  the end of hold at tt, 32.9 mV below at ff_hot, and 16.8 and 22.8 mV
+  above at ss_cold and ss_hot. It follows (1 + Cp/CF) times the
+  difference between the control voltage that balances the op-amp and
+  vnom, the diode-connected replica that resets the flying capacitors,
+  plus 3 to 7 mV of switch charge. Cp, the shield capacitance of the
+  flying capacitors' sense-side plates, is about 145 fF against 150 fF of
+  CF, and the control voltage lies 17 mV below vnom at ff_hot (MCM at
+  0.68 V of Vds against 0.27 V on MNM) and 9 mV above it at ss_hot. A PMOS
+  diode under vnom's mirror, or 1 um channels on MCM and MNM, moved every
+  corner together and kept a spread of 37 to 64 mV. A reference that
+  follows the control node through a unity-gain buffer, sampled at the end
+  of hold, brought the steady state to +4 to +16 mV, but took the transient
+  after the park release into the flying capacitors: at ss_cold the common
+  mode overshot to 172 mV above VCM and was still 57 mV above after four
+  periods. Neither was kept. At ff_hot the steady-state common mode leaves
+  the outer thresholds between 49.5 and 59.5 mV out (the stage bench codes
+  +-0.362 V as +-2, the deck above +-0.372 V as +-3), against 62.5 mV of
+  redundancy, so a comparator offset of a few mV can still cost a level
+  there. Not fixed.
 
 Noise
 -----

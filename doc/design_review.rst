@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design by reading and hand calculation. Each row
 below is a failing case found then, its severity, what the design does about
 it and the run that covers it. A run named as pending in ``signoff/pending``
-has not passed yet. Row S1 was found by stage runs with the drawn core, not
-by the review.
+has not passed yet. Rows S1 and S2 were found by stage runs with the drawn core,
+not by the review.
 
 .. list-table::
    :header-rows: 1
@@ -379,3 +379,9 @@ Review of the whole stage with its drawn core
        remain.
      - stage bench at every corner, ``kb_core_split`` block deck; pending:
        residue_error, wake_time, function, model_agreement
+   * - S2
+     - ff_hot: READY one period after the park release; the first residue
+       taken with READY high is decided 46 mV below VCM.
+     - blocks function
+     - READY three periods after the park release.
+     - ``bench/stage_ready.spice``, row function_ready

@@ -4,7 +4,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from measure import conversion, mismatch, powerdown, stage
+from measure import conversion, mismatch, powerdown, ready, stage
 from measure.wave import MeasureError, crossings, load
 
 import waves
@@ -292,6 +292,66 @@ def test_stage_post_fails_without_its_record(tmp_path):
     assert stage.main(["stage", str(tmp_path)]) == 1
 
 
+# FIRST CONVERSIONS AFTER READY
+READY_AT = (4 + 4) * waves.PERIOD + 10e-9   # conversion 4 samples before it and delivers after it
+READY_LEVELS = np.tile([0.396, -0.396, 0.388, -0.388, 0.380, -0.380, 0.372, -0.372, 0.0], 4)
+
+
+def ready_case(name, residues, codes, rises=(READY_AT,), **kw):
+    vectors = waves.stage_record(READY_LEVELS, residues, codes, alternating(len(READY_LEVELS)), **kw)
+    level = np.zeros_like(vectors["time"])
+    for k, when in enumerate(rises):
+        level[vectors["time"] >= when] = waves.VDDD if k % 2 == 0 else 0.0
+    vectors["ready"] = level
+    return load(waves.write(name, vectors))
+
+
+def test_ready_counts_only_residues_delivered_after_ready():
+    residues, codes = waves.ideal(READY_LEVELS)
+    codes = codes.copy()
+    residues = residues.copy()
+    residues[:4] += 0.3                   # wrong, but delivered before READY
+    figures = ready.measure(ready_case("ready_before.txt", residues, codes))
+    assert figures["conversion_errors"] == 0
+    assert figures["conversions"] == len(READY_LEVELS) - 4
+    codes[4] -= 1                         # the first after READY (0.380 V): one step low, residue out of range
+    residues[4] += 0.5
+    assert abs(residues[4]) > 0.5
+    figures = ready.measure(ready_case("ready_first.txt", residues, codes))
+    assert figures["conversion_errors"] == 1
+
+
+def test_ready_common_mode_of_the_first_decision():
+    residues, codes = waves.ideal(READY_LEVELS)
+    first = (4 + 4) * waves.PERIOD + 25e-9      # CLK fall where conversion 4 decides
+    steps = ((first - 1e-9, -0.040), (first + waves.PERIOD - 1e-9, -0.060))
+    figures = ready.measure(ready_case("ready_cm.txt", residues, codes, cm_steps=steps))
+    assert figures["first_cm_decision_mv"] == pytest.approx(-40.0, abs=1e-6)
+    assert figures["cm_decision_mv"] == pytest.approx(-60.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("rises", [(), (READY_AT, READY_AT + 100e-9, READY_AT + 200e-9), (READY_AT, READY_AT + 100e-9)])
+def test_ready_must_rise_once_and_stay(rises):
+    residues, codes = waves.ideal(READY_LEVELS)
+    with pytest.raises(MeasureError):
+        ready.measure(ready_case("ready_bad.txt", residues, codes, rises=rises))
+
+
+def test_ready_after_every_conversion_fails():
+    residues, codes = waves.ideal(READY_LEVELS)
+    with pytest.raises(MeasureError):
+        ready.measure(ready_case("ready_late.txt", residues, codes, rises=(60 * waves.PERIOD,)))
+
+
+def test_ready_post_fails_without_its_record_or_its_vector(tmp_path):
+    assert ready.main(["ready", str(tmp_path)]) == 1
+    residues, codes = waves.ideal(READY_LEVELS)
+    vectors = waves.stage_record(READY_LEVELS, residues, codes, alternating(len(READY_LEVELS)))
+    waves.write("no_ready.txt", vectors)
+    (tmp_path / "ready.txt").write_text((waves.CASES / "no_ready.txt").read_text())
+    assert ready.main(["ready", str(tmp_path)]) == 1
+
+
 # STAGE DECK LEVELS
 def stage_levels():
     spec = importlib.util.spec_from_file_location("stage_levels", ROOT / "tools/stage_levels.py")
@@ -303,6 +363,18 @@ def stage_levels():
 def test_stage_deck_holds_the_written_levels():
     writer = stage_levels()
     assert writer.sources(writer.levels()) in (ROOT / "bench/stage.spice").read_text()
+
+
+def test_ready_deck_holds_the_written_levels():
+    writer = stage_levels()
+    levels = np.array(writer.ready_levels())
+    assert writer.sources(levels, writer.READY_FIRST) in (ROOT / "bench/stage_ready.spice").read_text()
+    outside = np.abs(levels[levels != 0]) - 0.3125
+    assert outside.min() == pytest.approx(0.0595) and outside.max() == pytest.approx(0.0835)
+    assert levels[0] > 0 > levels[1]
+    for level in set(levels.tolist()):
+        places = np.nonzero(levels == level)[0]
+        assert {0, 1} <= set((places % 2).tolist())
 
 
 def test_stage_levels_follow_their_rule():

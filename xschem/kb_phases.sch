@@ -64,7 +64,7 @@ Its input load delays every phase by about 60 ps.} -440 810 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} 0 0 0 0 {name=x1 VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -40 0 0 0 {name=l29 lab=cgd}
 C {lab_pin.sym} 40 0 0 1 {name=l30 lab=c}
-T {eight clock loads} -40 70 0 0 0.2 0.2 {}
+T {thirteen clock loads} -40 70 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 0 0 0 {name=x2 VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 210 -20 0 0 {name=l31 lab=c}
 C {lab_pin.sym} 210 0 0 0 {name=l32 lab=bn}
@@ -90,14 +90,13 @@ launched it. park holds the op-amp until the first hold: unparked with both bank
 its output common mode fell from 0.6 V to 0 V within 20 ns.} 260 420 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 900 200 0 0 {name=x85 VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 810 180 0 0 {name=l213 lab=c}
-C {lab_pin.sym} 810 200 0 0 {name=l214 lab=en}
+C {lab_pin.sym} 810 200 0 0 {name=l214 lab=rdy5}
 C {lab_pin.sym} 810 220 0 0 {name=l215 lab=run}
 C {lab_pin.sym} 990 180 0 1 {name=l216 lab=ready_out}
 C {lab_pin.sym} 990 200 0 1 {name=l217 lab=ready_outn}
-T {READY pin one period after the park
-release, so the op-amp's first hold,
-which starts from park, is never
-taken as a settled residue} 860 260 0 0 0.2 0.2 {}
+T {READY pin four periods after the park
+release: the output common mode
+settles from park over the first holds} 860 260 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} 600 0 0 0 {name=x4 VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 560 0 0 0 {name=l41 lab=b}
 C {lab_pin.sym} 640 0 0 1 {name=l42 lab=bank}
@@ -334,3 +333,21 @@ C {capa.sym} 700 2100 0 0 {name=C8 m=1 value=3f}
 C {lab_pin.sym} 700 2070 0 0 {name=l188 lab=hl}
 C {lab_pin.sym} 700 2130 0 0 {name=l189 lab=vss}
 T {wire load estimate, 3 fF per net} 0 2200 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1300 200 0 0 {name=x88 VDD=vddd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1210 180 0 0 {name=l300 lab=c}
+C {lab_pin.sym} 1210 200 0 0 {name=l301 lab=en}
+C {lab_pin.sym} 1210 220 0 0 {name=l302 lab=run}
+C {lab_pin.sym} 1390 180 0 1 {name=l303 lab=rdy3}
+C {lab_pin.sym} 1390 200 0 1 {name=l304 lab=rdy3n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1700 200 0 0 {name=x89 VDD=vddd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1610 180 0 0 {name=l305 lab=c}
+C {lab_pin.sym} 1610 200 0 0 {name=l306 lab=rdy3}
+C {lab_pin.sym} 1610 220 0 0 {name=l307 lab=run}
+C {lab_pin.sym} 1790 180 0 1 {name=l308 lab=rdy4}
+C {lab_pin.sym} 1790 200 0 1 {name=l309 lab=rdy4n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2100 200 0 0 {name=x90 VDD=vddd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 2010 180 0 0 {name=l310 lab=c}
+C {lab_pin.sym} 2010 200 0 0 {name=l311 lab=rdy4}
+C {lab_pin.sym} 2010 220 0 0 {name=l312 lab=run}
+C {lab_pin.sym} 2190 180 0 1 {name=l313 lab=rdy5}
+C {lab_pin.sym} 2190 200 0 1 {name=l314 lab=rdy5n}
