@@ -95,7 +95,7 @@ ckp        out  gated clock for the booster's charge pump
 strobe     out  evaluate window of the booster's regulation comparator
 park       out  holds the op-amp parked until the edge that starts the
                 first hold
-ready_out  out  READY pin, three periods after the park release
+ready_out  out  READY pin, four periods after the park release
 vddd       pwr
 vss        pwr
 =========  ===  ========================================================

@@ -20,10 +20,13 @@ On the drawn core the stage does not yet meet its residue error. The
 residue carries an error of about -4.9 mV per volt of input at tt, half of
 it from the hold, which the design notes trace to the capacitance on the
 op-amp's tail-steering and cascode-gate control lines, so no residue stays
-within 1.5 mV and the wake-up time is not measured. At ff_hot the output
-common mode at the comparators' decision sits about 36 mV below VCM, the
-outer comparators trip early and one level leaves the back end's 0.5 V. The
-two banks' offsets now agree within 0.1 to 0.3 mV. These rows stay pending.
+within 1.5 mV and the wake-up time is not measured. At ff_hot that error
+puts one residue 4.19 mV off, past the one input LSB that the function count
+allows, although every code is within one step and every residue in range.
+These rows stay pending. The output common mode at the comparators' decision
+sits about 30 mV below VCM at ff_hot in steady state, which moves the outer
+thresholds 49.5 to 59.5 mV out of 62.5 mV of redundancy, so a comparator
+offset of a few mV can still cost a level there.
 
 Pins
 ----
@@ -80,11 +83,13 @@ Specification
 Each row gives the specification's limit and the figure at each corner at
 which it is judged. "stage" is the stage bench (``bench/stage.spice``, 32
 levels over every code after READY, reaching +-0.49 V), "loop" the ac loop
-bench with its loops closed through kb_banks (``bench/loop.spice``),
+bench with its loops closed through kb_banks (``bench/loop.spice``), "ready
+deck" the first 18 conversions after READY at ff_hot from a supply-up start,
+59.5 to 83.5 mV outside the outer thresholds (``bench/stage_ready.spice``),
 "mismatch" 30 fixed-seed samples at tt from the settled state
 (``bench/mismatch.spice``). "Drawn core" means the op-amp and the banks
 from their extracted layouts with every other block as its schematic. The
-figures come from the clean-clone sign-off run of commit 6f65d96 (24 December 2026),
+figures come from the clean-clone sign-off run of commit 36da625 (24 December 2026),
 recorded in ``runs/signoff/``; the schematic-core mismatch figures come from
 ``make mismatch`` (``runs/mismatch_tt.txt``). The rows marked pending stand
 in ``signoff/pending``.
@@ -106,13 +111,20 @@ in ``signoff/pending``.
      - 0
      - 0
      - 1
-     - stage, drawn core (pending at ff_hot)
+     - stage, drawn core (pending at ff_hot; a residue 4.19 mV off)
+   * - function_ready (own row)
+     - 0 levels wrong
+     - 
+     - 
+     - 
+     - 0
+     - ready deck, drawn core
    * - residue_error
      - 1.5 mV
-     - 3.04 mV
-     - 2.39 mV
-     - 2.08 mV
-     - 4.00 mV
+     - 3.19 mV
+     - 2.64 mV
+     - 2.00 mV
+     - 4.19 mV
      - stage, drawn core (pending)
    * - wake_time
      - 2 us
@@ -126,14 +138,14 @@ in ``signoff/pending``.
      - 4.28 mW
      - 
      - 
-     - 5.71 mW
+     - 5.73 mW
      - stage, drawn core
    * - output common mode at the decision (printed)
      - 
-     - -10.8 mV
-     - +19.1 mV
-     - +26.1 mV
-     - -35.6 mV
+     - -6.2 mV
+     - +19.0 mV
+     - +26.5 mV
+     - -30.7 mV
      - stage, drawn core
    * - pm_hold
      - 60 deg
@@ -172,14 +184,14 @@ in ``signoff/pending``.
      - loop, drawn core
    * - gain_match
      - 0.1%, mean and 3 sigma
-     - +0.102%, -0.108% (29 samples; pending)
+     - +0.093%, -0.081%
      - 
      - 
      - 
      - mismatch, drawn core; +0.069%, -0.063% over 30 samples on the schematic core
    * - offset_match
      - 4 mV, mean and 3 sigma
-     - +3.41 mV, -3.06 mV (29 samples; pending)
+     - +3.33 mV, -3.01 mV
      - 
      - 
      - 
@@ -189,18 +201,18 @@ in ``signoff/pending``.
      - 
      - 
      - 
-     - 4.27 uA
+     - 4.33 uA
      - ``bench/powerdown.spice``, drawn core
    * - model_agreement
      - 0.5 mV rms
-     - 1.49 mV
-     - 1.07 mV
-     - 1.04 mV
+     - 1.54 mV
+     - 1.14 mV
+     - 1.06 mV
      - 318 mV
      - model bench, drawn core (pending); 0.043 to 0.077 mV on the schematic core
    * - sndr, sfdr (stretch)
      - 58 dB, 64 dBc
-     - not measured (sample 21)
+     - 60.4 dB, 69.8 dBc worst
      - 
      - 
      - 

@@ -748,15 +748,20 @@ Stage
   never judged, and that conversion carried the line's first level a
   second time. Its levels now start at READY's own edge, as in the deck
   above.
-- With READY later the stage bench's 32 levels fall 100 ns later, and the
-  residue error moved from 4.00 to 4.19 mV at ff_hot and from 3.04 to
-  3.19 mV at tt (``signoff sim``). The previous design with its levels
+- With READY later the stage bench's 32 levels fall 100 ns later, and in
+  the clean-clone sign-off run of this change the residue error moved from
+  3.04, 2.39, 2.08 and 4.00 mV to 3.19, 2.64, 2.00 and 4.19 mV (tt,
+  ss_cold, ss_hot, ff_hot), and model_agreement from 1.49, 1.07 and
+  1.04 mV to 1.54, 1.14 and 1.06 mV (318 mV at ff_hot both times), so
+  both rows are larger than before at three corners. The previous design with its levels
   moved by the same 100 ns gave 4.16 mV at ff_hot (a clone of commit
   6393d51, not recorded in ``runs/``), so the change comes from where the
   levels fall in the booster's regulation cycle, not from READY's timing:
   VBST steps between about 1.55 and 1.61 V from period to period, and the
   worst level, +0.458 V in bank X, met 1.608 V at its sampling edge before
-  and 1.563 V now. The residue error row was already unmet.
+  and 1.563 V now. The same control was not run at the other corners or
+  for the model sweep, whose preset was regenerated. Both rows were already
+  unmet, and the increase is not repaired.
 - The regenerated settled-state preset (the new flip-flops add 57 nodes)
   moved mismatch sample 22 onto the booster comparator's near-balanced
   decision, and it stopped with 'timestep too small' at vrefp at 275.8 ns

@@ -383,5 +383,5 @@ Review of the whole stage with its drawn core
      - ff_hot: READY one period after the park release; the first residue
        taken with READY high is decided 46 mV below VCM.
      - blocks function
-     - READY three periods after the park release.
+     - READY four periods after the park release.
      - ``bench/stage_ready.spice``, row function_ready

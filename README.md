@@ -32,19 +32,20 @@ The circuit runs from 1.14 to 1.26 V over -40 to 85 C on sg13_lv devices. Refere
 
 ## Results
 
-Every bench of the sign-off run now simulates the drawn op-amp and banks from their extracted layouts (Magic's extraction with each drawn transistor's fingers merged, `layout/merge_fingers.py`, built by `make build`); every other block is its schematic (the xschem leaf cells with estimated wire loads, inside the hand-written stage netlist). The figures below come from the clean-clone sign-off run of this landing (24 December 2026), recorded in `runs/signoff/` by `tools/record_signoff.py`; its time is below. Block decks are recorded in `runs/blocks.txt` and the crossed corners in `runs/crossed.txt`; `runs/mismatch_tt.txt` holds the 30 mismatch samples of the schematic core from `make mismatch`.
+Every bench of the sign-off run now simulates the drawn op-amp and banks from their extracted layouts (Magic's extraction with each drawn transistor's fingers merged, `layout/merge_fingers.py`, built by `make build`); every other block is its schematic (the xschem leaf cells with estimated wire loads, inside the hand-written stage netlist). The figures below come from the clean-clone sign-off run of commit 36da625 (24 December 2026), recorded in `runs/signoff/` by `tools/record_signoff.py`; its time is below. Block decks are recorded in `runs/blocks.txt` and the crossed corners in `runs/crossed.txt`; `runs/mismatch_tt.txt` holds the 30 mismatch samples of the schematic core from `make mismatch`.
 
-On the drawn core the stage misses residue_error at every corner, so wake_time is not measured, and function fails at ff_hot. The layout now keeps every summing node, first-stage output, output and net of the common-mode loop between grounded shields with mirrored neighbours, which removed the banks' offset split (3.0 and 1.2 mV from the banks and the op-amp, now 0.1 to 0.3 mV in `bench/blocks/kb_core_split.spice`) and most of the common-mode error at the comparators' decision. The error left is about -4.9 mV per volt of input at tt, half of it from the hold, and a block deck traces it to the capacitance on the op-amp's tail-steering and cascode-gate control lines. The common mode at the decision still sits 36 mV below VCM at ff_hot, where the outer comparators trip early. These rows stand in `signoff/pending` with their figures, and `doc/design_notes.rst` gives the runs.
+On the drawn core the stage misses residue_error at every corner, so wake_time is not measured, and function fails at ff_hot. The layout now keeps every summing node, first-stage output, output and net of the common-mode loop between grounded shields with mirrored neighbours, which removed the banks' offset split (3.0 and 1.2 mV from the banks and the op-amp, now 0.1 to 0.3 mV in `bench/blocks/kb_core_split.spice`) and most of the common-mode error at the comparators' decision. The error left is about -4.9 mV per volt of input at tt, half of it from the hold, and a block deck traces it to the capacitance on the op-amp's tail-steering and cascode-gate control lines. At ff_hot that error puts one residue 4.19 mV off, past the one input LSB that the function count allows, so function fails there too. READY now rises four periods after the op-amp leaves park, once the output common mode at the comparators' decision has settled: with READY one period after it, the first residue taken with READY high was decided 46 mV below VCM at ff_hot and coded +0.396 V as +2, which the ready deck (`bench/stage_ready.spice`, row function_ready) shows on the previous design. In steady state the common mode at the decision still sits about 30 mV below VCM at ff_hot, which leaves the outer thresholds 49.5 to 59.5 mV out of 62.5 mV of redundancy. These rows stand in `signoff/pending` with their figures, and `doc/design_notes.rst` gives the runs.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | function_tt | 0 levels wrong at tt | 0 | stage deck at tt |
-| function | 0 levels wrong, every corner | 0 at tt, ss_cold and ss_hot, 1 at ff_hot (unmet; output common mode 36 mV below VCM at the decision) | stage deck |
-| residue_error | 1.5 mV after a common offset | 3.04 mV at tt, 2.39 at ss_cold, 2.08 at ss_hot, 4.00 at ff_hot (unmet; 0.49 to 0.74 mV on the schematic core) | stage deck |
+| function | 0 levels wrong, every corner | 0 at tt, ss_cold and ss_hot, 1 at ff_hot (unmet; a residue 4.19 mV off after the common offset, every code within one step) | stage deck |
+| function_ready (own row) | 0 levels wrong at ff_hot from READY on, levels 59.5 to 83.5 mV outside the outer thresholds | 0 of 18; common mode 30.0 mV below VCM at the first decision (1 wrong on the previous design) | `bench/stage_ready.spice` |
+| residue_error | 1.5 mV after a common offset | 3.19 mV at tt, 2.64 at ss_cold, 2.00 at ss_hot, 4.19 at ff_hot (unmet; 0.49 to 0.74 mV on the schematic core) | stage deck |
 | wake_time | 2 us | not measured, no residue stays within 1.5 mV (unmet; 0.74 to 0.79 us on the schematic core) | stage deck |
-| active_power | 5 mW at tt | 4.28 mW (5.71 mW at ff_hot, no limit there) | stage deck |
-| boost_max (own row) | 1.65 V | 1.623 V at tt, 1.597 at ss_cold, 1.601 at ss_hot, 1.608 at ff_hot, above the 1.6 V at which the kit's model cards rate sg13_lv devices at tt, ss_hot and ff_hot | stage deck |
-| hold margin, common mode at the decision (printed, no rows) | about 1 ns | 1.75 ns at tt, 2.12 at ss_cold, 2.38 at ss_hot, 1.65 at ff_hot; common mode -10.8, +19.1, +26.1 and -35.6 mV from VCM | stage deck |
+| active_power | 5 mW at tt | 4.28 mW (5.73 mW at ff_hot, no limit there) | stage deck |
+| boost_max (own row) | 1.65 V | 1.623 V at tt, 1.597 at ss_cold, 1.598 at ss_hot, 1.608 at ff_hot, above the 1.6 V at which the kit's model cards rate sg13_lv devices at tt and ff_hot | stage deck |
+| hold margin, common mode at the decision (printed, no rows) | about 1 ns | 1.85 ns at tt, 2.12 at ss_cold, 2.48 at ss_hot, 1.65 at ff_hot; common mode -6.2, +19.0, +26.5 and -30.7 mV from VCM | stage deck |
 | pm_hold | at least 60 deg | 66.5 deg worst (ff_hot), the next stage's switch open in hold | loop bench |
 | pm_amplify | at least 60 deg | 85.8 deg worst (ff_hot) | loop bench |
 | pm_common_mode | at least 45 deg | 61.4 deg worst (ff_hot) | loop bench |
@@ -54,14 +55,14 @@ On the drawn core the stage misses residue_error at every corner, so wake_time i
 | vbc_dip, pair_headroom (own rows) | 10 mV, at least 200 mV | 6.7 to 7.9 mV; 248 mV at ss_hot | switched op-amp deck |
 | opamp_pm_hold (own row, extracted op-amp) | at least 60 deg | 63.7 deg worst (ff_hot); DRC clean, LVS match | `signoff/kb_opamp.toml` |
 | banks_pm_hold (own row, extracted banks) | at least 60 deg | 64.8 deg worst (ff_hot); DRC clean, LVS match, layout fault caught | `signoff/kb_banks.toml` |
-| gain_match | 0.1% (mean and 3 sigma, 30 samples) | +0.102% and -0.108% over the 29 samples with a value; sample 21 gives none (unmet; +0.069% and -0.063% over 30 samples on the schematic core, `runs/mismatch_tt.txt`) | mismatch bench at tt |
-| offset_match | 4 mV (mean and 3 sigma, 30 samples) | +3.41 and -3.06 mV over the same 29 samples (unmet, no statistic of 30) | mismatch bench at tt |
-| powerdown_current | 5 uA at ff_hot | 4.27 uA (VDD 2.14, VDDD 1.10, VCMI 0.99) | power-down deck at ff_hot |
+| gain_match | 0.1% (mean and 3 sigma, 30 samples) | +0.093% and -0.081% over 30 samples (+0.069% and -0.063% on the schematic core, `runs/mismatch_tt.txt`) | mismatch bench at tt |
+| offset_match | 4 mV (mean and 3 sigma, 30 samples) | +3.33 and -3.01 mV | mismatch bench at tt |
+| powerdown_current | 5 uA at ff_hot | 4.33 uA (VDD 2.14, VDDD 1.16, VCMI 0.99) | power-down deck at ff_hot |
 | sequencer_cosim (own row) | 0 cycles | 0 at every corner | wake-up bench |
 | sequencer_bench | 0 failures | 0 | sequencer bench in Icarus |
 | flow rows | slack at least 0, derate at least 5% | setup 24.15 and 24.58 ns, hold 0.289 and 0.122 ns (slow, fast), 5% derate, 0 routing violations | flow bench |
-| model_agreement | 0.5 mV rms | 1.49 mV at tt, 1.07 at ss_cold, 1.04 at ss_hot, 318 mV at ff_hot (unmet; 0.043 to 0.077 mV on the schematic core) | model bench |
-| sndr, sfdr (stretch) | 58 dB, 64 dBc | not measured, sample 21 gives no value; 60.6 dB and 72.6 dBc worst on the schematic core | mismatch bench, model with each sample's bank figures |
+| model_agreement | 0.5 mV rms | 1.54 mV at tt, 1.14 at ss_cold, 1.06 at ss_hot, 318 mV at ff_hot (unmet; 0.043 to 0.077 mV on the schematic core) | model bench |
+| sndr, sfdr (stretch) | 58 dB, 64 dBc | 60.4 dB and 69.8 dBc worst (60.6 dB and 72.6 dBc on the schematic core) | mismatch bench, model with each sample's bank figures |
 | noise (estimate, no row) | about 80 uV in the plan | 91.7 uV rms input-referred at tt, 96.9 at ss_hot | `kb_stage_noise` block deck, `.noise` |
 
 The op-amp now settles at every corner. Its cascode bias vbc comes from a regulator (kb_vbcreg) with about 100 pF of decoupling, so the switched cascode gates no longer pull it down, and VCMI is 0.50 V, which gives the input pair 0.21 V of Vds at ss_hot in operation. The second stage carries 1.5 times its former current, so the hold slews out of a full-scale residue of the other sign at ss_cold, and a smaller Miller capacitor with a smaller nulling resistor removes a slow pole-zero pair from amplify. The op-amp's DC gain stays under 80 dB over the swing at the hot corners after three attempts; the residue error above includes it. The bank matching seemed worse than in the previous landing (+0.86% and -0.56% of gain difference against +0.079% and -0.070%), but the mismatch bench's hand-typed settled-state preset was the cause: it came from the previous op-amp, and at its release the op-amp's X path went idle with its pair's source and drains far from their settled values and up to 63 mV apart, a charge that entered bank X's first hold when the path switched on and, with each sample's pair mismatch, spoiled that conversion by up to 3.5 mV. The preset is now generated from a wake-up of the current netlists (`make settled-state`, which a change to any netlist calls for again), every sample finds its operating point, and the bench uses the default solver, since KLU stopped one sample on a near-balanced decision of the booster's regulation comparator. The gain difference now follows the capacitor ratios alone (correlated 0.985 with them, 0.0039% sigma added by the circuit, from an operating-point run that prints each sample's bank capacitances, not recorded in `runs/`). `doc/design_notes.rst` gives each failure on the way, and every row that is not met stands in `signoff/pending` with its figure.
@@ -72,7 +73,7 @@ The residue transfer and its error after the common offset at tt, made by `tools
 
 ## Sign-off run time
 
-The stage deck sets the floor of the run, with a 0.4 ns maximum step. With the drawn op-amp and banks in every bench, the four stage decks took 23 to 27 minutes each in the last clean-clone run, running side by side with the other benches, about what the schematic took, because the merged extraction keeps one instance for each schematic device. The clean-clone CI run of commit 6f65d96 (`.ci/run` in a fresh clone, empty HOME, 24 December 2026, nothing else running) printed `CI time: 3473 s on 8 cores`, 58 minutes from the build to the end of the sign-off, within the 70 minutes aimed at once the stage rows run on the extracted core; the spec check took 2167 s and the planted faults 875 s. It judged `kombank` SIGNOFF OPEN (20 of 27 spec items passed; the other seven and the model's planted fault stand in `signoff/pending`) and `kb_opamp` and `kb_banks` SIGNOFF PASS. A clean-clone run of commit fe823b4, which changed only comments and documents, printed `CI time: 3154 s on 8 cores` with the same verdicts and the same stage figures. The model bench and its planted fault add about 26 CPU-minutes each over the four corners.
+The stage deck sets the floor of the run, with a 0.4 ns maximum step. With the drawn op-amp and banks in every bench, the four stage decks took 23 to 27 minutes each in the last clean-clone run, running side by side with the other benches, about what the schematic took, because the merged extraction keeps one instance for each schematic device. The clean-clone CI run of commit 36da625 (`.ci/run` in a fresh clone, empty HOME, 24 December 2026, nothing else running) printed `CI time: 4651 s on 8 cores`, 78 minutes, which misses the 70 minutes aimed at once the stage rows run on the extracted core (and stays within the 120 minutes that CI allows); the spec check took 3000 s, against 2167 s before, because the mismatch bench now steps at 0.4 ns and the ready deck (about 18 CPU-minutes at ff_hot) runs beside the stage decks. It judged `kombank` SIGNOFF OPEN (23 of 28 spec items passed; the other five and the model's planted fault stand in `signoff/pending`) and `kb_opamp` and `kb_banks` SIGNOFF PASS. The model bench and its planted fault add about 26 CPU-minutes each over the four corners.
 
 ## Building and testing
 
